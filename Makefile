@@ -1,0 +1,37 @@
+# Tinquell build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build run test pytest signoff tables clean
+
+all: build
+
+# logic for the co-simulated counter
+build: counter
+
+.PHONY: counter
+counter:
+	@echo "counter build not written yet"
+
+# channel at typical
+run: build
+	$(SIGNOFF) sim signoff/tinquell.toml channel --corner tt
+
+# sizing tables from the kit models
+tables:
+	$(PYTHON) -m tinquell.sweep --out tables
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
+
+test: pytest signoff
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

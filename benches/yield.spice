@@ -1,0 +1,32 @@
+* Yield: three photons 30 ns apart at code 0
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/rig.spice
+
+* supplies and pins
+Vh vddh 0 pwl(0 0 5n {vddh})
+Vl vddl 0 pwl(0 0 5n {vdd})
+Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
+Vcode code 0 0
+
+* photons
+Vtrig trig 0 pwl(0 0 40n 0 40.1n {vdd} 40.3n {vdd} 40.4n 0
++ 70n 0 70.1n {vdd} 70.3n {vdd} 70.4n 0
++ 100n 0 100.1n {vdd} 100.3n {vdd} 100.4n 0)
+
+Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
+
+.save v(trig) v(fired) v(pulse) v(xrig.xchan.xcontrol.armed)
+.tran 20p 130n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let trig = v(trig)
+let fired = v(fired)
+let pulse = v(pulse)
+let armed = v(xrig.xchan.xcontrol.armed)
+wrdata waves.txt trig fired pulse armed
+.endc
+.end

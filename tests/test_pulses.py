@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from tinquell import pulses
+
+VDD = 1.2
+TIME = np.arange(0, 120e-9, 0.05e-9)
+
+
+def train(starts, width, high):
+    values = np.zeros_like(TIME)
+    for start in starts:
+        values[(TIME >= start) & (TIME < start + width)] = high
+    return values
+
+
+def run(triggers, firings, outputs, armed=None):
+    return pulses.tally(TIME, train(triggers, 0.3e-9, VDD), train(firings, 1.5e-9, 1.0),
+                        train(outputs, 4e-9, VDD), VDD, armed)
+
+
+def test_one_pulse_per_avalanche():
+    result = run([10e-9, 40e-9, 70e-9], [10.1e-9, 40.1e-9, 70.1e-9], [11e-9, 41e-9, 71e-9])
+    assert (result.firings, result.pulses, result.miscounts) == (3, 3, 0)
+
+
+def test_channel_stuck_after_first_avalanche():
+    # the reset never comes: later triggers find the SPAD below breakdown and do not fire
+    result = run([10e-9, 40e-9, 70e-9], [10.1e-9], [11e-9])
+    assert result.missed == 2
+    assert result.miscounts == 2
+
+
+def test_double_pulse():
+    result = run([10e-9, 40e-9], [10.1e-9, 40.1e-9], [11e-9, 20e-9, 41e-9])
+    assert result.wrong == 1 and result.miscounts == 1
+
+
+def test_lost_pulse():
+    result = run([10e-9, 40e-9], [10.1e-9, 40.1e-9], [41e-9])
+    assert result.wrong == 1
+
+
+def test_stray_pulse_before_any_avalanche():
+    result = run([40e-9], [40.1e-9], [5e-9, 41e-9])
+    assert result.stray == 1 and result.miscounts == 1
+
+
+def test_trigger_inside_dead_time_may_miss():
+    # a trigger 5 ns after a firing that finds the SPAD below breakdown is no miscount
+    result = run([10e-9, 15e-9], [10.1e-9], [11e-9])
+    assert result.miscounts == 0
+
+
+def test_disarmed_firing_gives_no_pulse():
+    armed = np.where(TIME < 30e-9, 0.0, VDD)
+    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], armed).miscounts == 0
+    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [11e-9, 51e-9], armed).miscounts == 1
+
+
+def test_disarmed_trigger_that_does_not_fire_is_no_miss():
+    armed = np.where(TIME < 30e-9, 0.0, VDD)
+    assert run([10e-9, 20e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], armed).missed == 0
+
+
+def test_order_of_unequal_windows():
+    # one wrong window first, then a right one, and the other way round
+    first = run([10e-9, 40e-9], [10.1e-9, 40.1e-9], [11e-9, 16e-9, 22e-9, 41e-9])
+    second = run([10e-9, 40e-9], [10.1e-9, 40.1e-9], [11e-9, 41e-9, 46e-9, 52e-9])
+    assert first.wrong == 2 and second.wrong == 2
+
+
+def test_cli_requires_firings(tmp_path, monkeypatch, capsys):
+    names = ["time", "trig", "fired", "pulse"]
+    columns = [TIME, train([10e-9], 0.3e-9, VDD), train([10.1e-9], 1.5e-9, 1.0), train([11e-9], 4e-9, VDD)]
+    rows = [" " + " ".join(names)] + [" ".join(f"{x:.10e}" for x in row) for row in zip(*columns)]
+    (tmp_path / "waves.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert pulses.main(["yield", "--firings", "3"]) == 0
+    assert "miscounts = 2" in capsys.readouterr().out
+
+
+def test_cli_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert pulses.main(["yield"]) == 1

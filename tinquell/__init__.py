@@ -1,0 +1,1 @@
+"""Tinquell photon-counting channel: measurements, sizing tables and the channel model."""

@@ -1,0 +1,110 @@
+"""Avalanches against output pulses: the counting figures of the whole-channel benches."""
+
+import argparse
+import os
+import pathlib
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from tinquell import waves
+
+# a trigger fires the SPAD within this time or not at all, s
+FIRE_WINDOW = 1e-9
+
+# the specification's dead time limit: a trigger this long after the last firing must fire, s
+DEAD_TIME_LIMIT = 16e-9
+
+
+@dataclass
+class Tally:
+    triggers: int = 0
+    firings: int = 0
+    expected: int = 0
+    pulses: int = 0
+    missed: int = 0
+    wrong: int = 0
+    stray: int = 0
+    notes: list = field(default_factory=list)
+
+    @property
+    def miscounts(self):
+        return self.missed + self.wrong + self.stray
+
+
+def tally(time, trigger, fired, pulse, vdd, armed=None):
+    """Match every SPAD firing with the PULSE edges up to the next firing.
+
+    A firing while ARMED must give exactly one pulse and a firing while disarmed none.
+    A trigger that finds the channel armed and comes at least the dead-time limit after
+    the last firing must fire the SPAD, or it counts as missed. A pulse before the first
+    firing is stray.
+    """
+    time = np.asarray(time, dtype=float)
+    if armed is None:
+        armed = np.full_like(time, vdd)
+    triggers = waves.crossings(time, trigger, vdd / 2, "rise")
+    firings = waves.crossings(time, fired, 0.5, "rise")
+    pulses = waves.crossings(time, pulse, vdd / 2, "rise")
+    result = Tally(triggers=len(triggers), firings=len(firings), pulses=len(pulses))
+
+    for when in triggers:
+        fired_now = np.any((firings >= when) & (firings <= when + FIRE_WINDOW))
+        before = firings[firings < when]
+        long_after = len(before) == 0 or when - before[-1] >= DEAD_TIME_LIMIT
+        if not fired_now and long_after and waves.value_at(time, armed, when) > vdd / 2:
+            result.missed += 1
+            result.notes.append(f"trigger at {when * 1e9:.2f} ns did not fire the SPAD")
+
+    ends = np.append(firings[1:], np.inf)
+    for start, end in zip(firings, ends):
+        expected = 1 if waves.value_at(time, armed, start) > vdd / 2 else 0
+        got = int(np.count_nonzero((pulses >= start) & (pulses < end)))
+        result.expected += expected
+        if got != expected:
+            result.wrong += abs(got - expected)
+            result.notes.append(f"firing at {start * 1e9:.2f} ns gave {got} pulses, {expected} expected")
+
+    first = firings[0] if len(firings) else np.inf
+    result.stray = int(np.count_nonzero(pulses < first))
+    if result.stray:
+        result.notes.append(f"{result.stray} pulses before the first firing")
+    return result
+
+
+def from_file(path, vdd):
+    data = waves.read(path, required=("trig", "fired", "pulse"))
+    return tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data.get("armed"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the counting figures of a channel run.")
+    parser.add_argument("bench", help="the bench name, which prefixes nothing but the log")
+    parser.add_argument("--file", default="waves.txt", help="wrdata file in $SIGNOFF_DIR")
+    parser.add_argument("--firings", type=int, default=None,
+                        help="the number of firings the bench must see")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = from_file(folder / args.file, vdd)
+    except waves.WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for note in result.notes:
+        print(f"{args.bench}: {note}")
+    miscounts = result.miscounts
+    if args.firings is not None and result.firings < args.firings:
+        short = args.firings - result.firings
+        print(f"{args.bench}: {result.firings} firings where {args.firings} were fired")
+        miscounts = max(miscounts, short)
+    print(f"triggers = {result.triggers}")
+    print(f"firings = {result.firings}")
+    print(f"pulses = {result.pulses}")
+    print(f"miscounts = {miscounts}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

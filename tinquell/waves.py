@@ -1,0 +1,80 @@
+"""Waveform files written by ngspice's wrdata, and edge times read from them."""
+
+import pathlib
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    """A waveform file is missing, garbled or lacks a signal."""
+
+
+def read(path, required=()):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by vector name, with the scale under 'time'.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two samples")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}: the header does not start with 'time'")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a vector name repeats in the header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} columns where the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: a value is not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in required if name not in waves]
+    if missing:
+        raise WaveformError(f"{path}: no vector {', '.join(missing)}")
+    return waves
+
+
+def crossings(time, values, level, edge="rise"):
+    """Times at which values cross level, by linear interpolation; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, values, when):
+    """The value at a time, by linear interpolation."""
+    return float(np.interp(when, time, values))
+
+
+def delay(time, start, start_level, start_edge, stop, stop_level, stop_edge, after=0.0):
+    """Time from the first start edge after 'after' to the first stop edge after it, or None."""
+    begins = crossings(time, start, start_level, start_edge)
+    begins = begins[begins >= after]
+    if len(begins) == 0:
+        return None
+    ends = crossings(time, stop, stop_level, stop_edge)
+    ends = ends[ends >= begins[0]]
+    if len(ends) == 0:
+        return None
+    return float(ends[0] - begins[0])
