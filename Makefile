@@ -14,7 +14,8 @@ build: counter
 
 .PHONY: counter
 counter:
-	@echo "counter build not written yet"
+	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && mkdir -p build/counter && \
+	iverilog -g2012 -o build/counter/counter_cosim.vvp rtl/counter.sv benches/counter_cosim.sv
 
 # channel at typical
 run: build

@@ -3,7 +3,7 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param first=35n
+.param first=25n
 .param spacing=40n
 .param stop=100n
 
@@ -30,12 +30,12 @@ Vlevel_l level_l 0 {vdd / 2}
 .tran 20p {stop}
 
 .control
-set first = 35e-9
+set first = 25e-9
 alterparam first = $first
 
 * single photon: quench margin and the reset window
 alterparam spacing = 200e-9
-alterparam stop = 80e-9
+alterparam stop = 60e-9
 reset
 run
 let bd = v(level_bd)[0]
@@ -57,16 +57,16 @@ destroy all
 
 * bisection of the second photon's spacing
 set lo = 0
-set hi = 40e-9
+set hi = 20e-9
 let step = 0
-while step < 10
+while step < 9
   if step eq 0
     let trial = $hi
   else
     let trial = ($lo + $hi) / 2
   end
   set trial = "$&trial"
-  let stop = $first + $trial + 30e-9
+  let stop = $first + $trial + 20e-9
   set stop = "$&stop"
   alterparam spacing = $trial
   alterparam stop = $stop
@@ -85,7 +85,7 @@ while step < 10
     if $good eq 0
       echo "bisection: the longest spacing does not give two pulses"
       set hi = -1
-      let step = 10
+      let step = 9
     end
   else
     if $good eq 1
@@ -109,7 +109,7 @@ set points = 0
 set failures = 0
 set trial = "$&trial"
 while $trial le $window_stop
-  let stop = $first + $trial + 30e-9
+  let stop = $first + $trial + 20e-9
   set stop = "$&stop"
   alterparam spacing = $trial
   alterparam stop = $stop

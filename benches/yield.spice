@@ -23,10 +23,6 @@ Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 run
 set wr_singlescale
 set wr_vecnames
-let trig = v(trig)
-let fired = v(fired)
-let pulse = v(pulse)
-let armed = v(xrig.xchan.xcontrol.armed)
-wrdata waves.txt trig fired pulse armed
+wrdata waves.txt v(trig) v(fired) v(pulse) v(xrig.xchan.xcontrol.armed)
 .endc
 .end

@@ -20,8 +20,9 @@ def run(triggers, firings, outputs, armed=None):
 
 
 def test_one_pulse_per_avalanche():
-    result = run([10e-9, 40e-9, 70e-9], [10.1e-9, 40.1e-9, 70.1e-9], [11e-9, 41e-9, 71e-9])
+    result = run([10e-9, 40e-9, 70e-9], [10.1e-9, 40.1e-9, 70.1e-9], [11e-9, 41e-9, 71.5e-9])
     assert (result.firings, result.pulses, result.miscounts) == (3, 3, 0)
+    assert max(result.delays) == pytest.approx(1.4e-9, abs=0.06e-9)
 
 
 def test_channel_stuck_after_first_avalanche():
@@ -85,3 +86,40 @@ def test_cli_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert pulses.main(["yield"]) == 1
+
+
+def counter_data(readings, pulse_starts, release=5e-9):
+    # readings: (valid time, count, bit); each output holds its value from its valid edge on
+    data = {"time": TIME, "pulse": train(pulse_starts, 2e-9, VDD),
+            "rst_n": np.where(TIME < release, 0.0, VDD), "valid": train([r[0] for r in readings], 5e-9, 1.0)}
+    for bit in range(8):
+        data[f"c{bit}"] = np.zeros_like(TIME)
+    data["bit"] = np.zeros_like(TIME)
+    for when, count, decided in readings:
+        hold = TIME >= when
+        for bit in range(8):
+            data[f"c{bit}"][hold] = (count >> bit) & 1
+        data["bit"][hold] = decided
+    return data
+
+
+def test_counter_reading_known_value():
+    data = counter_data([(50e-9, 5, 1), (100e-9, 130, 0)], [])
+    assert pulses.counter_readings(data) == [(pytest.approx(50e-9, abs=1e-10), 5, 1),
+                                             (pytest.approx(100e-9, abs=1e-10), 130, 0)]
+
+
+def test_counter_against_pulses():
+    starts = [10e-9, 20e-9, 30e-9]
+    assert pulses.counter_errors(counter_data([(60e-9, 3, 1)], starts), VDD)[0] == 0
+    assert pulses.counter_errors(counter_data([(60e-9, 6, 1)], starts), VDD)[0] == 3
+    assert pulses.counter_errors(counter_data([(60e-9, 1, 1)], starts), VDD)[0] == 2
+    assert pulses.counter_errors(counter_data([], starts), VDD)[0] is None
+
+
+def test_symbols_in_order():
+    readings = [(20e-9, 3, 1), (40e-9, 0, 0), (60e-9, 3, 1), (80e-9, 3, 1)]
+    data = counter_data(readings, [])
+    assert pulses.symbol_errors(data, "1011")[0] == 0
+    assert pulses.symbol_errors(data, "1101")[0] == 2
+    assert pulses.symbol_errors(data, "101101")[0] == 2

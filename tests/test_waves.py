@@ -80,3 +80,16 @@ def test_delay_swapped_edges():
     assert waves.delay(time, start, 0.6, "rise", stop, 0.6, "rise") is None
     assert waves.delay(time, stop, 0.6, "rise", start, 0.6, "fall") is None
     assert waves.delay(time, stop, 0.6, "rise", start, 0.6, "rise") == pytest.approx(3e-9, abs=5e-12)
+
+
+def test_node_names_are_shortened(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write(tmp_path / "w.txt", ["time", "v(trig)", "v(xrig.xchan.xcontrol.armed)"], [time, time, time])
+    assert set(waves.read(tmp_path / "w.txt")) == {"time", "trig", "armed"}
+
+
+def test_repeated_short_names_fail(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write(tmp_path / "w.txt", ["time", "v(a.out)", "v(b.out)"], [time, time, time])
+    with pytest.raises(waves.WaveformError, match="repeats"):
+        waves.read(tmp_path / "w.txt")

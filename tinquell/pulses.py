@@ -26,6 +26,7 @@ class Tally:
     missed: int = 0
     wrong: int = 0
     stray: int = 0
+    delays: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
     @property
@@ -62,6 +63,8 @@ def tally(time, trigger, fired, pulse, vdd, armed=None):
         expected = 1 if waves.value_at(time, armed, start) > vdd / 2 else 0
         got = int(np.count_nonzero((pulses >= start) & (pulses < end)))
         result.expected += expected
+        if got:
+            result.delays.append(float(pulses[(pulses >= start) & (pulses < end)][0] - start))
         if got != expected:
             result.wrong += abs(got - expected)
             result.notes.append(f"firing at {start * 1e9:.2f} ns gave {got} pulses, {expected} expected")
@@ -73,9 +76,46 @@ def tally(time, trigger, fired, pulse, vdd, armed=None):
     return result
 
 
-def from_file(path, vdd):
-    data = waves.read(path, required=("trig", "fired", "pulse"))
-    return tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data.get("armed"))
+def counter_readings(data, settle=1e-9):
+    """(time, count, bit) at every rising edge of the counter's valid, read settle later."""
+    time = data["time"]
+    readings = []
+    for when in waves.crossings(time, data["valid"], 0.5, "rise"):
+        at = when + settle
+        count = sum(int(waves.value_at(time, data[f"c{bit}"], at) > 0.5) << bit for bit in range(8))
+        readings.append((float(when), count, int(waves.value_at(time, data["bit"], at) > 0.5)))
+    return readings
+
+
+def counter_errors(data, vdd):
+    """Pulses counted by the first full window against the PULSE edges inside it."""
+    readings = counter_readings(data)
+    if not readings:
+        return None, ["the counter gave no valid"]
+    released = waves.crossings(data["time"], data["rst_n"], vdd / 2, "rise")
+    start = released[0] if len(released) else 0.0
+    edges = waves.crossings(data["time"], data["pulse"], vdd / 2, "rise")
+    when, count, _ = readings[0]
+    seen = int(np.count_nonzero((edges > start) & (edges < when)))
+    notes = [] if count == seen else [f"the counter read {count} where {seen} pulses came"]
+    return abs(count - seen), notes
+
+
+def symbol_errors(data, pattern):
+    """On-off keyed symbols decided wrongly; a symbol with no decision is wrong."""
+    bits = [bit for _, _, bit in counter_readings(data)][:len(pattern)]
+    notes = []
+    if len(bits) < len(pattern):
+        notes.append(f"{len(bits)} decisions for {len(pattern)} symbols")
+    errors = len(pattern) - len(bits)
+    for index, (sent, decided) in enumerate(zip(pattern, bits)):
+        if int(sent) != decided:
+            errors += 1
+            notes.append(f"symbol {index} sent {sent}, decided {decided}")
+    return errors, notes
+
+
+COUNTER = tuple(f"c{bit}" for bit in range(8)) + ("bit", "valid", "rst_n")
 
 
 def main(argv=None):
@@ -84,17 +124,39 @@ def main(argv=None):
     parser.add_argument("--file", default="waves.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("--firings", type=int, default=None,
                         help="the number of firings the bench must see")
+    parser.add_argument("--counter", action="store_true",
+                        help="also hold the counter's first window to the pulses")
+    parser.add_argument("--pattern", default=None,
+                        help="on-off keyed bits sent, first first; prints symbol_errors")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    required = ("trig", "fired", "pulse") + (COUNTER if args.counter or args.pattern else ())
     try:
-        result = from_file(folder / args.file, vdd)
+        data = waves.read(folder / args.file, required=required)
     except waves.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    result = tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data.get("armed"))
     for note in result.notes:
         print(f"{args.bench}: {note}")
     miscounts = result.miscounts
+    if args.counter:
+        errors, notes = counter_errors(data, vdd)
+        for note in notes:
+            print(f"{args.bench}: {note}")
+        if errors is None:
+            print("error: the counter gave no reading", file=sys.stderr)
+            return 1
+        miscounts += errors
+    if args.pattern:
+        if set(args.pattern) - {"0", "1"}:
+            print(f"error: the pattern {args.pattern!r} is not made of bits", file=sys.stderr)
+            return 1
+        errors, notes = symbol_errors(data, args.pattern)
+        for note in notes:
+            print(f"{args.bench}: {note}")
+        print(f"symbol_errors = {errors}")
     if args.firings is not None and result.firings < args.firings:
         short = args.firings - result.firings
         print(f"{args.bench}: {result.firings} firings where {args.firings} were fired")
@@ -103,6 +165,8 @@ def main(argv=None):
     print(f"firings = {result.firings}")
     print(f"pulses = {result.pulses}")
     print(f"miscounts = {miscounts}")
+    if result.delays:
+        print(f"pulse_delay_ns = {max(result.delays) * 1e9:.4f}")
     return 0
 
 

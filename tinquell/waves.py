@@ -1,6 +1,7 @@
 """Waveform files written by ngspice's wrdata, and edge times read from them."""
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -13,6 +14,7 @@ def read(path, required=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays keyed by vector name, with the scale under 'time'.
+    A node voltage v(x.y.name) is keyed by its last name.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -20,7 +22,7 @@ def read(path, required=()):
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two samples")
-    names = lines[0].split()
+    names = [short_name(name) for name in lines[0].split()]
     if not names or names[0] != "time":
         raise WaveformError(f"{path}: the header does not start with 'time'")
     if len(set(names)) != len(names):
@@ -44,6 +46,11 @@ def read(path, required=()):
     if missing:
         raise WaveformError(f"{path}: no vector {', '.join(missing)}")
     return waves
+
+
+def short_name(vector):
+    match = re.fullmatch(r"v\((?:.*\.)?([^.()]+)\)", vector)
+    return match.group(1) if match else vector
 
 
 def crossings(time, values, level, edge="rise"):

@@ -1,0 +1,39 @@
+* Link: eight on-off keyed symbols of 100 ns, three photons for a one
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/rig.spice
+.include $ROOT/benches/counter.spice
+
+* supplies and pins
+Vh vddh 0 pwl(0 0 5n {vddh})
+Vl vddl 0 pwl(0 0 5n {vdd})
+Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
+Vcode code 0 0
+
+* symbols 10110010, the first window from 30 ns
+Vtrig trig 0 pwl(0 0
++ 50n 0 50.1n {vdd} 50.3n {vdd} 50.4n 0 75n 0 75.1n {vdd} 75.3n {vdd} 75.4n 0 100n 0 100.1n {vdd} 100.3n {vdd} 100.4n 0
++ 250n 0 250.1n {vdd} 250.3n {vdd} 250.4n 0 275n 0 275.1n {vdd} 275.3n {vdd} 275.4n 0 300n 0 300.1n {vdd} 300.3n {vdd} 300.4n 0
++ 350n 0 350.1n {vdd} 350.3n {vdd} 350.4n 0 375n 0 375.1n {vdd} 375.3n {vdd} 375.4n 0 400n 0 400.1n {vdd} 400.3n {vdd} 400.4n 0
++ 650n 0 650.1n {vdd} 650.3n {vdd} 650.4n 0 675n 0 675.1n {vdd} 675.3n {vdd} 675.4n 0 700n 0 700.1n {vdd} 700.3n {vdd} 700.4n 0)
+
+Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
+
+* counter: 200 MHz, windows of 20 clocks, threshold 2
+Vclk clk 0 pulse(0 {vdd} 1.3n 100p 100p 2.4n 5n)
+Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+Xcounter clk rst_n pulse 0 0 0 vddl 0 vddl 0 0 0 0 0 0 0 0 vddl 0
++ c0 c1 c2 c3 c4 c5 c6 c7 bit valid counter
+
+.save v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
+.tran 20p 840n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
+.endc
+.end

@@ -1,0 +1,103 @@
+// Symbol-window photon counter for the Tinquell channel.
+// PULSE edges can come faster than clk, so they advance a 3-bit Gray counter
+// clocked by pulse itself. The clk domain samples it through two flip-flops,
+// adds the difference since the last clock to a count that saturates at 255,
+// and after `window` clocks (0 means 256) registers count, bit = count >= threshold
+// and a one-clock valid.
+
+`timescale 1ns / 1ps
+
+module counter (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pulse,
+    input  logic [7:0] window,
+    input  logic [7:0] threshold,
+    output logic [7:0] count,
+    output logic       \bit ,
+    output logic       valid
+);
+
+    // reset, asserted at once and released on clk
+    logic reset_meta, reset_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
+    // pulse domain
+    // The Gray counter is released by the clk-domain reset, because pulse is no
+    // free-running clock to synchronise a release with. It keeps no binary copy,
+    // so an edge at the release can flip only bit 0 and is either counted or lost.
+    logic [2:0] pulse_gray, pulse_binary, pulse_next;
+
+    assign pulse_binary = {pulse_gray[2],
+                           pulse_gray[2] ^ pulse_gray[1],
+                           pulse_gray[2] ^ pulse_gray[1] ^ pulse_gray[0]};
+    assign pulse_next   = pulse_binary + 3'd1;
+
+    always_ff @(posedge pulse or negedge reset_sync_n) begin
+        if (!reset_sync_n) pulse_gray <= 3'd0;
+        else               pulse_gray <= pulse_next ^ (pulse_next >> 1);
+    end
+
+    // synchroniser
+    logic [2:0] gray_meta, gray_sync;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            gray_meta <= 3'd0;
+            gray_sync <= 3'd0;
+        end else begin
+            gray_meta <= pulse_gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    // difference since the last clock
+    logic [2:0] binary_now, binary_last, increment;
+
+    assign binary_now = {gray_sync[2],
+                         gray_sync[2] ^ gray_sync[1],
+                         gray_sync[2] ^ gray_sync[1] ^ gray_sync[0]};
+    assign increment  = binary_now - binary_last;
+
+    // saturating count and window
+    logic [7:0] total, clocks;
+    logic [8:0] sum;
+    logic [7:0] total_next;
+
+    assign sum        = {1'b0, total} + {6'd0, increment};
+    assign total_next = sum[8] ? 8'd255 : sum[7:0];
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            binary_last <= 3'd0;
+            total       <= 8'd0;
+            clocks      <= 8'd0;
+            count       <= 8'd0;
+            \bit        <= 1'b0;
+            valid       <= 1'b0;
+        end else begin
+            binary_last <= binary_now;
+            if (clocks == window - 8'd1) begin
+                clocks <= 8'd0;
+                total  <= 8'd0;
+                count  <= total_next;
+                \bit   <= (total_next >= threshold);
+                valid  <= 1'b1;
+            end else begin
+                clocks <= clocks + 8'd1;
+                total  <= total_next;
+                valid  <= 1'b0;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,69 @@
+* Tinquell lv control: reset request, one-shot, ARMED latch and PULSE gate
+
+.subckt control_inv a y vddl vss wn=0.5u wp=1u
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmp y a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends control_inv
+
+.subckt control_nand2 a b y vddl vss wn=1u wp=1u
+xmna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmpa y a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+xmpb y b vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends control_nand2
+
+.subckt control_nand3 a b c y vddl vss wn=1.5u wp=1u
+xmna y a mid1 vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmpa y a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+xmpb y b vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+xmpc y c vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends control_nand3
+
+.subckt control DONE DET EN RST PULSE VDDL VSS
+
+* done inverted for the end of reset
+xdoneb DONE doneb VDDL VSS control_inv wn=0.5u wp=1u $ drives the clear and arming gates, about 5 fF
+
+* reset request, setb = not (EN and ready and (DONE or not ARMED))
+xmsn1 setb EN sn1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three-high stack, 3x the unit width
+xmsn2 sn1 ready sn2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three-high stack, 3x the unit width
+xmsn3 sn2 DONE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ DONE leg of the stack, 3x the unit width
+xmsn4 sn2 armedb VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ arming leg, same as the DONE leg
+xmsp1 setb EN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up, unit width
+xmsp2 setb ready VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up, unit width
+xmsp3 setb DONE sp1 VDDL sg13_lv_pmos w=2u l=0.13u ng=1 $ two-high stack, 2x the unit width
+xmsp4 sp1 armedb VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 $ two-high stack, 2x the unit width
+
+* end of reset, W_RST elapsed and DONE low
+xclr timed doneb clrb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
+
+* RST latch
+xlatchq setb qb q VDDL VSS control_nand2 wn=1u wp=1u $ drives the other half only
+xlatchqb clrb q qb VDDL VSS control_nand2 wn=1u wp=1.5u $ also drives the output inverter, about 5 fF
+xrst qb RST VDDL VSS control_inv wn=1.5u wp=3u $ drives the timer switches (10 fF) and the reset shifter input
+
+* W_RST timer
+* The node is precharged fast and discharged through rppd, so W_RST follows the
+* passives more than the transistors. The slow RC ramp is squared up by three
+* inverters. ready is taken from the second one, so the request is blocked one
+* stage before the clear acts, and re-enabled on recovery without the third.
+xmtp timer RST VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=1 $ recharges the 45 fF node within 0.1 ns at slow, for the 0.3 ns recovery
+xmtn tail RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ on-resistance about 1.5 kOhm, under 5% of the rppd
+xrtimer timer tail VSS rppd w=0.5u l=73u $ about 38 kOhm, sets W_RST near 2.5 ns at slow
+xctimer timer VSS cap_cmim w=5u l=5u $ 37.5 fF, most of the timer node
+xtimer1 timer timer1 VDDL VSS control_inv wn=0.5u wp=1.5u $ sees the slow ramp, kept small so its crowbar is small
+xready timer1 ready VDDL VSS control_inv wn=1u wp=2u $ drives the request and the third inverter, about 6 fF
+xtimed ready timed VDDL VSS control_inv wn=1u wp=2u $ drives the clear and the arming gate, 5 fF
+
+* ARMED latch, set at the end of a reset with EN high, cleared while EN is low
+xarm timed doneb EN armb VDDL VSS control_nand3 wn=1.5u wp=1u $ three-high stack, 3x the unit width
+xarmed armb armedb armed VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the pulse gate
+xarmedb armed EN armedb VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the request
+
+* PULSE gate
+xpulseb DET armed pulseb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
+xpulse pulseb PULSE VDDL VSS control_inv wn=1u wp=2u $ counter input bridge, a few fF
+
+.ends control

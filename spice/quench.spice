@@ -1,0 +1,16 @@
+* Tinquell quench
+.subckt quench CATH DETB_H RST_H VBL VDDH VSS
+
+* passive load
+XMLOAD CATH VBL VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1 $ a few uA with the gate at VDDL
+
+* quench gate, QON = DET_H and not RST_H
+XMNORP1 NORMID RST_H VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ held on while armed, 2x the output PMOS
+XMNORP2 QON DETB_H NORMID VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ QON rise into 20 fF in 0.1 ns
+XMNORN1 QON DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ clear only, no timing
+XMNORN2 QON RST_H VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ QON fall ahead of the reset PMOS
+
+* active quench
+XMQ CATH QON VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ 2 mA at VDDH, beats the avalanche current
+
+.ends quench
