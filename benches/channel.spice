@@ -14,8 +14,8 @@ Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
 Vcode code 0 0
 
 * two photons, the second one spacing after the first
-Vtrig trig 0 pwl(0 0 {first} 0 {first+0.1n} {vdd} {first+0.3n} {vdd} {first+0.4n} 0
-+ {first+spacing} 0 {first+spacing+0.1n} {vdd} {first+spacing+0.3n} {vdd} {first+spacing+0.4n} 0)
+Vtrig trig 0 pwl(0 0 {first} 0 {first+0.05n} {vdd} {first+0.1n} {vdd} {first+0.15n} 0
++ {first+spacing} 0 {first+spacing+0.05n} {vdd} {first+spacing+0.1n} {vdd} {first+spacing+0.15n} 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 

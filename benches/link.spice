@@ -12,10 +12,10 @@ Vcode code 0 0
 
 * symbols 10110010, the first window from 30 ns
 Vtrig trig 0 pwl(0 0
-+ 50n 0 50.1n {vdd} 50.3n {vdd} 50.4n 0 75n 0 75.1n {vdd} 75.3n {vdd} 75.4n 0 100n 0 100.1n {vdd} 100.3n {vdd} 100.4n 0
-+ 250n 0 250.1n {vdd} 250.3n {vdd} 250.4n 0 275n 0 275.1n {vdd} 275.3n {vdd} 275.4n 0 300n 0 300.1n {vdd} 300.3n {vdd} 300.4n 0
-+ 350n 0 350.1n {vdd} 350.3n {vdd} 350.4n 0 375n 0 375.1n {vdd} 375.3n {vdd} 375.4n 0 400n 0 400.1n {vdd} 400.3n {vdd} 400.4n 0
-+ 650n 0 650.1n {vdd} 650.3n {vdd} 650.4n 0 675n 0 675.1n {vdd} 675.3n {vdd} 675.4n 0 700n 0 700.1n {vdd} 700.3n {vdd} 700.4n 0)
++ 50n 0 50.05n {vdd} 50.1n {vdd} 50.15n 0 75n 0 75.05n {vdd} 75.1n {vdd} 75.15n 0 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0
++ 250n 0 250.05n {vdd} 250.1n {vdd} 250.15n 0 275n 0 275.05n {vdd} 275.1n {vdd} 275.15n 0 300n 0 300.05n {vdd} 300.1n {vdd} 300.15n 0
++ 350n 0 350.05n {vdd} 350.1n {vdd} 350.15n 0 375n 0 375.05n {vdd} 375.1n {vdd} 375.15n 0 400n 0 400.05n {vdd} 400.1n {vdd} 400.15n 0
++ 650n 0 650.05n {vdd} 650.1n {vdd} 650.15n 0 675n 0 675.05n {vdd} 675.1n {vdd} 675.15n 0 700n 0 700.05n {vdd} 700.1n {vdd} 700.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 

@@ -3,7 +3,7 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-* supplies, one source for each hv block
+* supplies, and an ammeter for each hv block
 Vh vddh 0 pwl(0 0 5n {vddh})
 Vhq vddh vddhq 0
 Vhs vddh vddhs 0
@@ -13,7 +13,7 @@ Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
 Vcode code 0 0
 
 * photons every 100 ns from 100 ns
-Vtrig trig 0 pulse(0 {vdd} 100n 0.1n 0.1n 0.2n 100n 11)
+Vtrig trig 0 pulse(0 {vdd} 100n 50p 50p 50p 100n 11)
 
 Xrig vddhq vddhs vddhr vddl trig en code code code code pulse fired cath rig
 
@@ -34,9 +34,9 @@ let fired_hi = v(fired) gt 0.5
 let n = length(fired_hi)
 let counts = mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1)
 let avg_uw = -(charge_h * supply_h + charge_l * supply_l) / 1e-6 * 1e6
-let quench_pc = -charge_hq / counts * 1e12
-let sense_pc = -charge_hs / counts * 1e12
-let reset_pc = -charge_hr / counts * 1e12
+let quench_pc = charge_hq / counts * 1e12
+let sense_pc = charge_hs / counts * 1e12
+let reset_pc = charge_hr / counts * 1e12
 let vddl_pc = -charge_l / counts * 1e12
 echo "counts = $&counts"
 echo "avg_uw = $&avg_uw"

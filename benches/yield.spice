@@ -10,9 +10,9 @@ Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
 Vcode code 0 0
 
 * photons
-Vtrig trig 0 pwl(0 0 40n 0 40.1n {vdd} 40.3n {vdd} 40.4n 0
-+ 70n 0 70.1n {vdd} 70.3n {vdd} 70.4n 0
-+ 100n 0 100.1n {vdd} 100.3n {vdd} 100.4n 0)
+Vtrig trig 0 pwl(0 0 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0
++ 70n 0 70.05n {vdd} 70.1n {vdd} 70.15n 0
++ 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 

@@ -49,7 +49,7 @@ xrst qb RST VDDL VSS control_inv wn=1.5u wp=3u $ drives the timer switches (10 f
 * passives more than the transistors. The slow RC ramp is squared up by three
 * inverters. ready is taken from the second one, so the request is blocked one
 * stage before the clear acts, and re-enabled on recovery without the third.
-xmtp timer RST VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=1 $ recharges the 45 fF node within 0.1 ns at slow, for the 0.3 ns recovery
+xmtp timer RST VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=1 $ recharges the 45 fF node within 0.1 ns at slow for the 0.3 ns recovery, 1.2/2.4 row rises into 20 fF in 68 ps (tables/inverter_lv_slow.csv)
 xmtn tail RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ on-resistance about 1.5 kOhm, under 5% of the rppd
 xrtimer timer tail VSS rppd w=0.5u l=73u $ about 38 kOhm, sets W_RST near 2.5 ns at slow
 xctimer timer VSS cap_cmim w=5u l=5u $ 37.5 fF, most of the timer node

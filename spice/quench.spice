@@ -6,11 +6,11 @@ XMLOAD CATH VBL VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1 $ a few uA with the gate
 
 * quench gate, QON = DET_H and not RST_H
 XMNORP1 NORMID RST_H VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ held on while armed, 2x the output PMOS
-XMNORP2 QON DETB_H NORMID VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ QON rise into 20 fF in 0.1 ns
+XMNORP2 QON DETB_H NORMID VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ QON rise into 20 fF in about 0.15 ns, as a 1.5u PMOS (tables/inverter_hv_tt.csv)
 XMNORN1 QON DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ clear only, no timing
 XMNORN2 QON RST_H VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ QON fall ahead of the reset PMOS
 
 * active quench
-XMQ CATH QON VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ 2 mA at VDDH, beats the avalanche current
+XMQ CATH QON VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ 2 mA at VDDH, beats the avalanche current, 2.4 mA with a 3.3 V gate at tt (tables/gmid_hv_nmos_tt.csv)
 
 .ends quench

@@ -5,7 +5,7 @@
 XIN latch DETB D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, drives one gate
 XIP latch DETD D VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XAN QB latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XAP QB latch VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS for equal edges
+XAP QB latch VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS for equal edges, 34 ps fall and 32 ps rise into 2 fF at tt (tables/inverter_lv_tt.csv)
 XBN Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives the mirror's bit inverter
 XBP Q QB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS
 XFN latch DETD Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
@@ -41,7 +41,7 @@ XNE ILSB DONE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 2 kOhm, 0.5 nA off at f
 * both thresholds with process and temperature at the slow and fast corners. T1 is wide so that
 * its output lags the ramp by under 1 ns, which would otherwise add to the short hold-offs.
 XT1N t1 ILSB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ lags the code-15 ramp by about 0.5 ns
-XT1P t1 ILSB VDDL VDDL sg13_lv_pmos w=1.6u l=0.5u ng=1 $ 0.8x the NMOS, sets V_M
+XT1P t1 ILSB VDDL VDDL sg13_lv_pmos w=1.6u l=0.5u ng=1 $ 0.8x the NMOS, sets V_M at 0.455 V at tt (tables/gmid_lv_nmos_tt.csv, gmid_lv_pmos_tt.csv)
 XT2N rh t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XT2P rh t1 VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS
 
@@ -61,7 +61,7 @@ XZ7 nz qb3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XDP d1 detb VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small next to the resistor
 XDR d1 dly VSS rppd w=0.5e-6 l=14e-6 $ about 8 kOhm, RC about 0.25 ns at tt
 XDC dly VSS cap_cmim w=4.5u l=4.5u $ about 30 fF
-XDN dly detb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ empties 30 fF in 50 ps
+XDN dly detb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ empties 30 fF in about 0.12 ns (tables/inverter_lv_tt.csv), well inside the DET-low time
 XDIN dlyb dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XDIP dlyb dly VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS
 XZD1 zd nz VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR of nz and dlyb, minimum

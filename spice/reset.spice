@@ -12,20 +12,20 @@ XMI4P RSTN4 RSTN3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, abou
 XMI4N RSTN4 RSTN3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
 
 * set pulse on the rising edge
-XMSPA SETMID RSTN1 VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns
-XMSPB SETP RSTN4 SETMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns
+XMSPA SETMID RSTN1 VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
+XMSPB SETP RSTN4 SETMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
 XMSNA SETP RSTN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
 XMSNB SETP RSTN4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
 
 * reset pulse on the falling edge
-XMRPA RESMID RST VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns
-XMRPB RESP RSTN3 RESMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns
+XMRPA RESMID RST VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
+XMRPB RESP RSTN3 RESMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
 XMRNA RESP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
 XMRNB RESP RSTN3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
 
 * hv pull-downs
-XMSET SETB SETP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up
-XMRES RESB RESP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up
+XMSET SETB SETP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
+XMRES RESB RESP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
 
 * current-limited pull-ups
 XMPS SETB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ about 20 uA, only during a pulse
@@ -53,7 +53,7 @@ XMD1N PD1 RST_H VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ first of three, adds t
 XMD2P PD2 PD1 VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ taper of 3
 XMD2N PD2 PD1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ taper of 3
 XMD3P PGATE PD2 VDDH VDDH sg13_hv_pmos w=10u l=0.5u ng=2 $ turns the reset PMOS off
-XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 130 fF gate in 0.1 ns
+XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 130 fF gate in about 0.14 ns (tables/inverter_hv_tt.csv)
 
 * hold PMOS driver
 XMH1P HD1 PD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ delay stage into 10 fF
