@@ -7,21 +7,23 @@
 * supplies and pins
 Vh vddh 0 pwl(0 0 5n {vddh})
 Vl vddl 0 pwl(0 0 5n {vdd})
-Vcode code 0 0
 
-* EN: armed at 15 ns, low from 30 to 60 ns, toggled inside the hold-off of the photon at 100 ns
-Ven en 0 pwl(0 0 15n 0 15.05n {vdd} 15.1n {vdd} 15.15n 0 60n 0 60.1n {vdd}
-+ 101n {vdd} 101.1n 0 106n 0 106.1n {vdd})
+* code 15 around the EN toggle, code 0 elsewhere
+Vcode code 0 pwl(0 0 70n 0 70.1n {vdd} 135n {vdd} 135.1n 0)
 
-* photons: one while EN is low, one in the EN toggle, then pairs 2 to 20 ns apart
+* EN: armed at 15 ns, low from 30 to 60 ns, toggled inside the code-15 hold-off of the photon at 100 ns
+Ven en 0 pwl(0 0 15n 0 15.1n {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd}
++ 120n {vdd} 120.1n 0 126n 0 126.1n {vdd})
+
+* photons: one at power-up, one while EN is low, one before the EN toggle, then pairs 2 to 20 ns apart
 Vtrig trig 0 pwl(0 0
-+ 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0 130n 0 130.05n {vdd} 130.1n {vdd} 130.15n 0
-+ 132n 0 132.05n {vdd} 132.1n {vdd} 132.15n 0 180n 0 180.05n {vdd} 180.1n {vdd} 180.15n 0 183n 0 183.05n {vdd} 183.1n {vdd} 183.15n 0
-+ 230n 0 230.05n {vdd} 230.1n {vdd} 230.15n 0 234n 0 234.05n {vdd} 234.1n {vdd} 234.15n 0 280n 0 280.05n {vdd} 280.1n {vdd} 280.15n 0
-+ 285n 0 285.05n {vdd} 285.1n {vdd} 285.15n 0 330n 0 330.05n {vdd} 330.1n {vdd} 330.15n 0 336n 0 336.05n {vdd} 336.1n {vdd} 336.15n 0
-+ 380n 0 380.05n {vdd} 380.1n {vdd} 380.15n 0 388n 0 388.05n {vdd} 388.1n {vdd} 388.15n 0 430n 0 430.05n {vdd} 430.1n {vdd} 430.15n 0
-+ 440n 0 440.05n {vdd} 440.1n {vdd} 440.15n 0 480n 0 480.05n {vdd} 480.1n {vdd} 480.15n 0 493n 0 493.05n {vdd} 493.1n {vdd} 493.15n 0
-+ 530n 0 530.05n {vdd} 530.1n {vdd} 530.15n 0 550n 0 550.05n {vdd} 550.1n {vdd} 550.15n 0)
++ 10n 0 10.05n {vdd} 10.1n {vdd} 10.15n 0 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0
++ 160n 0 160.05n {vdd} 160.1n {vdd} 160.15n 0 162n 0 162.05n {vdd} 162.1n {vdd} 162.15n 0 210n 0 210.05n {vdd} 210.1n {vdd} 210.15n 0
++ 213n 0 213.05n {vdd} 213.1n {vdd} 213.15n 0 260n 0 260.05n {vdd} 260.1n {vdd} 260.15n 0 264n 0 264.05n {vdd} 264.1n {vdd} 264.15n 0
++ 310n 0 310.05n {vdd} 310.1n {vdd} 310.15n 0 315n 0 315.05n {vdd} 315.1n {vdd} 315.15n 0 360n 0 360.05n {vdd} 360.1n {vdd} 360.15n 0
++ 366n 0 366.05n {vdd} 366.1n {vdd} 366.15n 0 410n 0 410.05n {vdd} 410.1n {vdd} 410.15n 0 418n 0 418.05n {vdd} 418.1n {vdd} 418.15n 0
++ 460n 0 460.05n {vdd} 460.1n {vdd} 460.15n 0 470n 0 470.05n {vdd} 470.1n {vdd} 470.15n 0 510n 0 510.05n {vdd} 510.1n {vdd} 510.15n 0
++ 523n 0 523.05n {vdd} 523.1n {vdd} 523.15n 0 560n 0 560.05n {vdd} 560.1n {vdd} 560.15n 0 580n 0 580.05n {vdd} 580.1n {vdd} 580.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 

@@ -36,8 +36,13 @@ xmsp2 setb ready VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 $ single pull-up, unit
 xmsp3 setb DONE sp1 VDDL sg13_lv_pmos w=2u l=0.13u ng=1 $ two-high stack, 2x the unit width
 xmsp4 sp1 armedb VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 $ two-high stack, 2x the unit width
 
-* end of reset, W_RST elapsed and DONE low
-xclr timed doneb clrb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
+* end of reset, W_RST elapsed and DONE and DET low
+* DET is in the condition because a reset with DONE already low (the arming reset, or
+* any code above 0) can run out its W_RST before the clear has reached DET, at slow.
+* ARMED would then rise under a high DET and give a PULSE with no photon.
+xdetb DET detb VDDL VSS control_inv wn=0.5u wp=1u $ minimum load on DET
+xclr timed doneb detb clrb VDDL VSS control_nand3 wn=1.5u wp=1u $ three-high stack, 3x the unit width
+xclrn clrb clr VDDL VSS control_inv wn=0.5u wp=1u $ drives the arming gate only
 
 * RST latch
 xlatchq setb qb q VDDL VSS control_nand2 wn=1u wp=1u $ drives the other half only
@@ -58,7 +63,7 @@ xready timer1 ready VDDL VSS control_inv wn=1u wp=2u $ drives the request and th
 xtimed ready timed VDDL VSS control_inv wn=1u wp=2u $ drives the clear and the arming gate, 5 fF
 
 * ARMED latch, set at the end of a reset with EN high, cleared while EN is low
-xarm timed doneb EN armb VDDL VSS control_nand3 wn=1.5u wp=1u $ three-high stack, 3x the unit width
+xarm clr EN armb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
 xarmed armb armedb armed VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the pulse gate
 xarmedb armed EN armedb VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the request
 

@@ -27,6 +27,14 @@ XMRNB RESP RSTN3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
 XMSET SETB SETP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
 XMRES RESB RESP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
 
+* level clear
+* The edge pulses leave the latch in whatever state it powered up in. While RST is low
+* and the latch is still set, this stack pulls RESB down until Q falls, so a latch that
+* powers up set cannot hold the reset PMOS on (and an avalanche with it) until the first
+* RST edge. It draws nothing once the latch is clear.
+XMLCA RESB RSTN1 LCMID VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ RST low, about 2x the 20 uA pull-up through the stack
+XMLCB LCMID Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ only while Q is high, full hv gate drive
+
 * current-limited pull-ups
 XMPS SETB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ about 20 uA, only during a pulse
 XMPR RESB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ about 20 uA, only during a pulse
