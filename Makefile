@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest signoff tables clean
+.PHONY: all build run test pytest pending signoff tables clean
 
 all: build
 
@@ -31,8 +31,11 @@ pytest:
 signoff: build
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 
-test: pytest signoff
-	@echo "open items (signoff/pending):"; cat signoff/pending
+# open items first, so that they show whatever signoff says
+pending:
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
+
+test: pytest pending signoff
 
 clean:
 	rm -rf build
