@@ -77,7 +77,8 @@ while step < 9
   let n = length(fired_hi)
   let fires = mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1)
   let pulses = mean((pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5) * (n - 1)
-  let good = (fires eq 2) & (pulses eq 2)
+  * the counts are means times lengths, so compare them with a margin
+  let good = (abs(fires - 2) lt 0.5) & (abs(pulses - 2) lt 0.5)
   set good = "$&good"
   echo "bisection at $trial: $&fires firings, $&pulses pulses"
   destroy all
@@ -122,7 +123,7 @@ while $trial le $window_stop
   let fires = mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1)
   let pulses = mean((pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5) * (n - 1)
   let armed_end = armed_hi[n-1]
-  let failed = (fires ne pulses) | (armed_end eq 0)
+  let failed = (abs(fires - pulses) gt 0.5) | (armed_end lt 0.5)
   let points = $points + 1
   let failures = $failures + failed
   if failed eq 1
