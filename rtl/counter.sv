@@ -18,6 +18,10 @@ module counter (
     output logic       valid
 );
 
+    function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
+        gray_to_binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+    endfunction
+
     // reset, asserted at once and released on clk
     logic reset_meta, reset_sync_n;
 
@@ -37,9 +41,7 @@ module counter (
     // so an edge at the release can flip only bit 0 and is either counted or lost.
     logic [2:0] pulse_gray, pulse_binary, pulse_next;
 
-    assign pulse_binary = {pulse_gray[2],
-                           pulse_gray[2] ^ pulse_gray[1],
-                           pulse_gray[2] ^ pulse_gray[1] ^ pulse_gray[0]};
+    assign pulse_binary = gray_to_binary(pulse_gray);
     assign pulse_next   = pulse_binary + 3'd1;
 
     always_ff @(posedge pulse or negedge reset_sync_n) begin
@@ -63,9 +65,7 @@ module counter (
     // difference since the last clock
     logic [2:0] binary_now, binary_last, increment;
 
-    assign binary_now = {gray_sync[2],
-                         gray_sync[2] ^ gray_sync[1],
-                         gray_sync[2] ^ gray_sync[1] ^ gray_sync[0]};
+    assign binary_now = gray_to_binary(gray_sync);
     assign increment  = binary_now - binary_last;
 
     // saturating count and window

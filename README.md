@@ -52,7 +52,38 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the schematic: the blocks as SPICE subcircuits with estimated wire loads, no layout drawn or extracted yet. The rows are those of the specification and of the design review, from the last whole run of `make test` (`signoff run signoff/tinquell.toml`, in a fresh clone, 498 s on 8 cores). The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs).
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.63 ns | 0.75 ns | 0.59 ns | frontend |
+| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.42 ns | 1.70 ns | 1.30 ns | frontend |
+| Dead time at code 0 | at most 16 ns | 3.36 ns | 4.53 ns | 2.66 ns | channel |
+| Hold-off at code 1 | 1200 to 2000 ns | 1589 ns | 1713 ns | 1475 ns | holdoff |
+| Hold-off at code 2 | 600 to 1000 ns | 795.6 ns | 858.0 ns | 738.2 ns | holdoff |
+| Hold-off at code 15 | 80 to 133.3 ns | 107.2 ns | 116.1 ns | 100.0 ns | holdoff |
+| Low-voltage yield, miscounts over 30 mismatch samples | 0 | | 0 in every sample | | yield |
+| Average power, code 0, 10 Mcps | at most 150 uW | 90.5 uW | | | power |
+| Counting from a supply ramp, miscounts | 0 | 0 | 0 | 0 | count |
+| Link, eight OOK symbols, errors | 0 | 0 | | | link |
+| Reset-window sweep, failing points | 0 | 0 of 19 | 0 of 20 | 0 of 18 | channel |
+| Quench margin at code 0 | at least 0.5 ns | 1.99 ns | 2.94 ns | 1.52 ns | channel |
+
+Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run). The model's agreement row, the two stretch rows that come from the model and the counter's bench and flow rows are not measured yet, because those parts are not built; they stand in `signoff/pending`.
+
+The same run printed these figures of the front end, which no locked row holds:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Sense trip, trigger to DET_H | 0.50 ns | 0.62 ns | 0.46 ns |
+| Sense trip point, cathode fall with the cathode pulled at 77 mV/ns | 411 mV | 381 mV | 462 mV |
+| Trigger to DET (lv) | 0.65 ns | 0.82 ns | 0.58 ns |
+| RST to RST_H, rising and falling | 0.73 and 0.79 ns | 0.93 and 0.94 ns | 0.64 and 0.73 ns |
+| Code-0 delay, DET to DONE | 0.79 ns | 1.27 ns | 0.56 ns |
+| W_RST | 1.76 ns | 2.57 ns | 1.35 ns |
+| Largest voltage across an hv device | 3.56 V | 3.62 V | 3.86 V |
+
+At slow the quench time is 0.75 ns and the sense trips on a 381 mV fall, inside the 0.3 to 0.5 V window of the sense budget. With the cathode pulled much more slowly (19 mV/ns, a scratch run outside CI) the slow trip point was 0.28 V, just under the window. The largest voltage across an hv device passes the kit's 3.3 V rating at every corner: 3.56 V at tt, where internal nodes overshoot the rails, and 3.86 V at fast, where VDDH itself is 3.6 V. Which devices these are is not tabulated yet. At tt and code 0 at 10 Mcps, each count draws 1.90 pC from VDDH in the reset block, 0.48 pC in the sense and 0.10 pC in the quench, and 0.73 pC from VDDL (power bench, static draw included).
 
 ## Sign-off
 
