@@ -61,10 +61,11 @@ def tally(time, trigger, fired, pulse, vdd, armed=None):
     ends = np.append(firings[1:], np.inf)
     for start, end in zip(firings, ends):
         expected = 1 if waves.value_at(time, armed, start) > vdd / 2 else 0
-        got = int(np.count_nonzero((pulses >= start) & (pulses < end)))
+        inside = pulses[(pulses >= start) & (pulses < end)]
+        got = len(inside)
         result.expected += expected
         if got:
-            result.delays.append(float(pulses[(pulses >= start) & (pulses < end)][0] - start))
+            result.delays.append(float(inside[0] - start))
         if got != expected:
             result.wrong += abs(got - expected)
             result.notes.append(f"firing at {start * 1e9:.2f} ns gave {got} pulses, {expected} expected")
