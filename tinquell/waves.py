@@ -10,11 +10,12 @@ class WaveformError(Exception):
     """A waveform file is missing, garbled or lacks a signal."""
 
 
-def read(path, required=()):
+def read(path, required=(), full_names=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays keyed by vector name, with the scale under 'time'.
-    A node voltage v(x.y.name) is keyed by its last name.
+    A node voltage v(x.y.name) is keyed by its last name, or with full_names by the
+    whole lower-case path x.y.name.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -22,7 +23,8 @@ def read(path, required=()):
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two samples")
-    names = [short_name(name) for name in lines[0].split()]
+    naming = full_name if full_names else short_name
+    names = [naming(name) for name in lines[0].split()]
     if not names or names[0] != "time":
         raise WaveformError(f"{path}: the header does not start with 'time'")
     if len(set(names)) != len(names):
@@ -51,6 +53,11 @@ def read(path, required=()):
 def short_name(vector):
     match = re.fullmatch(r"v\((?:.*\.)?([^.()]+)\)", vector)
     return match.group(1) if match else vector
+
+
+def full_name(vector):
+    match = re.fullmatch(r"v\(([^()]+)\)", vector)
+    return (match.group(1) if match else vector).lower()
 
 
 def crossings(time, values, level, edge="rise"):

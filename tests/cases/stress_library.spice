@@ -1,0 +1,5 @@
+Stress test deck with its cell in the library
+
+X1 A B 0 half
+
+.end
