@@ -33,7 +33,7 @@ rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
 
 * device under test
-xramp det code0 code1 code2 code3 codeq0 codeq1 codeq2 codeq3 ilsb done vddl 0 ramp
+xramp det code0 code1 code2 code3 codeq0 codeq1 codeq2 codeq3 ilsb done iref vddl 0 ramp
 xmirror iref codeq0 codeq1 codeq2 codeq3 ilsb irep vddl 0 mirror
 
 * DONE into the control's request gate

@@ -25,7 +25,7 @@ Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Xcounter clk rst_n pulse 0 0 0 vddl 0 vddl 0 0 0 0 0 0 0 0 vddl 0
 + c0 c1 c2 c3 c4 c5 c6 c7 bit valid counter
 
-.save v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
+.save v(trig) v(fired) v(pulse) v(en) v(rst_n)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
 .tran 20p 840n
 
@@ -33,7 +33,7 @@ Xcounter clk rst_n pulse 0 0 0 vddl 0 vddl 0 0 0 0 0 0 0 0 vddl 0
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
+wrdata waves.txt v(trig) v(fired) v(pulse) v(en) v(rst_n)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
 .endc
 .end

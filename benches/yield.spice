@@ -16,13 +16,13 @@ Vtrig trig 0 pwl(0 0 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-.save v(trig) v(fired) v(pulse) v(xrig.xchan.xcontrol.armed)
+.save v(trig) v(fired) v(pulse) v(en)
 .tran 20p 130n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(trig) v(fired) v(pulse) v(xrig.xchan.xcontrol.armed)
+wrdata waves.txt v(trig) v(fired) v(pulse) v(en)
 .endc
 .end

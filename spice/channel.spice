@@ -10,7 +10,7 @@ Xsense CATH RST_H RSTB_H IREP DET_H DETB_H DET VDDH_SENSE VDDL VSS sense
 Xreset RST RST_H RSTB_H CATH VDDH_RESET VDDL VSS reset
 
 * hold-off
-Xramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE VDDL VSS ramp
+Xramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE IREF VDDL VSS ramp
 Xmirror IREF CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB IREP VDDL VSS mirror
 
 * control

@@ -12,7 +12,7 @@ XFN latch DETD Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XFP Q DETB latch VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 .ends ramp_latch
 
-.subckt ramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE VDDL VSS
+.subckt ramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE IREF VDDL VSS
 
 * DET buffers
 XB1N detb1 DET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one small gate on the DET pin
@@ -29,21 +29,52 @@ XL2 CODE2 CODEQ2 qb2 detd detb VDDL VSS ramp_latch
 XL3 CODE3 CODEQ3 qb3 detd detb VDDL VSS ramp_latch
 
 * ramp capacitor and discharge switch
-XCR ILSB VSS cap_cmim w=29.45u l=29.45u $ C_R V_M / I_LSB = 1600 ns at tt
+XCR ILSB VSS cap_cmim w=29.45u l=29.45u $ C_R V_TH / I_LSB = 1600 ns at tt
 XND ILSB detb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.35 kOhm on at slow, 2.5 nA off at ff, 85 C
 * Empty C_R from DONE on as well, so that a DET held high long after DONE does not leave C_R near
 * VDDL for a 2 ns DET-low gap. Keep this switch small because a hard discharge at DONE kicks the
 * mirror's gate line and stalls the simulator at ff.
 XNE ILSB DONE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 2 kOhm, 0.5 nA off at ff, 85 C
 
-* threshold detector
-* The ratio Wp/Wn = 0.8 puts V_M near 0.45 V, where its supply slope is balanced by the shift of
-* both thresholds with process and temperature at the slow and fast corners. T1 is wide so that
-* its output lags the ramp by under 1 ns, which would otherwise add to the short hold-offs.
-XT1N t1 ILSB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ lags the code-15 ramp by about 0.5 ns
-XT1P t1 ILSB VDDL VDDL sg13_lv_pmos w=1.6u l=0.5u ng=1 $ 0.8x the NMOS, sets V_M at 0.455 V at tt (tables/gmid_lv_nmos_tt.csv, gmid_lv_pmos_tt.csv)
-XT2N rh t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XT2P rh t1 VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 2x the NMOS
+* threshold divider
+* V_TH is 3/8 of VDDL, so that the hold-off follows the supply in the same way at every
+* process and temperature. Eight equal rhigh units keep the ratio free of the resistor corner.
+XV1 VDDL v1 VSS rhigh w=0.5u l=40u $ about 110 kOhm a unit, 1.4 uA through the chain at tt
+XV2 v1 v2 VSS rhigh w=0.5u l=40u
+XV3 v2 v3 VSS rhigh w=0.5u l=40u
+XV4 v3 v4 VSS rhigh w=0.5u l=40u
+XV5 v4 vth VSS rhigh w=0.5u l=40u
+XV6 vth v6 VSS rhigh w=0.5u l=40u
+XV7 v6 v7 VSS rhigh w=0.5u l=40u
+XV8 v7 VSS VSS rhigh w=0.5u l=40u
+
+* threshold inverters and their replica
+* T1 and T2 are headed PMOS-strong inverters whose header gate HG is set by the servo
+* below, so that the self-biased replica sits exactly at V_TH. Both share its ratios and
+* its header, so each switches at V_TH and the chain trips where the ramp crosses V_TH.
+XT1H h1 hg VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=1
+XT1P t1 ILSB h1 VDDL sg13_lv_pmos w=4u l=0.5u ng=1
+XT1N t1 ILSB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 4x the replica, near-threshold crowbar for a fast edge
+XRH hr hg VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XRP vm vm hr VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XRN vm vm VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XT2H h2 hg VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XT2P t2 t1 h2 VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XT2N t2 t1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* square-up into the DONE gate
+XT3N t3 t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT3P t3 t2 VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+XT4N rh t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XT4P rh t3 VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* header servo
+* A single-stage OTA on IREF with its pole on XAC, so the loop has one dominant pole.
+XAT tail IREF VDDL VDDL sg13_lv_pmos w=5.6u l=2u ng=8 $ 1 uA, copy of the reference diode
+XAM ar vm tail VDDL sg13_lv_pmos w=2u l=1u ng=2
+XAV hg vth tail VDDL sg13_lv_pmos w=2u l=1u ng=2
+XALR ar ar VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ long, HG sits 0.15 V above the diode, so output resistance sets the offset
+XALT hg ar VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XAC hg VSS cap_cmim w=14u l=14u $ 0.3 pF, dominant pole of the servo loop
 
 * code 0 detect
 XZ0 nz qb0 z1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 4-high stack, 2x minimum

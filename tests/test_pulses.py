@@ -14,9 +14,11 @@ def train(starts, width, high):
     return values
 
 
-def run(triggers, firings, outputs, armed=None):
+def run(triggers, firings, outputs, enable=None):
+    if enable is None:
+        enable = np.full_like(TIME, VDD)
     return pulses.tally(TIME, train(triggers, 0.3e-9, VDD), train(firings, 1.5e-9, 1.0),
-                        train(outputs, 4e-9, VDD), VDD, armed)
+                        train(outputs, 4e-9, VDD), VDD, enable)
 
 
 def test_one_pulse_per_avalanche():
@@ -53,15 +55,46 @@ def test_trigger_inside_dead_time_may_miss():
     assert result.miscounts == 0
 
 
-def test_disarmed_firing_gives_no_pulse():
-    armed = np.where(TIME < 30e-9, 0.0, VDD)
-    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], armed).miscounts == 0
-    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [11e-9, 51e-9], armed).miscounts == 1
+def test_disabled_firing_gives_no_pulse():
+    enable = np.where(TIME < 30e-9, 0.0, VDD)
+    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], enable).miscounts == 0
+    assert run([10e-9, 50e-9], [10.1e-9, 50.1e-9], [11e-9, 51e-9], enable).miscounts == 1
 
 
-def test_disarmed_trigger_that_does_not_fire_is_no_miss():
-    armed = np.where(TIME < 30e-9, 0.0, VDD)
-    assert run([10e-9, 20e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], armed).missed == 0
+def test_disabled_trigger_that_does_not_fire_is_no_miss():
+    enable = np.where(TIME < 30e-9, 0.0, VDD)
+    assert run([10e-9, 20e-9, 50e-9], [10.1e-9, 50.1e-9], [51e-9], enable).missed == 0
+
+
+def test_channel_that_never_arms_fails():
+    # PULSE stays low through three firings while EN is high
+    enable = np.where(TIME < 10e-9, 0.0, VDD)
+    result = run([40e-9, 70e-9, 100e-9], [40.1e-9, 70.1e-9, 100.1e-9], [], enable)
+    assert (result.firings, result.pulses, result.wrong, result.miscounts) == (3, 0, 3, 3)
+
+
+def test_photon_held_by_the_arming_reset_counts_once():
+    # EN rises at 20 ns; the photon at 25 ns is counted when the 20 ns reset ends
+    enable = np.where(TIME < 20e-9, 0.0, VDD)
+    assert run([25e-9], [25.1e-9], [41e-9], enable).miscounts == 0
+    assert run([25e-9], [25.1e-9], [], enable).wrong == 1
+    assert run([25e-9], [25.1e-9], [41e-9, 60e-9], enable).wrong == 1
+
+
+def test_trigger_after_enable_must_fire_once_settled():
+    enable = np.where(TIME < 20e-9, 0.0, VDD)
+    assert run([25e-9], [], [], enable).missed == 0
+    assert run([40e-9], [], [], enable).missed == 1
+
+
+@pytest.mark.parametrize("photon", [18.5e-9, 21.5e-9, 58.5e-9, 61.5e-9])
+def test_photon_near_an_enable_edge_is_an_error(photon):
+    enable = np.where((TIME < 20e-9) | (TIME >= 60e-9), 0.0, VDD)
+    with pytest.raises(pulses.StimulusError, match="EN edge"):
+        run([photon], [photon + 0.1e-9], [], enable)
+    # 3 ns away is allowed
+    shift = 1.5e-9 if photon in (21.5e-9, 61.5e-9) else -1.5e-9
+    run([photon + shift], [photon + shift + 0.1e-9], [], enable)
 
 
 def test_order_of_unequal_windows():
@@ -71,15 +104,58 @@ def test_order_of_unequal_windows():
     assert first.wrong == 2 and second.wrong == 2
 
 
+def write_waves(path, columns):
+    names = list(columns)
+    rows = [" " + " ".join(names)] + [" ".join(f"{x:.10e}" for x in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def test_cli_requires_firings(tmp_path, monkeypatch, capsys):
-    names = ["time", "trig", "fired", "pulse"]
-    columns = [TIME, train([10e-9], 0.3e-9, VDD), train([10.1e-9], 1.5e-9, 1.0), train([11e-9], 4e-9, VDD)]
-    rows = [" " + " ".join(names)] + [" ".join(f"{x:.10e}" for x in row) for row in zip(*columns)]
-    (tmp_path / "waves.txt").write_text("\n".join(rows) + "\n")
+    write_waves(tmp_path / "waves.txt", {"time": TIME, "v(trig)": train([10e-9], 0.3e-9, VDD),
+                                         "v(fired)": train([10.1e-9], 1.5e-9, 1.0),
+                                         "v(pulse)": train([11e-9], 4e-9, VDD),
+                                         "v(en)": np.full_like(TIME, VDD)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert pulses.main(["yield", "--firings", "3"]) == 0
     assert "miscounts = 2" in capsys.readouterr().out
+
+
+def test_cli_channel_never_armed(tmp_path, monkeypatch, capsys):
+    # ARMED and PULSE held low in a yield waveform must give a miscount for every firing
+    firings = [40.1e-9, 70.1e-9, 100.1e-9]
+    write_waves(tmp_path / "waves.txt", {"time": TIME, "v(trig)": train([40e-9, 70e-9, 100e-9], 0.3e-9, VDD),
+                                         "v(fired)": train(firings, 1.5e-9, 1.0),
+                                         "v(pulse)": np.zeros_like(TIME),
+                                         "v(xrig.xchan.xcontrol.armed)": np.zeros_like(TIME),
+                                         "v(en)": np.where(TIME < 15e-9, 0.0, VDD)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert pulses.main(["yield", "--firings", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "firings = 3" in out and "pulses = 0" in out and "miscounts = 3" in out
+
+
+def test_cli_without_enable_fails(tmp_path, monkeypatch, capsys):
+    write_waves(tmp_path / "waves.txt", {"time": TIME, "v(trig)": train([40e-9], 0.3e-9, VDD),
+                                         "v(fired)": train([40.1e-9], 1.5e-9, 1.0),
+                                         "v(pulse)": train([41e-9], 4e-9, VDD)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert pulses.main(["yield"]) == 1
+    assert "en" in capsys.readouterr().err
+
+
+def test_cli_photon_at_an_enable_edge_fails(tmp_path, monkeypatch, capsys):
+    write_waves(tmp_path / "waves.txt", {"time": TIME, "v(trig)": train([16e-9], 0.3e-9, VDD),
+                                         "v(fired)": train([16.1e-9], 1.5e-9, 1.0),
+                                         "v(pulse)": train([17e-9], 4e-9, VDD),
+                                         "v(en)": np.where(TIME < 15e-9, 0.0, VDD)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert pulses.main(["yield"]) == 1
+    captured = capsys.readouterr()
+    assert "EN edge" in captured.err and "miscounts" not in captured.out
 
 
 def test_cli_missing_file_fails(tmp_path, monkeypatch):

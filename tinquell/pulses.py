@@ -17,6 +17,14 @@ FIRE_WINDOW = 1e-9
 DEAD_TIME_LIMIT = 16e-9
 
 
+# no photon may come this close to an EN edge, since its expected count is then undefined, s
+EDGE_GUARD = 2e-9
+
+
+class StimulusError(Exception):
+    """The stimulus places a photon where its expected count is undefined."""
+
+
 @dataclass
 class Tally:
     triggers: int = 0
@@ -34,33 +42,43 @@ class Tally:
         return self.missed + self.wrong + self.stray
 
 
-def tally(time, trigger, fired, pulse, vdd, armed=None):
+def tally(time, trigger, fired, pulse, vdd, enable):
     """Match every SPAD firing with the PULSE edges up to the next firing.
 
-    A firing while ARMED must give exactly one pulse and a firing while disarmed none.
-    A trigger that finds the channel armed and comes at least the dead-time limit after
-    the last firing must fire the SPAD, or it counts as missed. A pulse before the first
-    firing is stray.
+    What each firing must give comes from the EN stimulus, never from the channel: a
+    firing while EN is high gives exactly one pulse (a photon held by the arming reset
+    is counted when the reset ends), and a firing while EN is low gives none. A trigger
+    while EN is high must fire the SPAD once the dead-time limit has passed since the
+    last firing and since EN rose, or it counts as missed. A pulse before the first
+    firing is stray. A trigger within EDGE_GUARD of an EN edge raises StimulusError.
     """
     time = np.asarray(time, dtype=float)
-    if armed is None:
-        armed = np.full_like(time, vdd)
     triggers = waves.crossings(time, trigger, vdd / 2, "rise")
     firings = waves.crossings(time, fired, 0.5, "rise")
     pulses = waves.crossings(time, pulse, vdd / 2, "rise")
+    rises = waves.crossings(time, enable, vdd / 2, "rise")
+    edges = np.sort(np.concatenate((rises, waves.crossings(time, enable, vdd / 2, "fall"))))
+    for when in triggers:
+        near = edges[np.abs(edges - when) < EDGE_GUARD]
+        if len(near):
+            raise StimulusError(f"the photon at {when * 1e9:.2f} ns is within "
+                                f"{EDGE_GUARD * 1e9:.0f} ns of the EN edge at {near[0] * 1e9:.2f} ns")
     result = Tally(triggers=len(triggers), firings=len(firings), pulses=len(pulses))
+
+    def enabled(when):
+        return waves.value_at(time, enable, when) > vdd / 2
 
     for when in triggers:
         fired_now = np.any((firings >= when) & (firings <= when + FIRE_WINDOW))
-        before = firings[firings < when]
-        long_after = len(before) == 0 or when - before[-1] >= DEAD_TIME_LIMIT
-        if not fired_now and long_after and waves.value_at(time, armed, when) > vdd / 2:
+        settled = [firings[firings < when], rises[rises < when]]
+        long_after = all(len(past) == 0 or when - past[-1] >= DEAD_TIME_LIMIT for past in settled)
+        if not fired_now and long_after and enabled(when):
             result.missed += 1
             result.notes.append(f"trigger at {when * 1e9:.2f} ns did not fire the SPAD")
 
     ends = np.append(firings[1:], np.inf)
     for start, end in zip(firings, ends):
-        expected = 1 if waves.value_at(time, armed, start) > vdd / 2 else 0
+        expected = 1 if enabled(start) else 0
         inside = pulses[(pulses >= start) & (pulses < end)]
         got = len(inside)
         result.expected += expected
@@ -132,13 +150,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    required = ("trig", "fired", "pulse") + (COUNTER if args.counter or args.pattern else ())
+    required = ("trig", "fired", "pulse", "en") + (COUNTER if args.counter or args.pattern else ())
     try:
         data = waves.read(folder / args.file, required=required)
     except waves.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    result = tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data.get("armed"))
+    try:
+        result = tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data["en"])
+    except StimulusError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for note in result.notes:
         print(f"{args.bench}: {note}")
     miscounts = result.miscounts
