@@ -136,7 +136,7 @@ if $failed = 0
   echo "w_rst_ns = $w_rst_ns"
   echo "recovery_ns = $recovery_ns"
   echo "late_done_rst_ns = $late_done_rst_ns"
-  echo "late_done_offset_ns = $late_offset_ns"
+  echo "late_done_ns = $late_offset_ns"
   echo "second_rst = $second_rst"
   echo "arming_rst = $arming_rst"
   echo "pulse_while_disarmed = $pulse_while_disarmed"
