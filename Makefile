@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean
+.PHONY: all build run test pytest pending signoff tables crossings clean
 
 all: build
 
@@ -33,9 +33,18 @@ signoff: build
 
 # open items first, so that they show whatever signoff says
 pending:
-	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "  none"
 
 test: pytest pending signoff
+
+# crossings of the specification's ranges, run once outside CI; the record goes to doc/
+CROSSING_BENCHES := frontend holdoff control
+CROSSING_CORNERS := ss_cold_high,ff_hot_high,ss_cold_low,ff_hot_low,ff_hot_low_vex2,ss_cold_hv,sf_hv,fs_hv
+crossings: build
+	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+		--out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) sweeps/table.py build/crossings/spec doc/crossings.md --corners $(CROSSING_CORNERS) \
+		--command "signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2"
 
 clean:
 	rm -rf build
