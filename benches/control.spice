@@ -1,88 +1,76 @@
-* Tinquell control testbench with an emulated quench loop
+* Tinquell control testbench on the real ramp at code 0
 
-.subckt bench_inv a y vddl vss
-xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp y a vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
-.ends bench_inv
-
-.subckt bench_reset_input a vddl vss
-xmn1 y1 a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmp1 y1 a vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn2 y2 a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp2 y2 a vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1
-.ends bench_reset_input
-
+.param t_det_fall=92n
 .csparam vdd_bench = {vdd}
 
-* supply ramp
+* supplies
 vvddl vddl 0 pwl(0 0 1n {vdd})
+vvddh vddh 0 pwl(0 0 1n {vddh})
 vvss vss 0 0
 
-* EN through 1 kOhm with 100 ps edges
-ven en_src 0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd})
+* EN through 1 kOhm, after the supply-good time
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 1k
 
-* photon triggers, one while EN is low and one while armed
-vtrig trig 0 pwl(0 0 3n 0 3.05n 1 3.25n 1 3.3n 0 50n 0 50.05n 1 50.25n 1 50.3n 0)
+* DET at its pin through 1 kOhm with 100 ps edges, standing for the sense. It rises before
+* EN and falls inside the arming reset, then rises once the channel is armed and falls
+* inside that reset (early DONE) or at t_det_fall (late DONE).
+vdet det_src 0 pwl(0 0 4n 0 4.1n {vdd} 25n {vdd} 25.1n 0
++ 90n 0 90.1n {vdd} {t_det_fall} {vdd} {t_det_fall+0.1n} 0)
+rdet det_src det 1k
+cdet det 0 6f
 
-* Loop emulation. The sense and the code-0 path are replaced by state nodes on
-* 1 pF with 20 ps time constants. age counts 1 V/ns while RST is high, det is
-* cleared once age passes V(tdet), and done follows det by 0.5 ns up and 0.3 ns
-* down. The 1 GOhm resistors only give the operating point a DC path.
-vtdet tdet 0 0.6
-bage 0 age i = 1m*0.5*(1+tanh((v(rst)-{vdd}/2)/0.03)) - 0.05*v(age)*0.5*(1-tanh((v(rst)-{vdd}/2)/0.03))
-cage age 0 1p
-rleak_age age 0 1g
-bdet 0 det i = 0.05*(1-v(det))*0.5*(1+tanh((v(trig)-0.5)/0.05)) - 0.05*v(det)*0.5*(1+tanh((v(age)-v(tdet))/0.02))
-cdet det 0 1p
-rleak_det det 0 1g
-bhigh 0 high i = 1m*0.5*(1+tanh((v(det)-0.5)/0.05)) - 0.05*v(high)*0.5*(1-tanh((v(det)-0.5)/0.05))
-chigh high 0 1p
-rleak_high high 0 1g
-blow 0 low i = 1m*0.5*(1-tanh((v(det)-0.5)/0.05)) - 0.05*v(low)*0.5*(1+tanh((v(det)-0.5)/0.05))
-clow low 0 1p
-rleak_low low 0 1g
-bdone 0 done_state i = 0.05*(1-v(done_state))*0.5*(1+tanh((v(high)-0.5)/0.02)) - 0.05*v(done_state)*0.5*(1+tanh((v(low)-0.3)/0.02))
-cdone done_state 0 1p
-rleak_done done_state 0 1g
+* code 0 through 1 kOhm, and the mirror on the bench reference
+rcode0 code0 vss 1k
+rcode1 code1 vss 1k
+rcode2 code2 vss 1k
+rcode3 code3 vss 1k
+iref iref 0 1u
+rref iref 0 100meg
+xrep irep irep vddh vddh sg13_hv_pmos w=2u l=0.5u ng=1
 
-* lv drivers standing in for the sense shifter and the ramp inverter
-bdetb detb_src 0 v = (1-v(det))*v(vddl)
-xdetdrv detb_src det_in vddl vss bench_inv
-bdoneb doneb_src 0 v = (1-v(done_state))*v(vddl)
-xdonedrv doneb_src done_in vddl vss bench_inv
-* DET also drives the ramp's DET inputs
-cdetload det_in 0 4f
+* devices under test, with DONE from the ramp
+xramp det code0 code1 code2 code3 codeq0 codeq1 codeq2 codeq3 ilsb done iref vddl vss ramp
+xmirror iref codeq0 codeq1 codeq2 codeq3 ilsb irep vddl vss mirror
+cdone done 0 4f
+xctl done det en rst pulse vddl vss control
 
-* device under test
-xctl done_in det_in en rst pulse vddl vss control
-
-* loads: the gates on RST in the reset block, and the counter bridge
-xrstload rst vddl vss bench_reset_input
+* loads: the reset block on RST with the cathode's 200 fF, and the counter bridge
+crst rst 0 5f
+xreset rst rst_h rstb_h cath vddh vddl vss reset
+ccath cath 0 200f
 cpulse pulse 0 5f
 
 .control
-save v(rst) v(pulse) v(done_in) v(det_in) v(en) v(xctl.ready)
+save v(rst) v(pulse) v(done) v(det) v(en) v(xctl.ready)
 set failed = 0
 
-* early DONE, arming and disarmed cases
-tran 5p 65n
+* arming, disarmed DET and an armed DET with DONE falling inside the reset
+tran 5p 110n
 let half = vdd_bench/2
 let n = length(time)
 let tt = time[1,n-1]
 let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
 let pulse_up = (v(pulse)[1,n-1] ge half) and (v(pulse)[0,n-2] lt half)
-let disarmed_pulses = floor(mean(pulse_up and (tt lt 25n))*length(tt) + 0.5)
-let arming_count = floor(mean(rst_up and (tt gt 30n) and (tt lt 45n))*length(tt) + 0.5)
-let armed_pulses = floor(mean(pulse_up and (tt gt 45n))*length(tt) + 0.5)
+let disarmed_pulses = floor(mean(pulse_up and (tt lt 85n))*length(tt) + 0.5)
+let arming_count = floor(mean(rst_up and (tt gt 20n) and (tt lt 85n))*length(tt) + 0.5)
+let armed_pulses = floor(mean(pulse_up and (tt gt 85n))*length(tt) + 0.5)
 let done_to_rst = -1
-meas tran done_to_rst trig v(done_in) val=half rise=1 td=45n targ v(rst) val=half rise=1 td=45n
+meas tran done_to_rst trig v(done) val=half rise=1 td=85n targ v(rst) val=half rise=1 td=85n
 let w_rst = -1
-meas tran w_rst trig v(rst) val=half rise=1 td=45n targ v(rst) val=half fall=1 td=45n
+meas tran w_rst trig v(rst) val=half rise=1 td=85n targ v(rst) val=half fall=1 td=85n
 let recovery = -1
-meas tran recovery trig v(rst) val=half fall=1 td=45n targ v(xctl.ready) val=half rise=1 td=45n
-if (done_to_rst le 0) or (w_rst le 0) or (recovery le 0)
+meas tran recovery trig v(rst) val=half fall=1 td=85n targ v(xctl.ready) val=half rise=1 td=85n
+let t_rise = -1
+meas tran t_rise when v(rst)=half rise=1 td=85n
+let t_done_fall = -1
+meas tran t_done_fall when v(done)=half fall=1 td=85n
+if (done_to_rst le 0) or (w_rst le 0) or (recovery le 0) or (t_rise le 0) or (t_done_fall le 0)
   echo "control: a measure of the early-DONE run failed"
+  set failed = 1
+end
+if t_done_fall ge t_rise + w_rst
+  echo "control: DONE did not fall inside the reset in the early-DONE run"
   set failed = 1
 end
 let done_to_rst_ns = done_to_rst/1n
@@ -95,28 +83,28 @@ set arming_rst = "$&arming_count"
 set pulse_while_disarmed = "$&disarmed_pulses"
 set pulse_armed = "$&armed_pulses"
 
-* Late DONE, 0.5 ns after W_RST would have ended. DONE trails det by about
-* 0.3 ns, so the first guess clears det at W_RST + 0.2 ns, and one more run
-* corrects the guess by the offset measured.
-let t_det_late = w_rst_ns + 0.2
-set t_det_late = "$&t_det_late"
+* Late DONE, 0.5 ns after W_RST would have ended. DET falls at a first guess, and one
+* more run corrects the guess by the offset measured.
+let t_fall_late = t_rise + w_rst + 0.3e-9
+set t_fall_late = "$&t_fall_late"
 set late_done_rst_ns = -1
 set late_offset_ns = -1
 set second_rst = -1
 repeat 2
-  alter vtdet dc = $t_det_late
-  tran 5p 65n
+  alterparam t_det_fall = $t_fall_late
+  reset
+  tran 5p 110n
   let half = vdd_bench/2
   let n = length(time)
   let tt = time[1,n-1]
   let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
-  let late_rises = floor(mean(rst_up and (tt gt 45n))*length(tt) + 0.5) - 1
+  let late_rises = floor(mean(rst_up and (tt gt 85n))*length(tt) + 0.5) - 1
   let t_rise = -1
-  meas tran t_rise when v(rst)=half rise=1 td=45n
+  meas tran t_rise when v(rst)=half rise=1 td=85n
   let t_done_fall = -1
-  meas tran t_done_fall when v(done_in)=half fall=1 td=45n
+  meas tran t_done_fall when v(done)=half fall=1 td=85n
   let late_width = -1
-  meas tran late_width trig v(rst) val=half rise=1 td=45n targ v(rst) val=half fall=1 td=45n
+  meas tran late_width trig v(rst) val=half rise=1 td=85n targ v(rst) val=half fall=1 td=85n
   if (t_rise le 0) or (t_done_fall le 0) or (late_width le 0)
     echo "control: a measure of the late-DONE run failed"
     set failed = 1
@@ -124,8 +112,8 @@ repeat 2
   end
   let offset = (t_done_fall - t_rise)/1n - $w_rst_ns
   let late_ns = late_width/1n
-  let t_det_late = $t_det_late + 0.5 - offset
-  set t_det_late = "$&t_det_late"
+  let t_fall_late = $t_fall_late + (0.5 - offset)*1e-9
+  set t_fall_late = "$&t_fall_late"
   set late_offset_ns = "$&offset"
   set late_done_rst_ns = "$&late_ns"
   set second_rst = "$&late_rises"
