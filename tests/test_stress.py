@@ -113,6 +113,10 @@ def test_known_answers(capsys, monkeypatch):
     # above 3.6 V from 4.7045 ns to 5.0455 ns
     assert figures["overshoot_ns"] == pytest.approx(0.3409, abs=1e-3)
     assert "sustained 3.7000 V on " in captured.out
+    listed = [line for line in captured.out.splitlines() if line.startswith("above 3.3 V: ")]
+    assert "above 3.3 V: xtop.xlow.xmlow g-s sustained 0.000 V, peak 4.400 V, 0.341 ns above 3.6 V" in listed
+    assert "above 3.3 V: xlone d-s sustained 3.700 V, peak 3.700 V, 2.005 ns above 3.6 V" in listed
+    assert not any("xtop.xmup d-s" in line for line in listed)
 
 
 def test_short_spike_is_a_peak_only(capsys, monkeypatch):

@@ -28,8 +28,11 @@ GROUNDS = ("0", "gnd")
 # a level must hold this long to count as sustained, s
 SUSTAIN = 1e-9
 
-# the hv devices' rated level, V
+# the level that no hv device may hold for longer than SUSTAIN, V
 RATED = 3.6
+
+# the kit's rating of the hv devices; every device past it is listed, V
+KIT_RATING = 3.3
 
 RESOLUTION = 1e-5
 
@@ -276,8 +279,12 @@ def time_above(time, values, index, level=RATED):
     return float(end - begin)
 
 
-def worst(devices, data):
-    """The worst sustained level and the worst peak, over every device and terminal pair."""
+def worst(devices, data, listed=None):
+    """The worst sustained level and the worst peak, over every device and terminal pair.
+
+    With a list in listed, each device and pair whose peak passes KIT_RATING is appended
+    to it as (device, pair, sustained, peak, time above RATED).
+    """
     time = data["time"]
     missing = sorted({node for node in vectors(devices) if node not in data})
     if missing:
@@ -293,6 +300,8 @@ def worst(devices, data):
                 top = int(np.argmax(across))
                 known[nodes] = (sustained(time, across), float(across[top]), time_above(time, across, top))
             held, highest, lasting = known[nodes]
+            if listed is not None and highest > KIT_RATING:
+                listed.append((device.path, (first, second), held, highest, lasting))
             if level is None or held > level.volts:
                 level = Level(held, device.path, (first, second))
             if peak is None or highest > peak.volts:
@@ -316,7 +325,8 @@ def main(argv=None):
             return 0
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         data = waves.read(folder / args.file, full_names=True)
-        level, peak = worst(devices, data)
+        listed = []
+        level, peak = worst(devices, data, listed)
     except (StressError, waves.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -325,6 +335,9 @@ def main(argv=None):
     print(f"overshoot_ns = {peak.lasting * 1e9:.4f}")
     print(f"sustained {level.volts:.4f} V on {level.device} between {level.pair[0]} and {level.pair[1]}")
     print(f"peak {peak.volts:.4f} V on {peak.device} between {peak.pair[0]} and {peak.pair[1]}")
+    for path, pair, held, highest, lasting in listed:
+        print(f"above {KIT_RATING} V: {path} {pair[0]}-{pair[1]} sustained {held:.3f} V, "
+              f"peak {highest:.3f} V, {lasting * 1e9:.3f} ns above {RATED} V")
     return 0
 
 
