@@ -14,6 +14,9 @@ XM3 OUT SWB b VDDL sg13_lv_pmos w=0.5u l=1u ng=1 $ 0.2 nA off at ff, 85 C; unit 
 * reference composite diode, 8 fingers
 XR1 r1 IREF VDDL VDDL sg13_lv_pmos w=5.6u l=2u ng=8 $ 8 fingers of the unit XM1, 1 uA
 XR2 IREF IREF r1 VDDL sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 fingers of the unit XM2
+* Hold the gate line to VDDL, because the ramp's discharge at DONE kicks it through the
+* branches and stalled the simulator at ff, 85 C, 1.32 V with the MIM high.
+XCG IREF VDDL cap_cmim w=10u l=10u $ 150 fF, about 9 ns with the diode at 1 uA
 
 * branch switch drivers
 XS0P sw0 CODEQ0 VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives 1 switch gate

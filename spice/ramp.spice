@@ -29,7 +29,7 @@ XL2 CODE2 CODEQ2 qb2 detd detb VDDL VSS ramp_latch
 XL3 CODE3 CODEQ3 qb3 detd detb VDDL VSS ramp_latch
 
 * ramp capacitor and discharge switch
-XCR ILSB VSS cap_cmim w=29.45u l=29.45u $ C_R V_TH / I_LSB = 1600 ns at tt
+XCR ILSB VSS cap_cmim w=28.95u l=28.95u $ C_R V_TH / I_LSB = 1600 ns at tt
 XND ILSB detb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.35 kOhm on at slow, 2.5 nA off at ff, 85 C
 * Empty C_R from DONE on as well, so that a DET held high long after DONE does not leave C_R near
 * VDDL for a 2 ns DET-low gap. Keep this switch small because a hard discharge at DONE kicks the
@@ -52,9 +52,9 @@ XV8 v7 VSS VSS rhigh w=0.5u l=40u
 * T1 and T2 are headed PMOS-strong inverters whose header gate HG is set by the servo
 * below, so that the self-biased replica sits exactly at V_TH. Both share its ratios and
 * its header, so each switches at V_TH and the chain trips where the ramp crosses V_TH.
-XT1H h1 hg VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=1
-XT1P t1 ILSB h1 VDDL sg13_lv_pmos w=4u l=0.5u ng=1
-XT1N t1 ILSB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 4x the replica, near-threshold crowbar for a fast edge
+XT1H h1 hg VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=4
+XT1P t1 ILSB h1 VDDL sg13_lv_pmos w=4u l=0.5u ng=4
+XT1N t1 ILSB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=4 $ four replica fingers, near-threshold crowbar for a fast edge
 XRH hr hg VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
 XRP vm vm hr VDDL sg13_lv_pmos w=1u l=0.5u ng=1
 XRN vm vm VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1

@@ -20,13 +20,23 @@ We went back to an inverter, which draws its crowbar current only while the
 ramp passes its threshold, and set its threshold with a servo. The servo, a
 single-stage OTA on IREF, sets the header gate of a self-biased replica so that
 the replica sits at V_TH. The two inverters of the detector are headed copies
-of that replica, so each switches at V_TH. In the holdoff runs every code now
-stays inside its band at the four passive crossings (worst code 15 at
-131.6 ns against 133.333 ns at ff, 85 C, 1.32 V with the MIM high, and code 1
-at 1280.8 ns against 1200 ns at ss, -20 C, 1.08 V with the MIM low), all on the
-schematic. At tt the fit of codes 1 and 15 to A/N + B gives B = 2.8 ns, against
-1.3 ns for the old inverter, so code 15 is 1.8% long at tt and the fixed delay
-stays an open item.
+of that replica, so each switches at V_TH.
+
+A first cut drew T1 as single wide fingers. It tripped 13 mV below the replica
+at code 1 (scratch run at tt, ILSB at 441.6 mV when DONE rose), because the
+narrow replica fingers have another threshold than wide ones. T1 is now four
+fingers of the replica's own width, and at code 1 it trips at 455.7 mV, within
+1 mV of the replica. At code 15 it trips 9 mV later, which is the lag of the
+inverter chain on the fast ramp. That lag is the fixed delay: in the holdoff
+run at tt (code1_ns = 1582.8, code15_ns = 107.87) the fit to A/N + B gives
+B = 2.5 ns, against 1.3 ns for the old inverter. C_R was set to split the error
+between code 1 (-1.1%) and code 15 (+1.1%), and the fixed delay stays an open
+item.
+
+At ff, 85 C, 1.32 V with the MIM high the holdoff run then stopped on a
+timestep too small at node IREF, at the DONE of code 14. The ramp's discharge
+kicks the mirror's gate line through the branches. A 150 fF MIM from the gate
+line to VDDL holds it, and the run completes.
 
 The servo's loop gain was checked in a scratch AC run outside CI (the loop
 broken at the header gate): 25 dB at DC and 1.9 MHz unity gain at tt, 15 dB and
