@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables crossings clean
+.PHONY: all build run test pytest pending signoff tables crossings crossings-record clean
 
 all: build
 
@@ -40,11 +40,15 @@ test: pytest pending signoff
 # crossings of the specification's ranges, run once outside CI; the record goes to doc/
 CROSSING_BENCHES := frontend holdoff control
 CROSSING_CORNERS := ss_cold_high,ff_hot_high,ss_cold_low,ff_hot_low,ff_hot_low_vex2,ss_cold_hv,sf_hv,fs_hv
-crossings: build
-	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
-		--out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) sweeps/table.py build/crossings/spec doc/crossings.md --corners $(CROSSING_CORNERS) \
-		--command "signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2"
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES)) crossings-record
+
+crossings-record:
+	$(PYTHON) sweeps/table.py doc/crossings.md $(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/spec) \
+		--corners $(CROSSING_CORNERS) --command "signoff sim sweeps/crossings.toml BENCH --corner $(CROSSING_CORNERS) -j 2"
+
+crossings-%: build
+	-$(SIGNOFF) sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$* \
+		> build/crossings-$*.log 2>&1
 
 clean:
 	rm -rf build

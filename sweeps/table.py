@@ -7,25 +7,20 @@ import re
 import sys
 
 
-def read_values(path):
-    rows = {}
-    corners = []
+def read_values(path, rows, corners):
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
             if entry["where"] not in corners:
                 corners.append(entry["where"])
             rows.setdefault(entry["row"], {})[entry["where"]] = (entry["value"], entry["unit"])
-    return rows, corners
 
 
-def read_status(path):
+def read_status(path, status):
     """Row description to (limit, status) from the markdown table."""
-    status = {}
     for line in pathlib.Path(path).read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8 and cells[0] not in ("Row", "---"):
             status[cells[0]] = (cells[1], cells[7])
-    return status
 
 
 def render(rows, corners, status, command, expected):
@@ -47,16 +42,17 @@ def render(rows, corners, status, command, expected):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="the spec folder that signoff sim left")
     parser.add_argument("out", help="the markdown record to write")
+    parser.add_argument("spec", nargs="+", help="the spec folders that signoff sim left, one a bench")
     parser.add_argument("--corners", required=True, help="the corners that were asked for, with commas")
     parser.add_argument("--command", default="signoff sim", help="the command that was run")
     args = parser.parse_args(argv)
-    spec = pathlib.Path(args.spec)
     expected = [corner for corner in args.corners.split(",") if corner]
+    rows, corners, status = {}, [], {}
     try:
-        rows, corners = read_values(spec / "values.csv")
-        status = read_status(spec / "table.md")
+        for spec in map(pathlib.Path, args.spec):
+            read_values(spec / "values.csv", rows, corners)
+            read_status(spec / "table.md", status)
     except (OSError, KeyError, csv.Error) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

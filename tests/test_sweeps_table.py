@@ -11,7 +11,7 @@ spec.loader.exec_module(table)
 
 def test_values_by_corner(tmp_path):
     out = tmp_path / "crossings.md"
-    status = table.main([str(CASES / "crossing_spec"), str(out), "--corners", "ss_cold_high,ff_hot_high"])
+    status = table.main([str(out), str(CASES / "crossing_spec"), "--corners", "ss_cold_high,ff_hot_high"])
     text = out.read_text()
     assert status == 0
     assert "| holdoff_code15 | 128.64 ns | 131.6 ns |" in text
@@ -20,7 +20,7 @@ def test_values_by_corner(tmp_path):
 
 def test_corner_with_no_figure_fails_and_is_written(tmp_path):
     out = tmp_path / "crossings.md"
-    status = table.main([str(CASES / "crossing_spec"), str(out), "--corners", "ff_hot_high,sf_hv"])
+    status = table.main([str(out), str(CASES / "crossing_spec"), "--corners", "ff_hot_high,sf_hv"])
     text = out.read_text()
     assert status == 1
     assert "No figure came back from: sf_hv." in text
@@ -28,4 +28,4 @@ def test_corner_with_no_figure_fails_and_is_written(tmp_path):
 
 
 def test_missing_values_file_fails(tmp_path):
-    assert table.main([str(tmp_path), str(tmp_path / "out.md"), "--corners", "tt"]) == 1
+    assert table.main([str(tmp_path / "out.md"), str(tmp_path), "--corners", "tt"]) == 1
