@@ -11,6 +11,10 @@ XMNORN1 QON DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ clear only, no timi
 XMNORN2 QON RST_H VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ QON fall ahead of the reset PMOS
 
 * active quench
-XMQ CATH QON VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ 2 mA at VDDH, beats the avalanche current, 2.4 mA with a 3.3 V gate at tt (tables/gmid_hv_nmos_tt.csv)
+* The diode stops the cathode about a threshold above VSS. Taken to VSS, the cathode
+* would carry SG below VSS through the coupling MIM for the whole hold-off, with more
+* than 3.6 V across the sense PMOS.
+XMQ CATH QON QSTOP VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ 2 mA at VDDH, beats the avalanche current
+XMQD QSTOP QSTOP VSS VSS sg13_hv_nmos w=12u l=0.6u ng=2 $ still 5 uA/um at ss and -20 C, so the quench stays near its time
 
 .ends quench
