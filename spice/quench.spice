@@ -5,8 +5,12 @@
 XMLOAD CATH VBL VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1 $ a few uA with the gate at VDDL
 
 * quench gate, QON = DET_H and not RST_H
-XMNORP1 NORMID RST_H VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ held on while armed, 2x the output PMOS
-XMNORP2 QON DETB_H NORMID VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ QON rise into 20 fF in about 0.15 ns, as a 1.5u PMOS (tables/inverter_hv_tt.csv)
+* NORMID is driven from DETB_H on its own, and RST_H passes it to QON. Left floating
+* between two off PMOS, it was lifted about 0.35 V above VDDH by their gate edges for
+* the whole reset.
+XMNORP1 NORMID DETB_H VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ QON rise into 20 fF in about 0.15 ns, as a 1.5u PMOS (tables/inverter_hv_tt.csv)
+XMNORN3 NORMID DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMNORP2 QON RST_H NORMID VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ held on while armed
 XMNORN1 QON DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ clear only, no timing
 XMNORN2 QON RST_H VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ QON fall ahead of the reset PMOS
 
