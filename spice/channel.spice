@@ -6,7 +6,7 @@
 
 * front end
 Xquench CATH DETB_H RST_H VDDL VDDH_QUENCH VSS quench
-Xsense CATH RST_H RSTB_H IREP DET_H DETB_H DET VDDH_SENSE VDDL VSS sense
+Xsense CATH RST RST_H RSTB_H IREP DET_H DETB_H DET VDDH_SENSE VDDL VSS sense
 Xreset RST RST_H RSTB_H CATH VDDH_RESET VDDL VSS reset
 
 * hold-off

@@ -1,55 +1,74 @@
 * Tinquell sense
-.subckt sense CATH RST_H RSTB_H IREP DET_H DETB_H DET VDDH VDDL VSS
+.subckt sense CATH RST RST_H RSTB_H IREP DET_H DETB_H DET VDDH VDDL VSS
+* Unit PMOS sizes follow tables/gmid_hv_pmos_tt.csv (gm/ID 14 /V at 0.5 uA a unit).
 
 * replica and bias
-XMREP1 IREP IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ two units carry IREP, 0.5 uA each, gm/ID 14 /V, Vgs 0.66 V at tt (tables/gmid_hv_pmos_tt.csv)
-XMREP2 IREP IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ two units carry IREP, 0.5 uA each, gm/ID 14 /V, Vgs 0.66 V at tt (tables/gmid_hv_pmos_tt.csv)
-XMBIAS VBN IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ one unit, IREP / 2, gm/ID 14 /V, Vgs 0.66 V at tt (tables/gmid_hv_pmos_tt.csv)
-XMBN VBN VBN VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ mirror input for the starved side, 0.5 uA, gm/ID 7.2 /V, Vgs 0.84 V at tt (tables/gmid_hv_nmos_tt.csv)
+* Every NMOS on VBN has L 0.6 um, so that the 16 uA sink draws little channel charge
+* from VBN when RST turns it on.
+XMREP1 IREP IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMREP2 IREP IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMBIAS VBN IREP VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMBN VBN VBN VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XCBN VBN VSS cap_cmim w=4.5u l=4.5u $ 30 fF, holds VBN while the zero sink turns on
+
+* zero replica
+* The zero node is 16 units at 16 times IREP, so it sits at the replica's level but
+* settles SG in under 1 ns. Its sink runs from RST until the switch opens again,
+* and a trickle keeps the node within about 0.15 V of its level in between.
+XMZERO ZERO ZERO VDDH VDDH sg13_hv_pmos w=48u l=0.5u ng=32
+XMZS ZERO VBN ZSRC VSS sg13_hv_nmos w=4.8u l=0.6u ng=16 $ 16 copies, which give about 16 uA at the higher drain voltage
+XMZRST ZSRC RST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ drops under 10 mV, or the sink falls short
+XMZCLR ZSRC CLR VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
+XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 4
 
 * coupling and zero
-XCC CATH SG cap_cmim w=5.5u l=5.5u $ 46 fF, about 0.8 of the cathode step on SG
-XMAZ SG AZB IREP VDDH sg13_hv_pmos w=0.5u l=0.5u ng=1 $ settles SG in 0.2 ns
-XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1 $ half the switch, takes back its charge
+XCC CATH SG cap_cmim w=6.8u l=6.8u $ 70 fF, about 0.75 of the cathode step on SG
+XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ half the switch, takes back its charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
 
 * sense stage
-XMS1 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ two units, IREP at rest, 0.5 uA each, gm/ID 14 /V, Vgs 0.66 V at tt (tables/gmid_hv_pmos_tt.csv)
-XMS2 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ two units, IREP at rest, 0.5 uA each, gm/ID 14 /V, Vgs 0.66 V at tt (tables/gmid_hv_pmos_tt.csv)
-XMN SX VBN VSS VSS sg13_hv_nmos w=1.25u l=1u ng=1 $ starved side, 4 to 5x the rest current (tables/gmid_hv_nmos_tt.csv)
-XCBN VBN VSS cap_cmim w=3.2u l=3.2u $ holds VBN against the SX edge through Cgd
-XMK SX DETB_H VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1 $ keeper, latches SX; about 6 uA at L 4 um, scaled from tables/gmid_hv_pmos_tt.csv
-XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ overrides the keeper in 0.1 ns
+XMS1 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMS2 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges off VBN
+XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, 7 uA, static trip near 0.21 V of cathode fall
+
+* hysteresis
+* Once tripped, a third sense unit joins the pair, so the stage releases where the
+* sense current is two thirds of its trip current. A keeper that outweighs the
+* starved side would make the stage a latch with no release point.
+XMKS KEEP SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs
-XMI1P DETB_H SX VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1 $ clear edge into 25 fF, 186 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_hv_tt.csv)
-XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ low threshold, trips early on SX, 1.23 V at tt (tables/gmid_hv_nmos_tt.csv, gmid_hv_pmos_tt.csv)
-XMI2P DET_H DETB_H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1 $ drives the lv shifter
-XMI2N DET_H DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ drives the lv shifter
+XMI1P DETB_H SX VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ low threshold and little load on SX
+XMI2P DET_H DETB_H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1
+XMI2N DET_H DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * cathode recharged detector
 * The switch and the clear wait until the cathode is back near VDDH. A switch closed
-* while CATH is still low would store the whole coupled step on SG, and the replica
-* node can sink only IREP to take it off again.
-XMCP CATHB CATH VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 $ strong side, trips at 1.83 V at tt, 1.59 V slow, 2.09 V fast (tables/gmid_hv_*_CORNER.csv)
-XMCN CATHB CATH VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ weak side
-XMOKP CATHOK CATHB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ minimum inverter
-XMOKN CATHOK CATHB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum inverter
+* while CATH is still low would store the whole coupled step on SG.
+XMCP CATHB CATH VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 $ strong side, trips at 1.6 to 2.1 V
+XMCN CATHB CATH VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMOKP CATHOK CATHB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMOKN CATHOK CATHB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * zero and clear gating
-XMZP1 AZB RST_H VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ opens the switch one gate after RST_H falls
-XMZP2 AZB CATHOK VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ minimum NAND
-XMZN1 AZMID RST_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
-XMZN2 AZB CATHOK AZMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
-XMCLP CLR AZB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ minimum inverter
-XMCLN CLR AZB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum inverter
+XMZP1 AZB RST_H VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMZP2 AZB CATHOK VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMZN1 AZMID RST_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMZN2 AZB CATHOK AZMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMCLP CLR AZB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMCLN CLR AZB VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * hv to lv shifter
-XMLN1 LVB DET_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ 3 to 7x the lv PMOS over the corners at half supply (tables/gmid_hv_nmos_*.csv)
-XMLN2 LVT DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ 3 to 7x the lv PMOS over the corners at half supply (tables/gmid_hv_nmos_*.csv)
-XMLP1 LVB LVT VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 $ cross-coupled, minimum
-XMLP2 LVT LVB VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 $ cross-coupled, minimum
-XMDP DET LVB VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 $ drives 10 fF in 50 ps, 51 ps fall and 47 ps rise for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
-XMDN DET LVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives 10 fF in 50 ps, 51 ps fall and 47 ps rise for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
+XMLN1 LVB DET_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ 3 to 7x the lv PMOS at half supply
+XMLN2 LVT DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ 3 to 7x the lv PMOS at half supply
+XMLP1 LVB LVT VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMLP2 LVT LVB VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDP DET LVB VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+XMDN DET LVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends sense
