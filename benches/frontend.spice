@@ -1,185 +1,290 @@
-Tinquell front end with the SPAD bench model
-
+* Front end: the whole channel from EN, quench, reset, trip and release points, zero, stress and a supply step
+.include $ROOT/spice/channel.spice
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/rig.spice
 
-.param t_init=10n w_init=20n t_trig=50n t_rst=54n w_rst=2.5n t_slow=66n
+.param t_en1=12n t_photon1=95n t_stress=115n t_photon2=125n t_held=126n t_held_end=132n
+.param t_en_off=150n t_probe_on=153n t_probe_fall=155n t_probe_rise=170n t_probe_off=380n
+.param t_en2=383n t_pull=465n t_step=495n t_photon3=515n t_stop=535n
 
-* supplies
-VVDDH VDDH 0 PWL(0 0 5n {vddh})
-VVDDL VDDL 0 PWL(0 0 5n {vdd})
-VVSS VSS 0 0
+* supplies, with the 5% VDDH step while armed
+Vh vddh 0 pwl(0 0 5n {vddh} {t_step} {vddh} {t_step+1n} {vddh+0.165})
+Vl vddl 0 pwl(0 0 5n {vdd})
 
-* front end
-XQ CATH DETB_H RST_H VDDL VDDH VSS quench
-XS CATH RST_H RSTB_H IREP DET_H DETB_H DET VDDH VDDL VSS sense
-XR RST RST_H RSTB_H CATH VDDH VDDL VSS reset
+* EN, armed twice, low around the release probe
+Ven en 0 pwl(0 0 {t_en1} 0 {t_en1+0.1n} {vdd} {t_en_off} {vdd} {t_en_off+0.1n} 0
++ {t_en2} 0 {t_en2+0.1n} {vdd})
+Vcode code 0 0
 
-* mirror branch stand-in
-IIREP IREP 0 1u
-RIREP IREP 0 100meg
+* photons: the first after EN, one held by the reset of the second, one after the step
+* The held photon's trigger stays high while the cathode is below breakdown, so it
+* fires as the reset lifts the cathode across breakdown.
+Vtrig trig 0 pwl(0 0 {t_photon1} 0 {t_photon1+0.05n} {vdd} {t_photon1+0.1n} {vdd} {t_photon1+0.15n} 0
++ {t_photon2} 0 {t_photon2+0.05n} {vdd} {t_photon2+0.1n} {vdd} {t_photon2+0.15n} 0
++ {t_held} 0 {t_held+0.05n} {vdd} {t_held_end} {vdd} {t_held_end+0.05n} 0
++ {t_photon3} 0 {t_photon3+0.05n} {vdd} {t_photon3+0.1n} {vdd} {t_photon3+0.15n} 0)
 
-* next-stage load on DET
-CDET DET 0 10f
+Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-* SPAD and anode bias
-XSPAD CATH ANODE TRIG FIRED spad
-VANODE ANODE_SRC 0 {vddh-10-vex}
-RANODE ANODE_SRC ANODE 10
+* slow pull for the trip point, 20 uA into about 0.26 pF
+Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 20u {t_pull+10n} 20u {t_pull+10.1n} 0)
+Rpull cath 0 100meg
 
-* trigger
-VTRIG TRIG 0 PWL(0 0 {t_trig} 0 {t_trig+100p} 1.2 {t_trig+600p} 1.2 {t_trig+700p} 0)
+* release probe
+* With EN low there is no reset, so the cathode is walked down at 77 mV/ns from a
+* 10 Ohm source that overrides the quench, and back. The last 0.3 V of the way back
+* is walked at 1.5 mV/ns. The sense output swings 2 V on a few uA at the release, and
+* a faster return would measure that lag instead of the threshold.
+* The source is connected only while EN is low.
+Vprobe probe 0 pwl(0 {vddh} {t_probe_fall} {vddh} {t_probe_fall+11.7n} {vddh-0.9}
++ {t_probe_rise} {vddh-0.9} {t_probe_rise+7.8n} {vddh-0.3} {t_probe_rise+207.8n} {vddh})
+Vprobe_on probe_on 0 pwl(0 0 {t_probe_on} 0 {t_probe_on+0.1n} 1 {t_probe_off} 1 {t_probe_off+0.1n} 0)
+Sprobe probe cath probe_on 0 probe_switch
+.model probe_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* slow cathode pull for the static trip point, 77 mV/ns on the cathode
-ISLOW CATH 0 PWL(0 0 {t_slow} 0 {t_slow+100p} 20u {t_slow+10n} 20u {t_slow+10.1n} 0)
+* levels and times for the control section
+Vpar_h par_h 0 {vddh}
+Vpar_l par_l 0 {vdd}
+Vpar_x par_x 0 {vex}
+Vpar_en1 par_en1 0 {t_en1*1e9}
+Vpar_t1 par_t1 0 {t_photon1*1e9}
+Vpar_t2 par_t2 0 {t_photon2*1e9}
+Vpar_stress par_stress 0 {t_stress*1e9}
+Vpar_en2 par_en2 0 {t_en2*1e9}
+Vpar_pull par_pull 0 {t_pull*1e9}
+Vpar_probe par_probe 0 {t_probe_fall*1e9}
+Vpar_rise par_rise 0 {t_probe_rise*1e9}
+Vpar_step par_step 0 {t_step*1e9}
+Vpar_t3 par_t3 0 {t_photon3*1e9}
 
-* reset command, an initial pulse for the first zero and one after the quench
-VRST RST_SRC 0 PWL(0 0 {t_init} 0 {t_init+100p} {vdd} {t_init+w_init} {vdd}
-+ {t_init+w_init+100p} 0 {t_rst} 0 {t_rst+100p} {vdd} {t_rst+w_rst} {vdd} {t_rst+w_rst+100p} 0)
-RRST RST_SRC RST 1k
-
-* corner values for the measurements
-VPVDDH PAR_VDDH 0 {vddh}
-VPVDD PAR_VDD 0 {vdd}
-VPVEX PAR_VEX 0 {vex}
-VPTTRIG PAR_TTRIG 0 {t_trig*1e9}
-VPTRST PAR_TRST 0 {t_rst*1e9}
-VPTSLOW PAR_TSLOW 0 {t_slow*1e9}
-
-.save v(cath) v(det) v(det_h) v(detb_h) v(fired) v(irep) v(rst) v(rst_h) v(rstb_h) v(trig)
-+ v(vddh) v(vddl) v(vss) v(xq.normid) v(xq.qon) v(xr.hd1) v(xr.hd2) v(xr.pd1) v(xr.pd2)
-+ v(xr.pgate) v(xr.phold) v(xr.q) v(xr.qb) v(xr.qbmid) v(xr.qmid) v(xr.resb) v(xr.resp)
-+ v(xr.setb) v(xr.setp) v(xs.azb) v(xs.azmid) v(xs.cathb) v(xs.cathok) v(xs.clr) v(xs.lvb)
-+ v(xs.lvt) v(xs.sg) v(xs.sx) v(xs.vbn)
-+ v(par_vddh) v(par_vdd) v(par_vex) v(par_ttrig) v(par_trst) v(par_tslow)
+* nodes of every hv device, from python3 -m tinquell.stress --deck benches/frontend.spice --nodes
+.save v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h) v(xrig.xchan.irep)
++ v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
++ v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
++ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.lcmid)
++ v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate)
++ v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb)
++ v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb)
++ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
++ v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
++ v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
++ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
++ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
+.save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
++ v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
++ v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
++ v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_stress) v(par_en2) v(par_pull)
++ v(par_probe) v(par_rise) v(par_step) v(par_t3)
 
 .control
-tran 10p 76n
+set wr_singlescale
+set wr_vecnames
 
-let vh = v(par_vddh)[0]
-let vl = v(par_vdd)[0]
-let vx = v(par_vex)[0]
-let ttrig = v(par_ttrig)[0] * 1e-9
-let trst = v(par_trst)[0] * 1e-9
-let tslow = v(par_tslow)[0] * 1e-9
+* stress from power-up to the end of the first photon's reset
+stop when time > 115n
+tran 20p 535n
+wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
++ v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
++ v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
++ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.lcmid)
++ v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate)
++ v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb)
++ v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb)
++ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
++ v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
++ v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
++ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
++ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
+delete all
+resume
+
+let vh = v(par_h)[0]
+let vl = v(par_l)[0]
+let vx = v(par_x)[0]
 let hh = vh / 2
 let hl = vl / 2
+let t1 = v(par_t1)[0] * 1e-9
+let t2 = v(par_t2)[0] * 1e-9
+let ten2 = v(par_en2)[0] * 1e-9
+let tpull = v(par_pull)[0] * 1e-9
+let tprobe = v(par_probe)[0] * 1e-9
+let trise = v(par_rise)[0] * 1e-9
+let tstep = v(par_step)[0] * 1e-9
+let t3 = v(par_t3)[0] * 1e-9
+let tbefore = t1 - 1n
 let lquench = vh - vx - 0.1
 let lreset = vh - 0.1 * vx
-let lrecharge = vh - vx + 0.1
-let tdrst = trst - 1n
 
-* edges of the stimulus
-let t_trig_mid = -1
-meas tran t_trig_mid when v(trig)=0.6 rise=1
-let t_rst_rise = -1
-meas tran t_rst_rise when v(rst)=$&hl rise=1 td=$&tdrst
-let t_rst_fall = -1
-meas tran t_rst_fall when v(rst)=$&hl fall=1 td=$&tdrst
-
-* responses
-let t_quench = -1
-meas tran t_quench when v(cath)=$&lquench fall=1 td=$&ttrig
-let t_reset = -1
-meas tran t_reset when v(cath)=$&lreset rise=1 td=$&trst
-let t_recharge = -1
-meas tran t_recharge when v(cath)=$&lrecharge rise=1 td=$&trst
-let t_trip = -1
-meas tran t_trip when v(det_h)=$&hh rise=1 td=$&ttrig
-let t_det = -1
-meas tran t_det when v(det)=$&hl rise=1 td=$&ttrig
-let t_rsth_rise = -1
-meas tran t_rsth_rise when v(rst_h)=$&hh rise=1 td=$&trst
-let t_rsth_fall = -1
-meas tran t_rsth_fall when v(rst_h)=$&hh fall=1 td=$&trst
-let v_rest = -1
-meas tran v_rest find v(cath) at=$&ttrig
-let t_static = -1
-meas tran t_static when v(det_h)=$&hh rise=1 td=$&tslow
-let v_static_rest = -1
-meas tran v_static_rest find v(cath) at=$&tslow
-
-* figures, each only when its measurements ran
-if t_trig_mid > 0
-  if t_quench > 0
-    let quench_ns = (t_quench - t_trig_mid) * 1e9
-    echo "quench_ns = $&quench_ns"
-  end
-  if t_trip > 0
-    let trip_ns = (t_trip - t_trig_mid) * 1e9
-    echo "trip_ns = $&trip_ns"
-    if v_rest > 0
-      let v_trip = -1
-      meas tran v_trip find v(cath) at=$&t_trip
-      if v_trip > 0
-        let trip_mv = (v_rest - v_trip) * 1e3
-        echo "trip_mv = $&trip_mv"
-      end
-    end
-  end
-  if t_det > 0
-    let det_ns = (t_det - t_trig_mid) * 1e9
-    echo "det_ns = $&det_ns"
-  end
+* first photon after EN, which must find the channel armed and out of reset
+let armed_at_photon = -1
+meas tran armed_at_photon find v(xrig.xchan.xcontrol.armed) at=$&tbefore
+let rst_at_photon = -1
+meas tran rst_at_photon find v(xrig.xchan.rst) at=$&tbefore
+let ready = (armed_at_photon gt hl) & (rst_at_photon lt hl) & (rst_at_photon gt -0.5)
+if ready eq 0
+  echo "error: the channel is not armed or still in reset before the first photon"
 end
+
+let t_trig_mid = -1
+meas tran t_trig_mid when v(trig)=$&hl rise=1 td=$&tbefore
+let t_quench = -1
+meas tran t_quench when v(cath)=$&lquench fall=1 td=$&t1
+let t_rst_rise = -1
+meas tran t_rst_rise when v(xrig.xchan.rst)=$&hl rise=1 td=$&t1
+let t_reset = -1
+let t_rsth_rise = -1
+let t_rst_fall = -1
+let t_rsth_fall = -1
 if t_rst_rise > 0
-  if t_reset > 0
-    let reset_ns = (t_reset - t_rst_rise) * 1e9
-    echo "reset_ns = $&reset_ns"
-  end
-  if t_recharge > 0
-    let recharge_ns = (t_recharge - t_rst_rise) * 1e9
-    echo "recharge_ns = $&recharge_ns"
-  end
-  if t_rsth_rise > 0
-    let rsth_rise_ns = (t_rsth_rise - t_rst_rise) * 1e9
-    echo "rsth_rise_ns = $&rsth_rise_ns"
-  end
+  meas tran t_reset when v(cath)=$&lreset rise=1 td=$&t_rst_rise
+  meas tran t_rsth_rise when v(xrig.xchan.rst_h)=$&hh rise=1 td=$&t_rst_rise
+  meas tran t_rst_fall when v(xrig.xchan.rst)=$&hl fall=1 td=$&t_rst_rise
 end
 if t_rst_fall > 0
-  if t_rsth_fall > t_rst_fall
-    let rsth_fall_ns = (t_rsth_fall - t_rst_fall) * 1e9
-    echo "rsth_fall_ns = $&rsth_fall_ns"
-  end
+  meas tran t_rsth_fall when v(xrig.xchan.rst_h)=$&hh fall=1 td=$&t_rst_fall
 end
-if t_static > 0
-  if v_static_rest > 0
-    let v_static = -1
-    meas tran v_static find v(cath) at=$&t_static
-    if v_static > 0
-      let trip_static_mv = (v_static_rest - v_static) * 1e3
-      echo "trip_static_mv = $&trip_static_mv"
+
+if ready eq 1
+  if t_trig_mid > 0
+    if t_quench > t_trig_mid
+      let quench_ns = (t_quench - t_trig_mid) * 1e9
+      echo "quench_ns = $&quench_ns"
+    end
+  end
+  if t_rst_rise > 0
+    if t_reset > t_rst_rise
+      let reset_ns = (t_reset - t_rst_rise) * 1e9
+      echo "reset_ns = $&reset_ns"
+    end
+    if t_rsth_rise > t_rst_rise
+      let rsth_rise_ns = (t_rsth_rise - t_rst_rise) * 1e9
+      echo "rsth_rise_ns = $&rsth_rise_ns"
+    end
+  end
+  if t_rst_fall > 0
+    if t_rsth_fall > t_rst_fall
+      let rsth_fall_ns = (t_rsth_fall - t_rst_fall) * 1e9
+      echo "rsth_fall_ns = $&rsth_fall_ns"
     end
   end
 end
 
-* peak voltage across any pair of terminals of an hv device
-set stress_hi = ( cath cath cath cath cath cath cath det_h det_h det_h det_h detb_h detb_h
-+ detb_h detb_h detb_h detb_h irep irep irep irep rst_h rst_h rst_h rst_h rst_h rst_h rst_h
-+ rst_h rstb_h rstb_h rstb_h vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh
-+ vddh vddh vddh vddh vddh vddh vddh vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss xq.normid xr.hd1 xr.hd1 xr.hd2 xr.pd1 xr.pd2 xr.q xr.q xr.q
-+ xr.q xr.qb xr.qb xr.qb xr.qbmid xr.qmid xr.resb xr.setb xs.azb xs.azb xs.azb xs.azb xs.azmid
-+ xs.cathb xs.clr xs.clr xs.sg xs.sx )
-set stress_lo = ( vddh vddl vss xq.qon xr.pgate xr.phold xs.cathb detb_h vddh vss xs.lvb vddh
-+ vss xq.normid xq.qon xs.lvt xs.sx vddh xs.azb xs.sg xs.vbn rstb_h vddh vss xq.normid xq.qon
-+ xr.pd1 xs.azb xs.azmid vddh vss xr.q vddl vss xq.normid xr.hd1 xr.hd2 xr.pd1 xr.pd2 xr.pgate
-+ xr.phold xr.q xr.qb xr.resb xr.setb xs.azb xs.cathb xs.cathok xs.clr xs.sg xs.sx xs.vbn xq.qon
-+ xr.hd1 xr.hd2 xr.pd1 xr.pd2 xr.pgate xr.phold xr.q xr.qbmid xr.qmid xr.resb xr.resp xr.setb
-+ xr.setp xs.azb xs.azmid xs.cathb xs.cathok xs.clr xs.lvb xs.lvt xs.sx xs.vbn xq.qon xr.hd2
-+ xr.pd2 xr.phold xr.pd2 xr.pgate xr.qb xr.qbmid xr.qmid xr.setb xr.qbmid xr.qmid xr.resb
-+ xr.resb xr.setb xr.resp xr.setp xs.azmid xs.cathok xs.clr xs.sg xs.cathok xs.cathok xs.sg
-+ xs.sx xs.sx xs.vbn )
-let hv_peak_v = 0
+* trip point, the first pull after EN rose again
+let v_pull_rest = -1
+meas tran v_pull_rest find v(cath) at=$&tpull
+let t_pull_trip = -1
+meas tran t_pull_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&tpull
+let t_slope = tpull + 1n
+let v_slope = -1
+meas tran v_slope find v(cath) at=$&t_slope
+if t_pull_trip > tpull
+  let v_pull_trip = -1
+  meas tran v_pull_trip find v(cath) at=$&t_pull_trip
+  if v_pull_trip > 0
+    let trip_mv = (v_pull_rest - v_pull_trip) * 1e3
+    echo "trip_mv = $&trip_mv"
+    let pull_mv_ns = (v_pull_rest - v_slope) * 1e3
+    echo "pull_mv_ns = $&pull_mv_ns"
+  end
+end
+
+* release probe, EN low, cathode walked down and back
+let v_probe_rest = -1
+meas tran v_probe_rest find v(cath) at=$&tprobe
+let t_open_trip = -1
+meas tran t_open_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&tprobe
+let t_release = -1
+meas tran t_release when v(xrig.xchan.det_h)=$&hh fall=1 td=$&trise
+if t_open_trip > tprobe
+  let v_open_trip = -1
+  meas tran v_open_trip find v(cath) at=$&t_open_trip
+  if v_open_trip > 0
+    let trip_open_mv = (v_probe_rest - v_open_trip) * 1e3
+    echo "trip_open_mv = $&trip_open_mv"
+  end
+end
+if t_release > trise
+  let v_release = -1
+  meas tran v_release find v(cath) at=$&t_release
+  let v_supply = -1
+  meas tran v_supply find v(vddh) at=$&t_release
+  if v_release > 0
+    let release_mv = (v_supply - v_release) * 1e3
+    echo "release_mv = $&release_mv"
+  end
+end
+
+* zero error at the end of every reset, with the switch still closed
+let ten1 = v(par_en1)[0] * 1e-9
+let n = length(time)
+let rsth_hi = v(xrig.xchan.rst_h) gt hh
+let after_en = time[1,n-1] gt ten1
+let resets = mean(((rsth_hi[0,n-2] - rsth_hi[1,n-1]) gt 0.5) * after_en) * (n - 1)
+let before_en = mean(((rsth_hi[0,n-2] - rsth_hi[1,n-1]) gt 0.5) * (1 - after_en)) * (n - 1)
+let skip = floor(before_en + 0.5)
+let resets = floor(resets + 0.5)
+echo "zero_resets = $&resets"
+let zero_mv = 0
+let zero_node_mv = 0
 let k = 1
-while k <= 102
-  set kk = "$&k"
-  let x = vecmax(abs(v($stress_hi[$kk]) - v($stress_lo[$kk])))
-  if x > hv_peak_v
-    let hv_peak_v = x
+while k <= resets
+  let t_end = -1
+  let edge = k + skip
+  meas tran t_end when v(xrig.xchan.rst_h)=$&hh fall=$&edge
+  if t_end > 0
+    let sg_end = -1
+    let irep_end = -1
+    let zero_end = -1
+    meas tran sg_end find v(xrig.xchan.xsense.sg) at=$&t_end
+    meas tran irep_end find v(xrig.xchan.irep) at=$&t_end
+    meas tran zero_end find v(xrig.xchan.xsense.zero) at=$&t_end
+    let error_mv = abs(sg_end - irep_end) * 1e3
+    let node_mv = abs(sg_end - zero_end) * 1e3
+    echo "reset $&k ends at $&t_end: SG - replica $&error_mv mV, SG - zero node $&node_mv mV"
+    if error_mv > zero_mv
+      let zero_mv = error_mv
+    end
+    if node_mv > zero_node_mv
+      let zero_node_mv = node_mv
+    end
+  else
+    let zero_mv = 1e3
   end
   let k = k + 1
 end
-echo "hv_peak_v = $&hv_peak_v"
+if resets > 0
+  echo "zero_mv = $&zero_mv"
+  echo "zero_node_mv = $&zero_node_mv"
+end
+
+* the held photon, fired while RST_H was high
+let fired_hi = v(fired) gt 0.5
+let fires = (fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5
+let held = mean(fires * rsth_hi[1,n-1]) * (n - 1)
+echo "held_photons = $&held"
+
+* supply step with no photon, then a photon after it
+let pulse_hi = v(pulse) gt hl
+let pulse_rises = (pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5
+let later = time[1,n-1]
+let in_step = (later ge tstep) & (later lt t3)
+let in_photon = later ge t3
+let step_pulses = floor(mean(pulse_rises * in_step) * (n - 1) + 0.5)
+let step_firings = floor(mean(fires * in_step) * (n - 1) + 0.5)
+let step_photon_pulses = floor(mean(pulse_rises * in_photon) * (n - 1) + 0.5)
+let step_photon_firings = floor(mean(fires * in_photon) * (n - 1) + 0.5)
+if step_firings eq 0
+  echo "step_pulses = $&step_pulses"
+else
+  echo "error: the SPAD fired during the supply step"
+end
+if step_photon_firings eq 1
+  echo "step_photon_pulses = $&step_photon_pulses"
+else
+  echo "error: $&step_photon_firings firings after the supply step, expected 1"
+end
 .endc
 
 .end
