@@ -1,0 +1,68 @@
+* Armed: the trip point after 20 us armed, whole channel
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/rig.spice
+
+.param t_en=12n t_pull=20.1u t_stop=20.13u
+
+* supplies and pins
+Vh vddh 0 pwl(0 0 5n {vddh})
+Vl vddl 0 pwl(0 0 5n {vdd})
+Ven en 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd})
+Vcode code 0 0
+Vtrig trig 0 0
+
+Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
+
+* slow pull for the trip point, 20 uA into about 0.26 pF
+Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 20u {t_pull+10n} 20u {t_pull+10.1n} 0)
+Rpull cath 0 100meg
+
+Vpar_h par_h 0 {vddh}
+Vpar_pull par_pull 0 {t_pull*1e9}
+
+.save v(cath) v(xrig.xchan.det_h) v(xrig.xchan.rst) v(xrig.xchan.xcontrol.armed)
++ v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(par_h) v(par_pull)
+
+.control
+* A 1 ns ceiling through the wait, since a 20 ps step over 20 us would take hours.
+* The pull and the trip still set their own steps.
+tran 20p 20.13u 0 1n
+
+let hh = v(par_h)[0] / 2
+let tpull = v(par_pull)[0] * 1e-9
+let tbefore = tpull - 1n
+
+* armed through the whole wait
+let n = length(time)
+let armed_hi = v(xrig.xchan.xcontrol.armed) gt 0.5
+let waiting = (time gt 200n) & (time lt tpull)
+let disarmed = mean(waiting * (1 - armed_hi)) * n
+let rst_hi = v(xrig.xchan.rst) gt 0.5
+let resets = mean(waiting * rst_hi) * n
+if (disarmed eq 0) & (resets eq 0)
+  let sg_before = -1
+  let irep_before = -1
+  meas tran sg_before find v(xrig.xchan.xsense.sg) at=$&tbefore
+  meas tran irep_before find v(xrig.xchan.irep) at=$&tbefore
+  let drift_mv = (sg_before - irep_before) * 1e3
+  echo "armed_zero_mv = $&drift_mv"
+  let v_rest = -1
+  meas tran v_rest find v(cath) at=$&tpull
+  let t_trip = -1
+  meas tran t_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&tpull
+  if t_trip > tpull
+    let v_trip = -1
+    meas tran v_trip find v(cath) at=$&t_trip
+    if v_trip > 0
+      let trip_armed_mv = (v_rest - v_trip) * 1e3
+      echo "trip_armed_mv = $&trip_armed_mv"
+    end
+  end
+else
+  echo "error: the channel was not armed, or was reset, through the wait"
+end
+echo "steps = $&n"
+.endc
+
+.end
