@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean
+.PHONY: all build run test pytest pending signoff tables clean sense-mismatch
 
 all: build
 
@@ -24,6 +24,11 @@ run: build
 # sizing tables from the kit models
 tables:
 	$(PYTHON) -m tinquell.sweep --out tables
+
+# 30 mismatch samples of the front end at slow, outside CI (about 45 minutes)
+sense-mismatch:
+	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 1 --out build/sense-mismatch
+	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/values.csv trip_point release_point
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param first=25n
+.param first=110n
 .param spacing=40n
 .param stop=100n
 
@@ -30,12 +30,12 @@ Vlevel_l level_l 0 {vdd / 2}
 .tran 20p {stop}
 
 .control
-set first = 25e-9
+set first = 110e-9
 alterparam first = $first
 
 * single photon: quench margin and the reset window
 alterparam spacing = 200e-9
-alterparam stop = 60e-9
+alterparam stop = 145e-9
 reset
 run
 let bd = v(level_bd)[0]

@@ -9,33 +9,35 @@ Vh vddh 0 pwl(0 0 5n {vddh})
 Vl vddl 0 pwl(0 0 5n {vdd})
 
 * code 15 around the EN toggle, code 0 elsewhere
-Vcode code 0 pwl(0 0 70n 0 70.1n {vdd} 135n {vdd} 135.1n 0)
+* Every EN rise is followed by an arming reset of 20 to 75 ns, so the events after one
+* start 80 ns later.
+Vcode code 0 pwl(0 0 215n 0 215.1n {vdd} 280n {vdd} 280.1n 0)
 
-* EN: armed at 15 ns, low from 30 to 60 ns, toggled inside the code-15 hold-off of the photon at 100 ns
-Ven en 0 pwl(0 0 15n 0 15.1n {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd}
-+ 120n {vdd} 120.1n 0 126n 0 126.1n {vdd})
+* EN: armed at 15 ns, low from 100 to 205 ns, toggled inside the code-15 hold-off of the photon at 245 ns
+Ven en 0 pwl(0 0 15n 0 15.1n {vdd} 100n {vdd} 100.1n 0 205n 0 205.1n {vdd}
++ 265n {vdd} 265.1n 0 271n 0 271.1n {vdd})
 
-* photons: one at power-up, one while EN is low, one before the EN toggle, then pairs 2 to 20 ns apart
+* photons: one at power-up, one while EN is low, one before the EN toggle, then pairs 2 to 20 ns apart from 435 ns
 Vtrig trig 0 pwl(0 0
-+ 10n 0 10.05n {vdd} 10.1n {vdd} 10.15n 0 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0
-+ 160n 0 160.05n {vdd} 160.1n {vdd} 160.15n 0 162n 0 162.05n {vdd} 162.1n {vdd} 162.15n 0 210n 0 210.05n {vdd} 210.1n {vdd} 210.15n 0
-+ 213n 0 213.05n {vdd} 213.1n {vdd} 213.15n 0 260n 0 260.05n {vdd} 260.1n {vdd} 260.15n 0 264n 0 264.05n {vdd} 264.1n {vdd} 264.15n 0
-+ 310n 0 310.05n {vdd} 310.1n {vdd} 310.15n 0 315n 0 315.05n {vdd} 315.1n {vdd} 315.15n 0 360n 0 360.05n {vdd} 360.1n {vdd} 360.15n 0
-+ 366n 0 366.05n {vdd} 366.1n {vdd} 366.15n 0 410n 0 410.05n {vdd} 410.1n {vdd} 410.15n 0 418n 0 418.05n {vdd} 418.1n {vdd} 418.15n 0
-+ 460n 0 460.05n {vdd} 460.1n {vdd} 460.15n 0 470n 0 470.05n {vdd} 470.1n {vdd} 470.15n 0 510n 0 510.05n {vdd} 510.1n {vdd} 510.15n 0
-+ 523n 0 523.05n {vdd} 523.1n {vdd} 523.15n 0 560n 0 560.05n {vdd} 560.1n {vdd} 560.15n 0 580n 0 580.05n {vdd} 580.1n {vdd} 580.15n 0)
++ 10n 0 10.05n {vdd} 10.1n {vdd} 10.15n 0 110n 0 110.05n {vdd} 110.1n {vdd} 110.15n 0 245n 0 245.05n {vdd} 245.1n {vdd} 245.15n 0
++ 435n 0 435.05n {vdd} 435.1n {vdd} 435.15n 0 437n 0 437.05n {vdd} 437.1n {vdd} 437.15n 0 485n 0 485.05n {vdd} 485.1n {vdd} 485.15n 0
++ 488n 0 488.05n {vdd} 488.1n {vdd} 488.15n 0 535n 0 535.05n {vdd} 535.1n {vdd} 535.15n 0 539n 0 539.05n {vdd} 539.1n {vdd} 539.15n 0
++ 585n 0 585.05n {vdd} 585.1n {vdd} 585.15n 0 590n 0 590.05n {vdd} 590.1n {vdd} 590.15n 0 635n 0 635.05n {vdd} 635.1n {vdd} 635.15n 0
++ 641n 0 641.05n {vdd} 641.1n {vdd} 641.15n 0 685n 0 685.05n {vdd} 685.1n {vdd} 685.15n 0 693n 0 693.05n {vdd} 693.1n {vdd} 693.15n 0
++ 735n 0 735.05n {vdd} 735.1n {vdd} 735.15n 0 745n 0 745.05n {vdd} 745.1n {vdd} 745.15n 0 785n 0 785.05n {vdd} 785.1n {vdd} 785.15n 0
++ 798n 0 798.05n {vdd} 798.1n {vdd} 798.15n 0 835n 0 835.05n {vdd} 835.1n {vdd} 835.15n 0 855n 0 855.05n {vdd} 855.1n {vdd} 855.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-* counter: 200 MHz, one window of 120 clocks, threshold 1
+* counter: 200 MHz, one window of 172 clocks, threshold 1
 Vclk clk 0 pulse(0 {vdd} 1.3n 100p 100p 2.4n 5n)
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-Xcounter clk rst_n pulse 0 vddl vddl vddl vddl 0 0 0 0 0 0 0 0 0 0 vddl
+Xcounter clk rst_n pulse vddl 0 vddl 0 vddl vddl 0 0 0 0 0 0 0 0 0 vddl
 + c0 c1 c2 c3 c4 c5 c6 c7 bit valid counter
 
 .save v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
-.tran 20p 650n
+.tran 20p 900n
 
 .control
 run

@@ -9,15 +9,15 @@ Vl vddl 0 pwl(0 0 5n {vdd})
 Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
 Vcode code 0 0
 
-* photons
-Vtrig trig 0 pwl(0 0 40n 0 40.05n {vdd} 40.1n {vdd} 40.15n 0
-+ 70n 0 70.05n {vdd} 70.1n {vdd} 70.15n 0
-+ 100n 0 100.05n {vdd} 100.1n {vdd} 100.15n 0)
+* photons, after the arming reset that follows EN (20 to 75 ns)
+Vtrig trig 0 pwl(0 0 110n 0 110.05n {vdd} 110.1n {vdd} 110.15n 0
++ 140n 0 140.05n {vdd} 140.1n {vdd} 140.15n 0
++ 170n 0 170.05n {vdd} 170.1n {vdd} 170.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
 .save v(trig) v(fired) v(pulse) v(xrig.xchan.xcontrol.armed)
-.tran 20p 130n
+.tran 20p 200n
 
 .control
 run
