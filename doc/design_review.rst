@@ -18,7 +18,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - A sense PMOS with its gate on the cathode sees 0.05 V of overdrive at the trip point at slow (hv \|Vtp\| 0.77 to 0.84 V, 1.0 V of excess bias), so the quench takes 2.4 to 3.9 ns.
      - serious
      - The cathode couples to the sense gate through a MIM, and a replica one threshold below VDDH biases the gate. The zero is taken again in every reset.
-     - quench_time (frontend.quench_ns) and trip_point (frontend.trip_mv) at every corner. trip_ns is printed only. The 30-sample trip spread is not built yet.
+     - quench_time (frontend.quench_ns) and trip_point (frontend.trip_mv) at every corner. The 30-sample trip spread is a make target outside CI (sense-mismatch).
    * - 2
      - With PULSE = DET and EN, the latched loop at power-up or after an avalanche while EN was low gives a pulse when EN rises.
      - serious
@@ -83,7 +83,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - In the whole channel the 1 uA replica moves the 70 fF sense gate by only 14 mV/ns, so after the arming reset the gate sits 0.28 to 0.41 V above the replica. The trip point at 77 mV/ns is then 570 to 728 mV, and the first photon at slow trips only 24 mV before the end of its own fall.
      - serious
      - A wide zero replica at the same current density, its sink switched on from RST, and a long arming reset.
-     - trip_point (frontend.trip_mv), trip_point_armed (frontend.trip_armed_mv) and zero_error (frontend.zero_mv), on the first photon after EN and after 20 us armed. The 30-sample run is not built yet.
+     - trip_point (frontend.trip_mv) and zero_error (frontend.zero_mv) on the first photon after EN, trip_point_armed (armed.trip_armed_mv) after 20 us armed. The 30 mismatch samples are a make target outside CI (sense-mismatch).
    * - 15
      - The front-end testbench hid case 14, because its 20 ns first reset and ideal replica current gave a good zero, and quench and reset time came from that testbench.
      - serious
@@ -103,7 +103,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - The trip point depends on the cathode slew, and a VDDH rise of 300 mV in 1 ns while armed gives a count with no photon at every corner.
      - moderate
      - Trip budget kept at 77 mV/ns, and no count from a 5% VDDH step.
-     - supply_step (frontend.step_pulses) with its companion frontend.step_photon_pulses
+     - supply_step (frontend.step_pulses) with its companion supply_step_photon (frontend.step_photon_pulses)
    * - 19
      - At ss, -20 C, 1.32 V with the MIM high every code is 25.4 to 26.7% long (code 1 2007.1 ns), because the threshold inverter's V_M rises 14.9% there and falls 14.0% at ff, 85 C, 1.08 V.
      - serious
