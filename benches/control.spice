@@ -1,6 +1,6 @@
 * Tinquell control testbench on the real ramp at code 0
 
-.param t_det_fall=92n
+.param t_det_fall=132n
 .csparam vdd_bench = {vdd}
 
 * supplies
@@ -13,10 +13,10 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 1k
 
 * DET at its pin through 1 kOhm with 100 ps edges, standing for the sense. It rises before
-* EN and falls inside the arming reset, then rises once the channel is armed and falls
-* inside that reset (early DONE) or at t_det_fall (late DONE).
+* EN and falls inside the arming reset (20 to 75 ns), then rises once the channel is armed
+* and falls inside that reset (early DONE) or at t_det_fall (late DONE).
 vdet det_src 0 pwl(0 0 4n 0 4.1n {vdd} 25n {vdd} 25.1n 0
-+ 90n 0 90.1n {vdd} {t_det_fall} {vdd} {t_det_fall+0.1n} 0)
++ 130n 0 130.1n {vdd} {t_det_fall} {vdd} {t_det_fall+0.1n} 0)
 rdet det_src det 1k
 cdet det 0 6f
 
@@ -46,25 +46,31 @@ save v(rst) v(pulse) v(done) v(det) v(en) v(xctl.ready)
 set failed = 0
 
 * arming, disarmed DET and an armed DET with DONE falling inside the reset
-tran 5p 110n
+tran 5p 150n
 let half = vdd_bench/2
 let n = length(time)
 let tt = time[1,n-1]
 let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
 let pulse_up = (v(pulse)[1,n-1] ge half) and (v(pulse)[0,n-2] lt half)
-let disarmed_pulses = floor(mean(pulse_up and (tt lt 85n))*length(tt) + 0.5)
-let arming_count = floor(mean(rst_up and (tt gt 20n) and (tt lt 85n))*length(tt) + 0.5)
-let armed_pulses = floor(mean(pulse_up and (tt gt 85n))*length(tt) + 0.5)
+let disarmed_pulses = floor(mean(pulse_up and (tt lt 120n))*length(tt) + 0.5)
+let arming_count = floor(mean(rst_up and (tt gt 20n) and (tt lt 120n))*length(tt) + 0.5)
+let armed_pulses = floor(mean(pulse_up and (tt gt 120n))*length(tt) + 0.5)
 let done_to_rst = -1
-meas tran done_to_rst trig v(done) val=half rise=1 td=85n targ v(rst) val=half rise=1 td=85n
+meas tran done_to_rst trig v(done) val=half rise=1 td=120n targ v(rst) val=half rise=1 td=120n
 let w_rst = -1
-meas tran w_rst trig v(rst) val=half rise=1 td=85n targ v(rst) val=half fall=1 td=85n
+meas tran w_rst trig v(rst) val=half rise=1 td=120n targ v(rst) val=half fall=1 td=120n
 let recovery = -1
-meas tran recovery trig v(rst) val=half fall=1 td=85n targ v(xctl.ready) val=half rise=1 td=85n
+meas tran recovery trig v(rst) val=half fall=1 td=120n targ v(xctl.ready) val=half rise=1 td=120n
 let t_rise = -1
-meas tran t_rise when v(rst)=half rise=1 td=85n
+meas tran t_rise when v(rst)=half rise=1 td=120n
 let t_done_fall = -1
-meas tran t_done_fall when v(done)=half fall=1 td=85n
+meas tran t_done_fall when v(done)=half fall=1 td=120n
+let rst_before = 1
+meas tran rst_before find v(rst) at=125n
+if rst_before gt half
+  echo "control: the arming reset has not ended before the armed DET"
+  set failed = 1
+end
 if (done_to_rst le 0) or (w_rst le 0) or (recovery le 0) or (t_rise le 0) or (t_done_fall le 0)
   echo "control: a measure of the early-DONE run failed"
   set failed = 1
@@ -93,18 +99,18 @@ set second_rst = -1
 repeat 2
   alterparam t_det_fall = $t_fall_late
   reset
-  tran 5p 110n
+  tran 5p 150n
   let half = vdd_bench/2
   let n = length(time)
   let tt = time[1,n-1]
   let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
-  let late_rises = floor(mean(rst_up and (tt gt 85n))*length(tt) + 0.5) - 1
+  let late_rises = floor(mean(rst_up and (tt gt 120n))*length(tt) + 0.5) - 1
   let t_rise = -1
-  meas tran t_rise when v(rst)=half rise=1 td=85n
+  meas tran t_rise when v(rst)=half rise=1 td=120n
   let t_done_fall = -1
-  meas tran t_done_fall when v(done)=half fall=1 td=85n
+  meas tran t_done_fall when v(done)=half fall=1 td=120n
   let late_width = -1
-  meas tran late_width trig v(rst) val=half rise=1 td=85n targ v(rst) val=half fall=1 td=85n
+  meas tran late_width trig v(rst) val=half rise=1 td=120n targ v(rst) val=half fall=1 td=120n
   if (t_rise le 0) or (t_done_fall le 0) or (late_width le 0)
     echo "control: a measure of the late-DONE run failed"
     set failed = 1
