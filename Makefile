@@ -28,7 +28,7 @@ tables:
 # 30 mismatch samples of the front end at slow, outside CI (about 45 minutes)
 sense-mismatch:
 	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 1 --out build/sense-mismatch
-	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/values.csv trip_point release_point
+	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/frontend trip_mv release_mv zero_mv
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param t_en1=12n t_photon1=95n t_stress=115n t_photon2=125n t_held=126n t_held_end=132n
+.param t_en1=12n t_photon1=95n t_photon2=125n t_held=126n t_held_end=132n
 .param t_en_off=150n t_probe_on=153n t_probe_fall=155n t_probe_rise=170n t_probe_off=380n
 .param t_en2=383n t_pull=465n t_step=495n t_photon3=515n t_stop=535n
 
@@ -49,7 +49,6 @@ Vpar_x par_x 0 {vex}
 Vpar_en1 par_en1 0 {t_en1*1e9}
 Vpar_t1 par_t1 0 {t_photon1*1e9}
 Vpar_t2 par_t2 0 {t_photon2*1e9}
-Vpar_stress par_stress 0 {t_stress*1e9}
 Vpar_en2 par_en2 0 {t_en2*1e9}
 Vpar_pull par_pull 0 {t_pull*1e9}
 Vpar_probe par_probe 0 {t_probe_fall*1e9}
@@ -74,7 +73,7 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
-+ v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_stress) v(par_en2) v(par_pull)
++ v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_en2) v(par_pull)
 + v(par_probe) v(par_rise) v(par_step) v(par_t3)
 
 .control

@@ -14,7 +14,7 @@ XCBN VBN VSS cap_cmim w=4.5u l=4.5u $ 30 fF, holds VBN while the zero sink turns
 * zero replica
 * The zero node is 16 units at 16 times IREP, so it sits at the replica's level but
 * settles SG in under 1 ns. Its sink runs from RST until the switch opens again,
-* and a trickle keeps the node within about 0.15 V of its level in between.
+* and a trickle keeps the node within about 0.2 V of its level in between.
 XMZERO ZERO ZERO VDDH VDDH sg13_hv_pmos w=48u l=0.5u ng=32
 XMZS ZERO VBN ZSRC VSS sg13_hv_nmos w=4.8u l=0.6u ng=16 $ 16 copies, which give about 16 uA at the higher drain voltage
 XMZRST ZSRC RST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ drops under 10 mV, or the sink falls short
@@ -24,14 +24,14 @@ XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 4
 * coupling and zero
 XCC CATH SG cap_cmim w=6.8u l=6.8u $ 70 fF, about 0.75 of the cathode step on SG
 XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1u l=0.5u ng=1
-XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ half the switch, takes back its charge
+XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ dummy, takes back the switch's charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
 
 * sense stage
 XMS1 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMS2 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges off VBN
-XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, 7 uA, static trip near 0.21 V of cathode fall
+XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, about 6 uA, static trip near 0.2 V of cathode fall
 
 * hysteresis
 * Once tripped, a third sense unit joins the pair, so the stage releases where the

@@ -8,12 +8,12 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_known_mean_and_sigma():
-    table = spread.read(CASES / "spread_values.csv")
-    count, mean, sigma, lowest, highest = spread.spread(table["trip_point"])
+    table = spread.read(CASES / "spread", ["trip_mv", "release_mv"])
+    count, mean, sigma, lowest, highest = spread.spread(table["trip_mv"])
     assert (count, lowest, highest) == (3, 380, 420)
     assert mean == pytest.approx(400)
     assert sigma == pytest.approx(20)
-    count, mean, sigma, lowest, highest = spread.spread(table["release_point"])
+    count, mean, sigma, lowest, highest = spread.spread(table["release_mv"])
     assert mean == pytest.approx(130)
     assert sigma == pytest.approx(30)
 
@@ -29,11 +29,11 @@ def test_one_sample_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(spread.SpreadError):
-        spread.read(CASES / "spread_garbled.csv")
+        spread.read(CASES / "spread_garbled", ["trip_mv"])
 
 
-def test_missing_file_and_row_fail(capsys):
-    assert spread.main([str(CASES / "nothing.csv"), "trip_point"]) == 1
-    assert spread.main([str(CASES / "spread_values.csv"), "zero_error"]) == 1
-    assert spread.main([str(CASES / "spread_values.csv"), "trip_point"]) == 0
+def test_missing_folder_and_figure_fail(capsys):
+    assert spread.main([str(CASES / "nothing"), "trip_mv"]) == 1
+    assert spread.main([str(CASES / "spread"), "zero_mv"]) == 1
+    assert spread.main([str(CASES / "spread"), "trip_mv"]) == 0
     assert "mean 400" in capsys.readouterr().out

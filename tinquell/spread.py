@@ -1,31 +1,43 @@
-"""Mean and spread of rows over the mismatch samples of a run, read from its values.csv."""
+"""Mean and spread of bench figures over the mismatch samples of a run, read from each sample's log."""
 
 import argparse
-import csv
 import math
 import pathlib
+import re
 import sys
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 
 class SpreadError(Exception):
-    """The values file is missing or garbled, or lacks a row."""
+    """A sample log is missing or garbled, or lacks a figure."""
 
 
-def read(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SpreadError(f"{path}: no such values file")
-    with path.open(newline="") as handle:
-        table = list(csv.DictReader(handle))
-    if not table or not {"row", "where", "value"} <= set(table[0]):
-        raise SpreadError(f"{path}: no row, where and value columns")
-    values = {}
-    for entry in table:
-        try:
-            value = float(entry["value"])
-        except (TypeError, ValueError):
-            raise SpreadError(f"{path}: {entry['row']} at {entry['where']} is not a number") from None
-        values.setdefault(entry["row"], []).append(value)
+def figures(path):
+    """The 'name = number' lines of one run log."""
+    found = {}
+    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpreadError(f"{path}: {match.group(1)} is not a number") from None
+    return found
+
+
+def read(folder, names):
+    """Each figure of names over the sample folders (NAME_sample_N/run.log) under folder."""
+    logs = sorted(pathlib.Path(folder).glob("*_sample_*/run.log"))
+    if not logs:
+        raise SpreadError(f"{folder}: no sample logs")
+    values = {name: [] for name in names}
+    for log in logs:
+        found = figures(log)
+        for name in names:
+            if name not in found:
+                raise SpreadError(f"{log}: no {name}")
+            values[name].append(found[name])
     return values
 
 
@@ -40,18 +52,16 @@ def spread(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the mean and sigma of rows over mismatch samples.")
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
-    parser.add_argument("rows", nargs="+", help="row names")
+    parser = argparse.ArgumentParser(description="Print the mean and sigma of figures over mismatch samples.")
+    parser.add_argument("folder", help="a bench's folder of a signoff run, holding CORNER_sample_N/run.log")
+    parser.add_argument("names", nargs="+", help="figure names")
     args = parser.parse_args(argv)
     try:
-        table = read(args.values)
+        table = read(args.folder, args.names)
         lines = []
-        for row in args.rows:
-            if row not in table:
-                raise SpreadError(f"{args.values}: no row {row}")
-            count, mean, sigma, lowest, highest = spread(table[row])
-            lines.append(f"{row}: {count} samples, mean {mean:.4g}, sigma {sigma:.4g}, "
+        for name in args.names:
+            count, mean, sigma, lowest, highest = spread(table[name])
+            lines.append(f"{name}: {count} samples, mean {mean:.4g}, sigma {sigma:.4g}, "
                          f"lowest {lowest:.4g}, highest {highest:.4g}")
     except SpreadError as error:
         print(f"error: {error}", file=sys.stderr)
