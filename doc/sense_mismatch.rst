@@ -20,18 +20,19 @@ Results
 
 Slow corner (ss, 1.08 V, VDDH 3.0 V, -20 C, V_EX 1.0 V), schematic, 30 samples.
 
-=================  =======  ======  =====  ======  ======  ================
-Figure             Nominal  Mean    Sigma  Lowest  Highest Budget
-=================  =======  ======  =====  ======  ======  ================
-Trip point (mV)    410.1    410.6   10.5   383.4   431.4   300 to 500
-Release point (mV) 112.2    112.3   18.3   72.9    146.7   100 to 200
-Zero error (mV)    26.0     28.0    15.4   8.4     71.5    30 at most
-Quench time (ns)   0.987    0.987   0.009  0.968   1.012   2.5 at most
-=================  =======  ======  =====  ======  ======  ================
+==================  =======  =====  =====  ======  =======  ===========
+Figure              Nominal  Mean   Sigma  Lowest  Highest  Budget
+==================  =======  =====  =====  ======  =======  ===========
+Trip point (mV)     410.1    410.6  10.5   383.4   431.4    300 to 500
+Release point (mV)  112.2    112.3  18.3   72.9    146.7    100 to 200
+Zero error (mV)     26.0     28.0   15.4   8.4     71.5     30 at most
+Quench time (ns)    0.987    0.987  0.009  0.968   1.012    2.5 at most
+==================  =======  =====  =====  ======  =======  ===========
 
 Every sample trips inside its window. The release point falls under 100 mV in 7 of
-the 30 samples, and the zero error passes 30 mV in 11 of them. Most of the zero
-error spread comes from the offset between the two-unit replica and the zero replica,
-and from the ratio of the 16 uA sink to the small bias diode (0.3 by 0.6 um) that it
-copies. Both are open items. The trip point, which the zero is there to protect,
-keeps a sigma of 10.5 mV.
+the 30 samples, and the zero error passes 30 mV in 11 of them. The zero error is
+taken against the two-unit replica, so it holds the offset between that replica and
+the zero replica as well as the error of the 16 uA sink, which copies a small bias
+diode (0.3 by 0.6 um). Which of these dominates has not been separated yet, and both
+misses are open items. The trip point, which the zero is there to protect, keeps a
+sigma of 10.5 mV.
