@@ -19,11 +19,13 @@ vvddl vddl 0 pwl(0 0 1n {vdd})
 vvss vss 0 0
 
 * EN through 1 kOhm with 100 ps edges
-ven en_src 0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd})
+ven en_src 0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0 110n 0 110.1n {vdd})
 ren en_src en 1k
 
 * photon triggers, one while EN is low and one while armed
-vtrig trig 0 pwl(0 0 3n 0 3.05n 1 3.25n 1 3.3n 0 50n 0 50.05n 1 50.25n 1 50.3n 0)
+* EN rises again at 110 ns and the photon comes at 195 ns, after the arming reset (20 to
+* 75 ns) that follows it.
+vtrig trig 0 pwl(0 0 3n 0 3.05n 1 3.25n 1 3.3n 0 195n 0 195.05n 1 195.25n 1 195.3n 0)
 
 * Loop emulation. The sense and the code-0 path are replaced by state nodes on
 * 1 pF with 20 ps time constants. age counts 1 V/ns while RST is high, det is
@@ -66,21 +68,21 @@ save v(rst) v(pulse) v(done_in) v(det_in) v(en) v(xctl.ready)
 set failed = 0
 
 * early DONE, arming and disarmed cases
-tran 5p 65n
+tran 5p 230n
 let half = vdd_bench/2
 let n = length(time)
 let tt = time[1,n-1]
 let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
 let pulse_up = (v(pulse)[1,n-1] ge half) and (v(pulse)[0,n-2] lt half)
 let disarmed_pulses = floor(mean(pulse_up and (tt lt 25n))*length(tt) + 0.5)
-let arming_count = floor(mean(rst_up and (tt gt 30n) and (tt lt 45n))*length(tt) + 0.5)
-let armed_pulses = floor(mean(pulse_up and (tt gt 45n))*length(tt) + 0.5)
+let arming_count = floor(mean(rst_up and (tt gt 110n) and (tt lt 125n))*length(tt) + 0.5)
+let armed_pulses = floor(mean(pulse_up and (tt gt 125n))*length(tt) + 0.5)
 let done_to_rst = -1
-meas tran done_to_rst trig v(done_in) val=half rise=1 td=45n targ v(rst) val=half rise=1 td=45n
+meas tran done_to_rst trig v(done_in) val=half rise=1 td=190n targ v(rst) val=half rise=1 td=190n
 let w_rst = -1
-meas tran w_rst trig v(rst) val=half rise=1 td=45n targ v(rst) val=half fall=1 td=45n
+meas tran w_rst trig v(rst) val=half rise=1 td=190n targ v(rst) val=half fall=1 td=190n
 let recovery = -1
-meas tran recovery trig v(rst) val=half fall=1 td=45n targ v(xctl.ready) val=half rise=1 td=45n
+meas tran recovery trig v(rst) val=half fall=1 td=190n targ v(xctl.ready) val=half rise=1 td=190n
 if (done_to_rst le 0) or (w_rst le 0) or (recovery le 0)
   echo "control: a measure of the early-DONE run failed"
   set failed = 1
@@ -105,18 +107,18 @@ set late_offset_ns = -1
 set second_rst = -1
 repeat 2
   alter vtdet dc = $t_det_late
-  tran 5p 65n
+  tran 5p 230n
   let half = vdd_bench/2
   let n = length(time)
   let tt = time[1,n-1]
   let rst_up = (v(rst)[1,n-1] ge half) and (v(rst)[0,n-2] lt half)
-  let late_rises = floor(mean(rst_up and (tt gt 45n))*length(tt) + 0.5) - 1
+  let late_rises = floor(mean(rst_up and (tt gt 190n))*length(tt) + 0.5) - 1
   let t_rise = -1
-  meas tran t_rise when v(rst)=half rise=1 td=45n
+  meas tran t_rise when v(rst)=half rise=1 td=190n
   let t_done_fall = -1
-  meas tran t_done_fall when v(done_in)=half fall=1 td=45n
+  meas tran t_done_fall when v(done_in)=half fall=1 td=190n
   let late_width = -1
-  meas tran late_width trig v(rst) val=half rise=1 td=45n targ v(rst) val=half fall=1 td=45n
+  meas tran late_width trig v(rst) val=half rise=1 td=190n targ v(rst) val=half fall=1 td=190n
   if (t_rise le 0) or (t_done_fall le 0) or (late_width le 0)
     echo "control: a measure of the late-DONE run failed"
     set failed = 1

@@ -9,35 +9,35 @@ Vh vddh 0 pwl(0 0 5n {vddh})
 Vl vddl 0 pwl(0 0 5n {vdd})
 
 * code 15 around the EN toggle, code 0 elsewhere
-* Every EN rise is followed by an arming reset of 20 to 75 ns, so the events after one
-* start 80 ns later.
-Vcode code 0 pwl(0 0 215n 0 215.1n {vdd} 280n {vdd} 280.1n 0)
+* Every EN rise is followed by an arming reset of 20 to 75 ns, and so is the reset after
+* the EN toggle, so the events after each start 80 ns later.
+Vcode code 0 pwl(0 0 260n 0 260.1n {vdd} 325n {vdd} 325.1n 0)
 
-* EN: armed at 15 ns, low from 100 to 205 ns, toggled inside the code-15 hold-off of the photon at 245 ns
+* EN: armed at 15 ns, low from 100 to 205 ns, toggled inside the code-15 hold-off of the photon at 290 ns
 Ven en 0 pwl(0 0 15n 0 15.1n {vdd} 100n {vdd} 100.1n 0 205n 0 205.1n {vdd}
-+ 265n {vdd} 265.1n 0 271n 0 271.1n {vdd})
++ 310n {vdd} 310.1n 0 316n 0 316.1n {vdd})
 
-* photons: one at power-up, one while EN is low, one before the EN toggle, then pairs 2 to 20 ns apart from 435 ns
+* photons: one at power-up, one while EN is low, one before the EN toggle, then pairs 2 to 20 ns apart from 500 ns
 Vtrig trig 0 pwl(0 0
-+ 10n 0 10.05n {vdd} 10.1n {vdd} 10.15n 0 110n 0 110.05n {vdd} 110.1n {vdd} 110.15n 0 245n 0 245.05n {vdd} 245.1n {vdd} 245.15n 0
-+ 435n 0 435.05n {vdd} 435.1n {vdd} 435.15n 0 437n 0 437.05n {vdd} 437.1n {vdd} 437.15n 0 485n 0 485.05n {vdd} 485.1n {vdd} 485.15n 0
-+ 488n 0 488.05n {vdd} 488.1n {vdd} 488.15n 0 535n 0 535.05n {vdd} 535.1n {vdd} 535.15n 0 539n 0 539.05n {vdd} 539.1n {vdd} 539.15n 0
-+ 585n 0 585.05n {vdd} 585.1n {vdd} 585.15n 0 590n 0 590.05n {vdd} 590.1n {vdd} 590.15n 0 635n 0 635.05n {vdd} 635.1n {vdd} 635.15n 0
-+ 641n 0 641.05n {vdd} 641.1n {vdd} 641.15n 0 685n 0 685.05n {vdd} 685.1n {vdd} 685.15n 0 693n 0 693.05n {vdd} 693.1n {vdd} 693.15n 0
-+ 735n 0 735.05n {vdd} 735.1n {vdd} 735.15n 0 745n 0 745.05n {vdd} 745.1n {vdd} 745.15n 0 785n 0 785.05n {vdd} 785.1n {vdd} 785.15n 0
-+ 798n 0 798.05n {vdd} 798.1n {vdd} 798.15n 0 835n 0 835.05n {vdd} 835.1n {vdd} 835.15n 0 855n 0 855.05n {vdd} 855.1n {vdd} 855.15n 0)
++ 10n 0 10.05n {vdd} 10.1n {vdd} 10.15n 0 110n 0 110.05n {vdd} 110.1n {vdd} 110.15n 0 290n 0 290.05n {vdd} 290.1n {vdd} 290.15n 0
++ 500n 0 500.05n {vdd} 500.1n {vdd} 500.15n 0 502n 0 502.05n {vdd} 502.1n {vdd} 502.15n 0 550n 0 550.05n {vdd} 550.1n {vdd} 550.15n 0
++ 553n 0 553.05n {vdd} 553.1n {vdd} 553.15n 0 600n 0 600.05n {vdd} 600.1n {vdd} 600.15n 0 604n 0 604.05n {vdd} 604.1n {vdd} 604.15n 0
++ 650n 0 650.05n {vdd} 650.1n {vdd} 650.15n 0 655n 0 655.05n {vdd} 655.1n {vdd} 655.15n 0 700n 0 700.05n {vdd} 700.1n {vdd} 700.15n 0
++ 706n 0 706.05n {vdd} 706.1n {vdd} 706.15n 0 750n 0 750.05n {vdd} 750.1n {vdd} 750.15n 0 758n 0 758.05n {vdd} 758.1n {vdd} 758.15n 0
++ 800n 0 800.05n {vdd} 800.1n {vdd} 800.15n 0 810n 0 810.05n {vdd} 810.1n {vdd} 810.15n 0 850n 0 850.05n {vdd} 850.1n {vdd} 850.15n 0
++ 863n 0 863.05n {vdd} 863.1n {vdd} 863.15n 0 900n 0 900.05n {vdd} 900.1n {vdd} 900.15n 0 920n 0 920.05n {vdd} 920.1n {vdd} 920.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-* counter: 200 MHz, one window of 172 clocks, threshold 1
+* counter: 200 MHz, one window of 190 clocks, threshold 1
 Vclk clk 0 pulse(0 {vdd} 1.3n 100p 100p 2.4n 5n)
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-Xcounter clk rst_n pulse vddl 0 vddl 0 vddl vddl 0 0 0 0 0 0 0 0 0 vddl
+Xcounter clk rst_n pulse vddl 0 vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 vddl
 + c0 c1 c2 c3 c4 c5 c6 c7 bit valid counter
 
 .save v(trig) v(fired) v(pulse) v(rst_n) v(xrig.xchan.xcontrol.armed)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
-.tran 20p 900n
+.tran 20p 990n
 
 .control
 run
