@@ -19,10 +19,10 @@ XMZERO ZERO ZERO VDDH VDDH sg13_hv_pmos w=48u l=0.5u ng=32
 XMZS ZERO VBN ZSRC VSS sg13_hv_nmos w=4.8u l=0.6u ng=16 $ 16 copies, which give about 16 uA at the higher drain voltage
 XMZRST ZSRC RST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ drops under 10 mV, or the sink falls short
 XMZCLR ZSRC CLR VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
-XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 4
+XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 2
 
 * coupling and zero
-XCC CATH SG cap_cmim w=6.8u l=6.8u $ 70 fF, about 0.75 of the cathode step on SG
+XCC CATH SG cap_cmim w=6.8u l=6.8u $ 70 fF, about 0.85 of a cathode edge on SG
 XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ dummy, takes back the switch's charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
