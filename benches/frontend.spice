@@ -80,9 +80,8 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 set wr_singlescale
 set wr_vecnames
 
-* stress from power-up to the end of the first photon's reset
-stop when time > 115n
-tran 20p 535n
+* stress over the first photon and its reset, in a run of its own that keeps only that part
+tran 20p 115n 90n
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
 + v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
@@ -96,8 +95,9 @@ wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_
 + v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
 + v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
 + v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
-delete all
-resume
+destroy all
+
+tran 20p 535n
 
 let vh = v(par_h)[0]
 let vl = v(par_l)[0]
