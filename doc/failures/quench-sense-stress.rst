@@ -13,5 +13,8 @@ SG, because a clamp would clip charge from SG on every count and the zero would 
 to restore it in each reset. The quench time moved from 0.63 to 0.74 ns at tt and from
 0.75 to 0.88 ns at slow (frontend bench of the first circuit, schematic). A quench
 NMOS of 8 um with a 16 um diode gave the same times, so the smaller pair was kept.
-With the whole-channel frontend bench, the worst level held for more than 1 ns is now
-3.36 V at tt and 3.19 V at slow, and no longer on the sense (schematic).
+Over the first photon and its reset in the whole-channel frontend bench, the cathode
+now stops at 0.62 V at tt, and the worst level held for more than 1 ns is 3.34 V at tt
+and 3.06 V at slow, on the reset block and no longer on the sense (schematic). At fast
+and at the crossing of slow with VDDH 3.6 V it is 3.64 and 3.65 V, set by the cathode
+standing above VDDH after the reset PMOS turns off.
