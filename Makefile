@@ -49,7 +49,8 @@ crossings: $(addprefix crossings-,$(CROSSING_BENCHES)) crossings-record
 
 crossings-record:
 	$(PYTHON) sweeps/table.py doc/crossings.md $(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/spec) \
-		--corners $(CROSSING_CORNERS) --command "signoff sim sweeps/crossings.toml BENCH --corner $(CROSSING_CORNERS) -j 2"
+		--corners $(CROSSING_CORNERS) --command "signoff sim sweeps/crossings.toml BENCH --corner $(CROSSING_CORNERS) -j 2" \
+		--note "$(NOTE)"
 
 crossings-%: build
 	-$(SIGNOFF) sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$* \
