@@ -27,7 +27,9 @@ Vlevel_l level_l 0 {vdd / 2}
 
 .save v(trig) v(fired) v(pulse) v(cath) v(xrig.xchan.rst) v(xrig.xchan.rst_h)
 + v(xrig.xchan.xcontrol.armed) v(level_bd) v(level_quench) v(level_h) v(level_l)
-.tran 20p {stop}
+* A 100 ps print step lets the simulator take long steps through the arming reset; it
+* still steps finely at every edge, and the bisection and margin agree with a 20 ps step.
+.tran 100p {stop}
 
 .control
 set first = 110e-9
