@@ -27,8 +27,9 @@ Vlevel_l level_l 0 {vdd / 2}
 
 .save v(trig) v(fired) v(pulse) v(cath) v(xrig.xchan.rst) v(xrig.xchan.rst_h)
 + v(xrig.xchan.xcontrol.armed) v(level_bd) v(level_quench) v(level_h) v(level_l)
-* A 100 ps print step lets the simulator take long steps through the arming reset; it
-* still steps finely at every edge, and the bisection and margin agree with a 20 ps step.
+* A 100 ps print step lets the simulator take long steps through the arming reset. It
+* still steps finely at every edge: at tt on the schematic the bisection gave the same
+* dead time as with 20 ps and the quench margin came out 5 ps shorter, in half the time.
 .tran 100p {stop}
 
 .control
