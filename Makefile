@@ -5,17 +5,21 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean
+.PHONY: all build run test pytest pending signoff tables clean layout
 
 all: build
 
-# logic for the co-simulated counter
-build: counter
+# logic for the co-simulated counter, and the drawn front end
+build: counter layout
 
 .PHONY: counter
 counter:
 	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && mkdir -p build/counter && \
 	iverilog -g2012 -o build/counter/counter_cosim.vvp rtl/counter.sv benches/counter_cosim.sv
+
+# quench, sense and reset as build/layout/CELL.gds
+layout:
+	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && $(PYTHON) layout/draw.py
 
 # channel at typical
 run: build
