@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean layout
+.PHONY: all build run test pytest pending signoff tables clean layout rules
 
 all: build
 
@@ -20,6 +20,11 @@ counter:
 # quench, sense and reset as build/layout/CELL.gds
 layout:
 	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && $(PYTHON) layout/draw.py
+
+# our own LU.b and wide-line spacing on the drawn blocks
+DRAWN := quench reset
+rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
 
 # channel at typical
 run: build
@@ -39,7 +44,7 @@ signoff: build
 pending:
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 
-test: pytest pending signoff
+test: pytest rules pending signoff
 
 clean:
 	rm -rf build
