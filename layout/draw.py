@@ -330,7 +330,8 @@ def entry_top(library, entry):
 QUENCH = Block(
     "quench", "CATH DETB_H RST_H VBL VDDH VSS",
     [
-        (0.0, Device("XMQ", "nmoshv", 6, 0.6, 2, "CATH QON VSS")),
+        (0.0, Device("XMQ", "nmoshv", 6, 0.6, 2, "CATH QON QSTOP")),
+        (1.5, Device("XMQD", "nmoshv", 12, 0.6, 2, "QSTOP QSTOP VSS")),
         (1.5, Device("XMNORN1", "nmoshv", 0.6, 0.6, 1, "QON DETB_H VSS")),
         (1.0, Device("XMNORN2", "nmoshv", 1.2, 0.6, 1, "QON RST_H VSS")),
         (2.6, Tap("VDDH", 2.0)),
@@ -338,7 +339,7 @@ QUENCH = Block(
         (1.0, Device("XMNORP2", "pmoshv", 3, 0.5, 1, "QON DETB_H NORMID")),
         (1.0, Device("XMLOAD", "pmoshv", 0.3, 4, 1, "CATH VBL VDDH")),
     ],
-    "CATH VSS VDDH QON NORMID DETB_H RST_H VBL",
+    "CATH QSTOP VSS VDDH QON NORMID DETB_H RST_H VBL",
 )
 
 
