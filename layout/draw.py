@@ -1,6 +1,7 @@
 """Quench, sense and reset of the Tinquell front end, drawn with gdstk."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -16,6 +17,8 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
@@ -33,15 +36,15 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-PCELL_NAMES = {"nmos": "nmos", "pmos": "pmos", "nmoshv": "nmosHV", "pmoshv": "pmosHV"}
+PCELL_NAMES = {"nmos": "nmos", "pmos": "pmos", "nmos_hv": "nmosHV", "pmos_hv": "pmosHV"}
 
 # row geometry
-GATE_Y = -0.45          # gate contact centre, below every active
-TRACK_TOP = -4.0        # first routing track
+TRACK_TOP = -1.3        # first routing track, under the PMOS row
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 RING_WIDTH = 0.5
-RING_CLEARANCE = 1.2    # device outline to ring
+RING_CLEARANCE = 1.5    # device outline to ring
+RAIL_GAP = 1.0          # widest PMOS finger to its well tie
 
 
 def snap(value):
@@ -49,12 +52,20 @@ def snap(value):
 
 
 def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def square(cell, layer, x, y, half):
     box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, name, x0, y0, x1, y1):
+    pin, text = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL3: (METAL3_PIN, METAL3_TEXT)}[layer]
+    box(cell, pin, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=text[0], texttype=text[1]))
 
 
 class Device:
@@ -80,6 +91,10 @@ class Device:
         return self.kind.endswith("hv")
 
     @property
+    def finger(self):
+        return self.width / self.fingers
+
+    @property
     def pitch(self):
         return self.length + 0.38
 
@@ -87,54 +102,25 @@ class Device:
     def span(self):
         return self.fingers * self.pitch + 0.3
 
-    def exits(self, x):
-        """(x, y of the via, net) for each strip and the gate."""
-        strips = []
-        for index in range(self.fingers + 1):
-            net = self.source if index % 2 == 0 else self.drain
-            strips.append((x + 0.15 + index * self.pitch, 0.145, net))
-        return [(x - 0.45, GATE_Y, self.gate)] + strips
+    def strips(self):
+        """(offset, net) of each source and drain strip."""
+        return [(0.15 + index * self.pitch, self.source if index % 2 == 0 else self.drain)
+                for index in range(self.fingers + 1)]
 
-    def draw(self, cell, library, x):
-        cell.add(gdstk.Reference(library[self.cell_name], (x, 0)))
+    def draw(self, cell, library, x, base, sign):
+        """sign +1 for the PMOS row (actives up), -1 for the NMOS row (mirrored)."""
+        cell.add(gdstk.Reference(library[self.cell_name], (x, base), x_reflection=sign < 0))
 
-        # gate bar and contact
+        # gate bar and contact, on the channel side
         last_gate = x + 0.34 + (self.fingers - 1) * self.pitch + self.length
-        box(cell, GATPOLY, x - 0.6, -0.6, last_gate, -0.18)
-        square(cell, CONT, x - 0.45, GATE_Y, 0.08)
-        box(cell, METAL1, x - 0.6, GATE_Y - 0.16, x - 0.3, GATE_Y + 0.15)
+        box(cell, GATPOLY, x - 0.6, base - sign * 0.6, last_gate, base - sign * 0.18)
+        square(cell, CONT, x - 0.45, base - sign * 0.45, 0.08)
+        box(cell, METAL1, x - 0.6, base - sign * 0.61, x - 0.3, base - sign * 0.3)
 
         # strip landings
-        for index in range(self.fingers + 1):
-            centre = x + 0.15 + index * self.pitch
-            box(cell, METAL1, centre - 0.105, -0.16, centre + 0.105, 0.29)
-
-
-class Tap:
-    """An ntap1 that ties a PMOS well."""
-
-    def __init__(self, net, height=1.0):
-        self.net = net
-        self.height = height
-        self.hv = False
-
-    @property
-    def cell_name(self):
-        return "ntap1_h%g" % self.height
-
-    @property
-    def pcell(self):
-        return {"name": self.cell_name, "pcell": "ntap1",
-                "params": {"w": "1u", "l": "%gu" % self.height}}
-
-    span = 1.0
-
-    def exits(self, x):
-        return [(x + 0.5, 0.145, self.net)]
-
-    def draw(self, cell, library, x):
-        cell.add(gdstk.Reference(library[self.cell_name], (x, 0)))
-        box(cell, METAL1, x + 0.3, 0.0, x + 0.7, 0.29)
+        for offset, _ in self.strips():
+            centre = x + offset
+            box(cell, METAL1, centre - 0.105, base - sign * 0.16, centre + 0.105, base + sign * 0.29)
 
 
 def via12(cell, x, y):
@@ -147,6 +133,15 @@ def via23(cell, x, y):
 
 def via34(cell, x, y):
     square(cell, VIA3, x, y, 0.095)
+
+
+def stack(cell, x, y):
+    """Metal1 up to Metal4 at one point."""
+    via12(cell, x, y)
+    box(cell, METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    via23(cell, x, y)
+    box(cell, METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    via34(cell, x, y)
 
 
 def tie_ring(cell, x0, y0, x1, y1):
@@ -183,16 +178,38 @@ def tie_contacts(cell, x0, y0, x1, y1):
             square(cell, CONT, (x0 + x1) / 2, y0 + start + index * 0.5, 0.08)
 
 
-class Capacitor:
-    """A cap_cmim below the tracks, top plate first as in the schematic."""
+class Rail:
+    """An ntap1 strip over a PMOS group: its well tie and supply."""
 
-    def __init__(self, name, side, top, bottom, x, y):
+    def __init__(self, net, x0, x1):
+        self.net = net
+        self.x0 = x0
+        self.x1 = x1
+
+    @property
+    def cell_name(self):
+        return "ntap1_l%g" % (self.x1 - self.x0)
+
+    @property
+    def pcell(self):
+        return {"name": self.cell_name, "pcell": "ntap1",
+                "params": {"w": "1u", "l": "%gu" % (self.x1 - self.x0)}}
+
+    def draw(self, cell, library, rail_y):
+        # turned a quarter, so the 1 um side is the height
+        cell.add(gdstk.Reference(library[self.cell_name], (self.x1, rail_y), rotation=math.pi / 2))
+        label(cell, METAL1, self.net, self.x0 + 0.2, rail_y + 0.2, self.x0 + 0.8, rail_y + 0.8)
+
+
+class Capacitor:
+    """A cap_cmim in the NMOS row, top plate first as in the schematic."""
+
+    def __init__(self, name, side, top, bottom, x):
         self.name = name
         self.side = side
         self.top = top
         self.bottom = bottom
         self.x = x
-        self.y = y
 
     @property
     def cell_name(self):
@@ -203,143 +220,205 @@ class Capacitor:
         return {"name": self.cell_name, "pcell": "cmim",
                 "params": {"w": "%gu" % self.side, "l": "%gu" % self.side}}
 
-    def draw(self, cell, library, track_y):
-        x, y, side = self.x, self.y, self.side
+    def draw(self, cell, library, base, track_y):
+        x, side = self.x, self.side
+        y = base - side
         cell.add(gdstk.Reference(library[self.cell_name], (x, y)))
 
         # bottom plate up to its track on Metal4
         bottom_x = x - 0.4
-        square(cell, VIA4, bottom_x, y + side / 2, 0.095)
-        box(cell, METAL4, bottom_x - 0.1, y + side / 2 - 0.145, bottom_x + 0.1, track_y[self.bottom] + 0.145)
+        square(cell, VIA4, bottom_x, base - 0.4, 0.095)
+        box(cell, METAL4, bottom_x - 0.1, base - 0.545, bottom_x + 0.1, track_y[self.bottom] + 0.145)
         via34(cell, bottom_x, track_y[self.bottom])
 
         # top plate out past the Metal5 plate, then up
         top_x = x + side / 2
-        pad_y = y - 2.0
-        box(cell, TOPMETAL1, top_x - 0.9, pad_y - 0.65, top_x + 0.9, y + 0.5)
+        pad_y = base + 1.4
+        box(cell, TOPMETAL1, top_x - 0.9, base - 0.5, top_x + 0.9, pad_y + 0.65)
         square(cell, TOPVIA1, top_x, pad_y, 0.21)
         square(cell, METAL5, top_x, pad_y, 0.4)
         square(cell, VIA4, top_x, pad_y, 0.095)
         box(cell, METAL4, top_x - 0.1, pad_y - 0.145, top_x + 0.1, track_y[self.top] + 0.145)
         via34(cell, top_x, track_y[self.top])
-        return [bottom_x, top_x], [self.bottom, self.top]
+        return [(bottom_x, self.bottom), (top_x, self.top)]
 
 
 class Block:
-    def __init__(self, name, ports, row, tracks, capacitors=(), bars=()):
+    def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=()):
         self.name = name
         self.ports = ports.split()
-        self.row = row              # (gap before, device or tap)
-        self.tracks = tracks.split()
+        self.top = top                # (x, PMOS)
+        self.bottom = bottom          # (x, NMOS)
+        self.rails = rails
+        self.tracks = [group.split("|") for group in tracks.split()]
         self.capacitors = capacitors
-        self.bars = bars            # indices in the row before which a tie bar stands
+        self.bars = bars              # x of tie bars between lv and hv
 
     def pcells(self):
-        items = [entry for _, entry in self.row] + list(self.capacitors)
+        items = ([device for _, device in self.top + self.bottom] + list(self.rails)
+                 + list(self.capacitors))
         return [item.pcell for item in items]
 
     def draw(self, library):
         cell = gdstk.Cell(self.name)
-        track_y = {net: TRACK_TOP - index * TRACK_PITCH for index, net in enumerate(self.tracks)}
-        landings = {net: [] for net in self.tracks}
+        track_y = {}
+        for index, group in enumerate(self.tracks):
+            for net in group:
+                track_y[net] = TRACK_TOP - index * TRACK_PITCH
+        landings = {net: [] for net in track_y}
+        base = TRACK_TOP - (len(self.tracks) - 1) * TRACK_PITCH - 1.25
+        rail_y = max(device.finger for _, device in self.top) + RAIL_GAP
+        ring_bottom = base - max([device.finger for _, device in self.bottom]
+                                 + [capacitor.side for capacitor in self.capacitors]) \
+            - RING_CLEARANCE - RING_WIDTH
+        ring_top = rail_y + 1.0 + RING_CLEARANCE + RING_WIDTH
 
-        # devices
-        cursor = 0.0
-        placed = []
-        bar_x = []
-        for index, (gap, entry) in enumerate(self.row):
-            if index in self.bars:
-                bar_x.append(cursor + gap / 2 - RING_WIDTH / 2)
-            cursor += gap
-            entry.draw(cell, library, cursor)
-            placed.append((cursor, entry))
-            cursor += entry.span
+        def exit_to(net, x):
+            if net not in track_y:
+                raise SystemExit("%s: net %s has no track" % (self.name, net))
+            landings[net].append(x)
+            return track_y[net]
 
-        # wells and thick oxide over each contiguous group
-        for group_layer in (NWELL, THICKGATEOX):
-            self.merge_layer(cell, group_layer)
+        # PMOS row, sources on the rail above
+        for x, device in self.top:
+            device.draw(cell, library, x, 0.0, 1)
+            rail = self.rail_over(x)
+            gate_y = exit_to(device.gate, x - 0.45)
+            via12(cell, x - 0.45, -0.45)
+            box(cell, METAL2, x - 0.55, -0.2, x - 0.35, gate_y - 0.145)
+            via23(cell, x - 0.45, gate_y)
+            for offset, net in device.strips():
+                strip_x = x + offset
+                if rail is not None and net == rail.net:
+                    box(cell, METAL1, strip_x - 0.1, 0.1, strip_x + 0.1, rail_y + 0.5)
+                    continue
+                y = exit_to(net, strip_x)
+                via12(cell, strip_x, 0.145)
+                box(cell, METAL2, strip_x - 0.1, 0.29, strip_x + 0.1, y - 0.145)
+                via23(cell, strip_x, y)
 
-        # exits down to the tracks
-        for x, entry in placed:
-            for exit_x, via_y, net in entry.exits(x):
-                via12(cell, exit_x, via_y)
-                box(cell, METAL2, exit_x - 0.1, via_y + 0.145, exit_x + 0.1, track_y[net] - 0.145)
-                via23(cell, exit_x, track_y[net])
-                landings[net].append(exit_x)
+        # NMOS row, mirrored, sources down to the ring
+        for x, device in self.bottom:
+            device.draw(cell, library, x, base, -1)
+            for exit_x, exit_y, net in ([(x - 0.45, base + 0.45, device.gate)]
+                                        + [(x + offset, base - 0.145, net)
+                                           for offset, net in device.strips()]):
+                if net == "VSS" and exit_y < base:
+                    box(cell, METAL1, exit_x - 0.1, ring_bottom + 0.25, exit_x + 0.1, base - 0.1)
+                    continue
+                y = exit_to(net, exit_x)
+                stack(cell, exit_x, exit_y)
+                box(cell, METAL4, exit_x - 0.1, exit_y - 0.145, exit_x + 0.1, y + 0.145)
+                via34(cell, exit_x, y)
 
-        # substrate ring and bars
-        top = max(entry_top(library, entry) for _, entry in placed) + RING_CLEARANCE
-        bottom = -0.62 - RING_CLEARANCE
-        left = -0.9 - RING_CLEARANCE
-        right = cursor + 0.62 + RING_CLEARANCE
-        tie_ring(cell, left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-        for x in bar_x:
-            tie_bar(cell, x, bottom - 0.25, x + RING_WIDTH, top + 0.25)
-        for x in [left - RING_WIDTH / 2, right + RING_WIDTH / 2] + [x + RING_WIDTH / 2 for x in bar_x]:
-            via12(cell, x, bottom - RING_WIDTH / 2)
-            box(cell, METAL2, x - 0.1, bottom - RING_WIDTH / 2 + 0.145, x + 0.1, track_y["VSS"] - 0.145)
-            via23(cell, x, track_y["VSS"])
-            landings["VSS"].append(x)
+        # well ties and wells
+        for rail in self.rails:
+            rail.draw(cell, library, rail_y)
+        self.wells(cell, rail_y)
 
-        # capacitors below the tracks
+        # capacitors beside the NMOS row
         for capacitor in self.capacitors:
-            xs, nets = capacitor.draw(cell, library, track_y)
-            for x, net in zip(xs, nets):
+            for x, net in capacitor.draw(cell, library, base, track_y):
                 landings[net].append(x)
 
+        # substrate ring and bars
+        xs = [x - 0.6 for x, _ in self.top + self.bottom] + [rail.x0 for rail in self.rails]
+        ends = ([x + device.span for x, device in self.top + self.bottom]
+                + [rail.x1 for rail in self.rails]
+                + [capacitor.x + capacitor.side + 0.6 for capacitor in self.capacitors])
+        ring_left = min(xs) - RING_CLEARANCE - RING_WIDTH
+        ring_right = max(ends) + RING_CLEARANCE + RING_WIDTH
+        tie_ring(cell, ring_left, ring_bottom, ring_right, ring_top)
+        for x in self.bars:
+            tie_bar(cell, x, ring_bottom + 0.25, x + RING_WIDTH, ring_top - 0.25)
+        label(cell, METAL1, "VSS", ring_left + 1.0, ring_bottom + 0.1, ring_left + 1.6, ring_bottom + 0.4)
+
+        # supply tracks reach down from their rail or the ring
+        for net in list(track_y):
+            if net == "VSS":
+                x = self.bars[0] + RING_WIDTH / 2 if self.bars else ring_left + RING_WIDTH / 2
+                via12(cell, x, track_y[net])
+                box(cell, METAL2, x - 0.15, track_y[net] - 0.25, x + 0.15, track_y[net] + 0.25)
+                via23(cell, x, track_y[net])
+                landings[net].append(x)
+            for rail in self.rails:
+                if rail.net == net:
+                    x = rail.x0 + 0.5
+                    via12(cell, x, rail_y + 0.5)
+                    box(cell, METAL2, x - 0.1, rail_y + 0.645, x + 0.1, track_y[net] - 0.145)
+                    via23(cell, x, track_y[net])
+                    landings[net].append(x)
+
         # tracks and port labels
-        for net, y in track_y.items():
-            if not landings[net]:
-                raise SystemExit("%s: net %s has a track and no landing" % (self.name, net))
-            x0 = min(landings[net]) - 0.2
-            x1 = max(max(landings[net]) + 0.2, x0 + 1.2)
-            box(cell, METAL3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
-            if net in self.ports:
-                box(cell, METAL3_PIN, x0, y - TRACK_WIDTH / 2, x0 + 0.6, y + TRACK_WIDTH / 2)
-                cell.add(gdstk.Label(net, (snap(x0 + 0.3), y), layer=METAL3_TEXT[0],
-                                     texttype=METAL3_TEXT[1]))
-        missing = [port for port in self.ports if port not in track_y]
-        if missing:
-            raise SystemExit("%s: ports without a track: %s" % (self.name, " ".join(missing)))
+        for group in self.tracks:
+            spans = []
+            for net in group:
+                if not landings[net]:
+                    raise SystemExit("%s: net %s has a track and no landing" % (self.name, net))
+                x0 = min(landings[net]) - 0.2
+                x1 = max(max(landings[net]) + 0.2, x0 + 1.2)
+                for other, (a, b) in spans:
+                    if x0 < b + 0.6 and a < x1 + 0.6:
+                        raise SystemExit("%s: %s and %s overlap on one track" % (self.name, net, other))
+                spans.append((net, (x0, x1)))
+                y = track_y[net]
+                box(cell, METAL3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+                if net in self.ports and net not in [rail.net for rail in self.rails] + ["VSS"]:
+                    label(cell, METAL3, net, x0, y - TRACK_WIDTH / 2, x0 + 0.6, y + TRACK_WIDTH / 2)
+        unlabelled = [port for port in self.ports
+                      if port not in track_y and port not in [rail.net for rail in self.rails] + ["VSS"]]
+        if unlabelled:
+            raise SystemExit("%s: ports without a track: %s" % (self.name, " ".join(unlabelled)))
         return cell
 
-    def merge_layer(self, cell, layer):
-        shapes = []
-        for reference in cell.references:
-            for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1]):
-                shapes.append(polygon)
-        if not shapes:
-            return
-        groups = gdstk.boolean(shapes, [], "or", layer=layer[0], datatype=layer[1])
-        # close the gaps between neighbours of one group
-        grown = gdstk.offset(groups, 0.9, join="miter", layer=layer[0], datatype=layer[1])
-        for polygon in gdstk.offset(grown, -0.9, join="miter", layer=layer[0], datatype=layer[1]):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            if layer == THICKGATEOX:
-                x0 -= 0.5   # gate contacts left of the first device
-            box(cell, layer, x0, y0, x1, y1)
+    def rail_over(self, x):
+        for rail in self.rails:
+            if rail.x0 <= x <= rail.x1:
+                return rail
+        return None
 
+    def wells(self, cell, rail_y):
+        # one NWell from each PMOS group to its rail
+        for rail in self.rails:
+            outlines = [reference.bounding_box() for reference in cell.references
+                        if reference.cell.name.startswith("pmos")
+                        and rail.x0 <= reference.origin[0] <= rail.x1]
+            x0 = min([rail.x0 - 0.62] + [outline[0][0] for outline in outlines])
+            x1 = max([rail.x1 + 0.62] + [outline[1][0] for outline in outlines])
+            y0 = min(outline[0][1] for outline in outlines)
+            box(cell, NWELL, x0, y0, x1, rail_y + 1.62)
 
-def entry_top(library, entry):
-    (_, _), (_, y1) = library[entry.cell_name].bounding_box()
-    return y1
+        # one thick-oxide region over every hv device and its rail
+        hv = [reference.bounding_box() for reference in cell.references
+              if "hv_" in reference.cell.name]
+        if hv:
+            x0 = min(outline[0][0] for outline in hv) - 0.5
+            x1 = max(outline[1][0] for outline in hv)
+            y0 = min(outline[0][1] for outline in hv)
+            tied = [rail for rail in self.rails if rail.x0 >= x0 - 1.0]
+            x0 = min([x0] + [rail.x0 - 0.7 for rail in tied])
+            x1 = max([x1] + [rail.x1 + 0.7 for rail in tied])
+            box(cell, THICKGATEOX, x0, y0, x1, rail_y + 1.7 if tied else
+                max(outline[1][1] for outline in hv))
 
 
 # Quench
 
 QUENCH = Block(
     "quench", "CATH DETB_H RST_H VBL VDDH VSS",
-    [
-        (0.0, Device("XMQ", "nmoshv", 6, 0.6, 2, "CATH QON QSTOP")),
-        (1.5, Device("XMQD", "nmoshv", 12, 0.6, 2, "QSTOP QSTOP VSS")),
-        (1.5, Device("XMNORN1", "nmoshv", 0.6, 0.6, 1, "QON DETB_H VSS")),
-        (1.0, Device("XMNORN2", "nmoshv", 1.2, 0.6, 1, "QON RST_H VSS")),
-        (2.6, Tap("VDDH", 2.0)),
-        (1.0, Device("XMNORP1", "pmoshv", 3, 0.5, 1, "NORMID RST_H VDDH")),
-        (1.0, Device("XMNORP2", "pmoshv", 3, 0.5, 1, "QON DETB_H NORMID")),
-        (1.0, Device("XMLOAD", "pmoshv", 0.3, 4, 1, "CATH VBL VDDH")),
+    top=[
+        (0.0, Device("XMNORP1", "pmos_hv", 3, 0.5, 1, "NORMID RST_H VDDH")),
+        (2.5, Device("XMNORP2", "pmos_hv", 3, 0.5, 1, "QON DETB_H NORMID")),
+        (5.0, Device("XMLOAD", "pmos_hv", 0.3, 4, 1, "CATH VBL VDDH")),
     ],
-    "CATH QSTOP VSS VDDH QON NORMID DETB_H RST_H VBL",
+    bottom=[
+        (0.0, Device("XMNORN1", "nmos_hv", 0.6, 0.6, 1, "QON DETB_H VSS")),
+        (2.5, Device("XMNORN2", "nmos_hv", 1.2, 0.6, 1, "QON RST_H VSS")),
+        (5.0, Device("XMQ", "nmos_hv", 6, 0.6, 2, "CATH QON QSTOP")),
+        (8.5, Device("XMQD", "nmos_hv", 12, 0.6, 2, "QSTOP QSTOP VSS")),
+    ],
+    rails=[Rail("VDDH", -0.9, 10.4)],
+    tracks="CATH QON NORMID|QSTOP DETB_H RST_H VBL",
 )
 
 
@@ -347,71 +426,70 @@ QUENCH = Block(
 
 RESET = Block(
     "reset", "RST RST_H RSTB_H CATH VDDH VDDL VSS",
-    [
-        # lv PMOS in the VDDL well
-        (0.0, Tap("VDDL", 3.0)),
-        (1.0, Device("XMI1P", "pmos", 1.2, 0.13, 1, "RSTN1 RST VDDL")),
-        (1.0, Device("XMI2P", "pmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VDDL")),
-        (1.0, Device("XMI3P", "pmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VDDL")),
-        (1.0, Device("XMI4P", "pmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VDDL")),
-        (1.0, Device("XMSPA", "pmos", 3, 0.13, 1, "SETMID RSTN1 VDDL")),
-        (1.0, Device("XMSPB", "pmos", 3, 0.13, 1, "SETP RSTN4 SETMID")),
-        (1.0, Device("XMRPA", "pmos", 3, 0.13, 1, "RESMID RST VDDL")),
-        (1.0, Device("XMRPB", "pmos", 3, 0.13, 1, "RESP RSTN3 RESMID")),
+    top=[
+        # lv, VDDL well
+        (0.0, Device("XMI1P", "pmos", 1.2, 0.13, 1, "RSTN1 RST VDDL")),
+        (2.5, Device("XMI2P", "pmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VDDL")),
+        (5.0, Device("XMI3P", "pmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VDDL")),
+        (7.5, Device("XMI4P", "pmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VDDL")),
+        (10.0, Device("XMSPA", "pmos", 3, 0.13, 1, "SETMID RSTN1 VDDL")),
+        (12.5, Device("XMSPB", "pmos", 3, 0.13, 1, "SETP RSTN4 SETMID")),
+        (15.0, Device("XMRPA", "pmos", 3, 0.13, 1, "RESMID RST VDDL")),
+        (17.5, Device("XMRPB", "pmos", 3, 0.13, 1, "RESP RSTN3 RESMID")),
 
-        # lv NMOS
-        (2.5, Device("XMI1N", "nmos", 0.6, 0.13, 1, "RSTN1 RST VSS")),
-        (1.0, Device("XMI2N", "nmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VSS")),
-        (1.0, Device("XMI3N", "nmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VSS")),
-        (1.0, Device("XMI4N", "nmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VSS")),
-        (1.0, Device("XMSNA", "nmos", 0.5, 0.13, 1, "SETP RSTN1 VSS")),
-        (1.0, Device("XMSNB", "nmos", 0.5, 0.13, 1, "SETP RSTN4 VSS")),
-        (1.0, Device("XMRNA", "nmos", 0.5, 0.13, 1, "RESP RST VSS")),
-        (1.0, Device("XMRNB", "nmos", 0.5, 0.13, 1, "RESP RSTN3 VSS")),
-
-        # hv NMOS behind the tie bar
-        (5.0, Device("XMSET", "nmoshv", 4, 0.6, 2, "SETB SETP VSS")),
-        (1.5, Device("XMRES", "nmoshv", 4, 0.6, 2, "RESB RESP VSS")),
-        (1.5, Device("XMLCA", "nmoshv", 2, 0.6, 1, "RESB RSTN1 LCMID")),
-        (1.0, Device("XMLCB", "nmoshv", 1, 0.6, 1, "LCMID Q VSS")),
-        (1.0, Device("XMQN1", "nmoshv", 0.6, 0.6, 1, "QMID SETB VSS")),
-        (1.0, Device("XMQN2", "nmoshv", 0.6, 0.6, 1, "Q QB QMID")),
-        (1.0, Device("XMQBN1", "nmoshv", 0.6, 0.6, 1, "QBMID RESB VSS")),
-        (1.0, Device("XMQBN2", "nmoshv", 0.6, 0.6, 1, "QB Q QBMID")),
-        (1.0, Device("XMOBN", "nmoshv", 1, 0.6, 1, "RSTB_H Q VSS")),
-        (1.0, Device("XMON", "nmoshv", 3, 0.6, 1, "RST_H RSTB_H VSS")),
-        (1.0, Device("XMD1N", "nmoshv", 0.5, 0.6, 1, "PD1 RST_H VSS")),
-        (1.0, Device("XMD2N", "nmoshv", 1.5, 0.6, 1, "PD2 PD1 VSS")),
-        (1.0, Device("XMD3N", "nmoshv", 5, 0.6, 2, "PGATE PD2 VSS")),
-        (1.5, Device("XMH1N", "nmoshv", 0.3, 1, 1, "HD1 PD2 VSS")),
-        (1.0, Device("XMH2N", "nmoshv", 0.3, 1, 1, "HD2 HD1 VSS")),
-        (1.0, Device("XMH3N", "nmoshv", 0.6, 0.6, 1, "PHOLD HD2 VSS")),
-
-        # hv PMOS in the VDDH well
-        (2.6, Tap("VDDH", 3.0)),
-        (1.0, Device("XMPS", "pmoshv", 0.3, 1.5, 1, "SETB VSS VDDH")),
-        (1.0, Device("XMPR", "pmoshv", 0.3, 1.5, 1, "RESB VSS VDDH")),
-        (1.0, Device("XMQP1", "pmoshv", 1, 0.5, 1, "Q SETB VDDH")),
-        (1.0, Device("XMQP2", "pmoshv", 0.6, 0.5, 1, "Q QB VDDH")),
-        (1.0, Device("XMQBP1", "pmoshv", 1, 0.5, 1, "QB RESB VDDH")),
-        (1.0, Device("XMQBP2", "pmoshv", 0.6, 0.5, 1, "QB Q VDDH")),
-        (1.0, Device("XMOBP", "pmoshv", 2, 0.5, 1, "RSTB_H Q VDDH")),
-        (1.0, Device("XMOP", "pmoshv", 6, 0.5, 1, "RST_H RSTB_H VDDH")),
-        (1.0, Device("XMD1P", "pmoshv", 1, 0.5, 1, "PD1 RST_H VDDH")),
-        (1.0, Device("XMD2P", "pmoshv", 3, 0.5, 1, "PD2 PD1 VDDH")),
-        (1.0, Device("XMD3P", "pmoshv", 10, 0.5, 2, "PGATE PD2 VDDH")),
-        (1.0, Device("XMH1P", "pmoshv", 0.3, 1, 1, "HD1 PD2 VDDH")),
-        (1.0, Device("XMH2P", "pmoshv", 0.3, 1, 1, "HD2 HD1 VDDH")),
-        (1.0, Device("XMH3P", "pmoshv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
-        (1.0, Tap("VDDH", 3.0)),
-        (1.0, Device("XMRST", "pmoshv", 40, 0.5, 8, "CATH PGATE VDDH")),
-        (1.0, Device("XMHOLD", "pmoshv", 3, 0.5, 1, "CATH PHOLD VDDH")),
+        # hv, VDDH well
+        (24.0, Device("XMPS", "pmos_hv", 0.3, 1.5, 1, "SETB VSS VDDH")),
+        (27.5, Device("XMPR", "pmos_hv", 0.3, 1.5, 1, "RESB VSS VDDH")),
+        (31.0, Device("XMQP1", "pmos_hv", 1, 0.5, 1, "Q SETB VDDH")),
+        (33.5, Device("XMQP2", "pmos_hv", 0.6, 0.5, 1, "Q QB VDDH")),
+        (36.0, Device("XMQBP1", "pmos_hv", 1, 0.5, 1, "QB RESB VDDH")),
+        (38.5, Device("XMQBP2", "pmos_hv", 0.6, 0.5, 1, "QB Q VDDH")),
+        (41.0, Device("XMOBP", "pmos_hv", 2, 0.5, 1, "RSTB_H Q VDDH")),
+        (43.5, Device("XMOP", "pmos_hv", 6, 0.5, 1, "RST_H RSTB_H VDDH")),
+        (46.0, Device("XMD1P", "pmos_hv", 1, 0.5, 1, "PD1 RST_H VDDH")),
+        (48.5, Device("XMD2P", "pmos_hv", 3, 0.5, 1, "PD2 PD1 VDDH")),
+        (51.0, Device("XMD3P", "pmos_hv", 10, 0.5, 2, "PGATE PD2 VDDH")),
+        (54.5, Device("XMH1P", "pmos_hv", 0.3, 1, 1, "HD1 PD2 VDDH")),
+        (57.5, Device("XMH2P", "pmos_hv", 0.3, 1, 1, "HD2 HD1 VDDH")),
+        (60.5, Device("XMH3P", "pmos_hv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
+        (64.0, Device("XMRST", "pmos_hv", 40, 0.5, 8, "CATH PGATE VDDH")),
+        (72.8, Device("XMHOLD", "pmos_hv", 3, 0.5, 1, "CATH PHOLD VDDH")),
     ],
-    "CATH VSS VDDL VDDH RST RSTN1 RSTN2 RSTN3 RSTN4 SETMID RESMID SETP RESP "
-    "SETB RESB LCMID Q QB QMID QBMID RSTB_H RST_H PD1 PD2 PGATE HD1 HD2 PHOLD",
-    capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 60.0, -26.0),
-                Capacitor("XCH2", 2.6, "HD2", "VSS", 66.0, -26.0)],
-    bars=[17],
+    bottom=[
+        # lv, under their PMOS
+        (0.0, Device("XMI1N", "nmos", 0.6, 0.13, 1, "RSTN1 RST VSS")),
+        (2.5, Device("XMI2N", "nmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VSS")),
+        (5.0, Device("XMI3N", "nmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VSS")),
+        (7.5, Device("XMI4N", "nmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VSS")),
+        (10.0, Device("XMSNA", "nmos", 0.5, 0.13, 1, "SETP RSTN1 VSS")),
+        (12.5, Device("XMSNB", "nmos", 0.5, 0.13, 1, "SETP RSTN4 VSS")),
+        (15.0, Device("XMRNA", "nmos", 0.5, 0.13, 1, "RESP RST VSS")),
+        (17.5, Device("XMRNB", "nmos", 0.5, 0.13, 1, "RESP RSTN3 VSS")),
+
+        # hv
+        (24.0, Device("XMSET", "nmos_hv", 4, 0.6, 2, "SETB SETP VSS")),
+        (27.5, Device("XMRES", "nmos_hv", 4, 0.6, 2, "RESB RESP VSS")),
+        (31.0, Device("XMLCA", "nmos_hv", 2, 0.6, 1, "RESB RSTN1 LCMID")),
+        (33.5, Device("XMLCB", "nmos_hv", 1, 0.6, 1, "LCMID Q VSS")),
+        (36.0, Device("XMQN1", "nmos_hv", 0.6, 0.6, 1, "QMID SETB VSS")),
+        (38.5, Device("XMQN2", "nmos_hv", 0.6, 0.6, 1, "Q QB QMID")),
+        (41.0, Device("XMQBN1", "nmos_hv", 0.6, 0.6, 1, "QBMID RESB VSS")),
+        (43.5, Device("XMQBN2", "nmos_hv", 0.6, 0.6, 1, "QB Q QBMID")),
+        (46.0, Device("XMOBN", "nmos_hv", 1, 0.6, 1, "RSTB_H Q VSS")),
+        (48.5, Device("XMON", "nmos_hv", 3, 0.6, 1, "RST_H RSTB_H VSS")),
+        (51.0, Device("XMD1N", "nmos_hv", 0.5, 0.6, 1, "PD1 RST_H VSS")),
+        (53.5, Device("XMD2N", "nmos_hv", 1.5, 0.6, 1, "PD2 PD1 VSS")),
+        (56.0, Device("XMD3N", "nmos_hv", 5, 0.6, 2, "PGATE PD2 VSS")),
+        (59.5, Device("XMH1N", "nmos_hv", 0.3, 1, 1, "HD1 PD2 VSS")),
+        (62.5, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
+        (65.5, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "PHOLD HD2 VSS")),
+    ],
+    rails=[Rail("VDDL", -0.9, 18.9), Rail("VDDH", 23.1, 74.6)],
+    tracks="RSTN2|SETMID|SETB|CATH RST|RESB|PGATE RSTN4|RESMID|Q|PHOLD RSTN3|QB|HD1 "
+           "RESP|LCMID|RSTB_H|HD2 SETP|QMID|PD2 RSTN1|QBMID|PD1 VSS RST_H",
+    capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 68.5),
+                Capacitor("XCH2", 2.6, "HD2", "VSS", 73.0)],
+    bars=[20.5],
 )
 
 BLOCKS = {"quench": QUENCH, "reset": RESET}
