@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean layout rules
+.PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs picture
 
 all: build
 
@@ -25,6 +25,14 @@ layout:
 DRAWN := quench reset
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
+
+# the kit's KLayout LVS deck on each drawn block (a record, not part of the test)
+klayout-lvs: layout
+	$(PYTHON) layout/klayout_lvs.py $(DRAWN)
+
+# doc/frontend_layout.png from the built GDS
+picture: layout
+	$(PYTHON) layout/picture.py $(DRAWN)
 
 # channel at typical
 run: build
