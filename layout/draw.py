@@ -335,12 +335,16 @@ class Block:
 
         # supply tracks reach down from their rail or the ring
         for net in list(track_y):
-            if net == "VSS":
+            if net.split(":")[0] == "VSS":
                 x = self.bars[0] + RING_WIDTH / 2 if self.bars else ring_left + RING_WIDTH / 2
                 via12(cell, x, track_y[net])
                 box(cell, METAL2, x - 0.15, track_y[net] - 0.25, x + 0.15, track_y[net] + 0.25)
                 via23(cell, x, track_y[net])
                 landings[net].append(x)
+                if ":" in net:
+                    # a ground line beside a sensitive track, over its whole span
+                    guarded = landings[net.split(":")[1]]
+                    landings[net] += [min(guarded) - 0.6, max(guarded) + 0.6]
             for rail in self.rails:
                 if rail.net == net:
                     x = rail.x0 + 0.5
@@ -407,15 +411,16 @@ class Block:
 QUENCH = Block(
     "quench", "CATH DETB_H RST_H VBL VDDH VSS",
     top=[
-        (0.0, Device("XMNORP1", "pmos_hv", 3, 0.5, 1, "NORMID RST_H VDDH")),
-        (2.5, Device("XMNORP2", "pmos_hv", 3, 0.5, 1, "QON DETB_H NORMID")),
+        (0.0, Device("XMNORP1", "pmos_hv", 3, 0.5, 1, "NORMID DETB_H VDDH")),
+        (2.5, Device("XMNORP2", "pmos_hv", 3, 0.5, 1, "QON RST_H NORMID")),
         (5.0, Device("XMLOAD", "pmos_hv", 0.3, 4, 1, "CATH VBL VDDH")),
     ],
     bottom=[
-        (0.0, Device("XMNORN1", "nmos_hv", 0.6, 0.6, 1, "QON DETB_H VSS")),
-        (2.5, Device("XMNORN2", "nmos_hv", 1.2, 0.6, 1, "QON RST_H VSS")),
-        (5.0, Device("XMQ", "nmos_hv", 6, 0.6, 2, "CATH QON QSTOP")),
-        (8.5, Device("XMQD", "nmos_hv", 12, 0.6, 2, "QSTOP QSTOP VSS")),
+        (0.0, Device("XMNORN3", "nmos_hv", 0.6, 0.6, 1, "NORMID DETB_H VSS")),
+        (2.5, Device("XMNORN1", "nmos_hv", 0.6, 0.6, 1, "QON DETB_H VSS")),
+        (5.0, Device("XMNORN2", "nmos_hv", 1.2, 0.6, 1, "QON RST_H VSS")),
+        (7.5, Device("XMQ", "nmos_hv", 6, 0.6, 2, "CATH QON QSTOP")),
+        (11.0, Device("XMQD", "nmos_hv", 12, 0.6, 2, "QSTOP QSTOP VSS")),
     ],
     rails=[Rail("VDDH", -0.9, 10.4)],
     tracks="CATH QON NORMID|QSTOP DETB_H RST_H VBL",
