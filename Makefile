@@ -22,7 +22,7 @@ layout:
 	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && $(PYTHON) layout/draw.py
 
 # our own LU.b and wide-line spacing on the drawn blocks
-DRAWN := quench reset
+DRAWN := quench sense reset
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
 

@@ -3,15 +3,15 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param photon=25n
+.param photon=95n
 
 * supplies and pins
 Vh vddh 0 pwl(0 0 5n {vddh})
 Vl vddl 0 pwl(0 0 5n {vdd})
-Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
+Ven en 0 pwl(0 0 12n 0 12.1n {vdd})
 Vcode code 0 0
 
-* one photon after the arming reset
+* one photon after the arming reset, which lasts 20 ns or more
 Vtrig trig 0 pwl(0 0 {photon} 0 {photon+0.05n} {vdd} {photon+0.1n} {vdd} {photon+0.15n} 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
@@ -22,7 +22,7 @@ Vlevel_l level_l 0 {vdd / 2}
 Vphoton photon_ns 0 {photon * 1e9}
 
 .save v(trig) v(fired) v(cath) v(level_quench) v(level_l) v(photon_ns)
-.tran 10p 40n
+.tran 10p 110n
 
 .control
 run

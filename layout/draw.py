@@ -204,12 +204,14 @@ class Rail:
 class Capacitor:
     """A cap_cmim in the NMOS row, top plate first as in the schematic."""
 
-    def __init__(self, name, side, top, bottom, x):
+    def __init__(self, name, side, top, bottom, x, bottom_right=False, gate_join=None):
         self.name = name
         self.side = side
         self.top = top
         self.bottom = bottom
         self.x = x
+        self.bottom_right = bottom_right
+        self.gate_join = gate_join    # x of an NMOS gate on the top plate, joined below the tracks
 
     @property
     def cell_name(self):
@@ -226,7 +228,7 @@ class Capacitor:
         cell.add(gdstk.Reference(library[self.cell_name], (x, y)))
 
         # bottom plate up to its track on Metal4
-        bottom_x = x - 0.4
+        bottom_x = x + side + 0.4 if self.bottom_right else x - 0.4
         square(cell, VIA4, bottom_x, base - 0.4, 0.095)
         box(cell, METAL4, bottom_x - 0.1, base - 0.545, bottom_x + 0.1, track_y[self.bottom] + 0.145)
         via34(cell, bottom_x, track_y[self.bottom])
@@ -240,6 +242,13 @@ class Capacitor:
         square(cell, VIA4, top_x, pad_y, 0.095)
         box(cell, METAL4, top_x - 0.1, pad_y - 0.145, top_x + 0.1, track_y[self.top] + 0.145)
         via34(cell, top_x, track_y[self.top])
+
+        # a neighbouring gate on the same plate, on Metal3 under the tracks
+        if self.gate_join is not None:
+            join_y = base + 0.45
+            box(cell, METAL4, top_x - 0.1, join_y - 0.145, top_x + 0.1, pad_y)
+            via34(cell, top_x, join_y)
+            box(cell, METAL3, self.gate_join, join_y - 0.1, top_x + 0.15, join_y + 0.1)
         return [(bottom_x, self.bottom), (top_x, self.top)]
 
 
@@ -306,6 +315,13 @@ class Block:
                 if net == "VSS" and exit_y < base:
                     box(cell, METAL1, exit_x - 0.1, ring_bottom + 0.25, exit_x + 0.1, base - 0.1)
                     continue
+                if any(capacitor.gate_join == exit_x and capacitor.top == net
+                       for capacitor in self.capacitors):
+                    via12(cell, exit_x, exit_y)
+                    box(cell, METAL2, exit_x - 0.15, exit_y - 0.25, exit_x + 0.15, exit_y + 0.25)
+                    via23(cell, exit_x, exit_y)
+                    box(cell, METAL3, exit_x - 0.15, exit_y - 0.25, exit_x + 0.15, exit_y + 0.25)
+                    continue
                 y = exit_to(net, exit_x)
                 stack(cell, exit_x, exit_y)
                 box(cell, METAL4, exit_x - 0.1, exit_y - 0.145, exit_x + 0.1, y + 0.145)
@@ -336,7 +352,13 @@ class Block:
         # supply tracks reach down from their rail or the ring
         for net in list(track_y):
             if net.split(":")[0] == "VSS":
-                x = self.bars[0] + RING_WIDTH / 2 if self.bars else ring_left + RING_WIDTH / 2
+                ties = [x + RING_WIDTH / 2 for x in self.bars] or [ring_left + RING_WIDTH / 2]
+                if ":" in net:
+                    ties.append(ring_right - RING_WIDTH / 2)
+                    centre = sum(landings[net.split(":")[1]]) / len(landings[net.split(":")[1]])
+                    x = min(ties, key=lambda tie: abs(tie - centre))
+                else:
+                    x = ties[0]
                 via12(cell, x, track_y[net])
                 box(cell, METAL2, x - 0.15, track_y[net] - 0.25, x + 0.15, track_y[net] + 0.25)
                 via23(cell, x, track_y[net])
@@ -347,6 +369,8 @@ class Block:
                     landings[net] += [min(guarded) - 0.6, max(guarded) + 0.6]
             for rail in self.rails:
                 if rail.net == net:
+                    # The drop crosses every track on Metal2, so the rail must start a
+                    # micrometre left of the first gate, or the two share a via.
                     x = rail.x0 + 0.5
                     via12(cell, x, rail_y + 0.5)
                     box(cell, METAL2, x - 0.1, rail_y + 0.645, x + 0.1, track_y[net] - 0.145)
@@ -357,6 +381,8 @@ class Block:
         for group in self.tracks:
             spans = []
             for net in group:
+                if not landings[net] and net in self.ports:
+                    landings[net] = [ring_left + RING_WIDTH + 1.0]
                 if not landings[net]:
                     raise SystemExit("%s: net %s has a track and no landing" % (self.name, net))
                 x0 = min(landings[net]) - 0.2
@@ -497,7 +523,82 @@ RESET = Block(
     bars=[20.5],
 )
 
-BLOCKS = {"quench": QUENCH, "reset": RESET}
+# Sense
+
+def unit(name, nets):
+    return Device(name, "pmos_hv", 1.5, 0.5, 1, nets)
+
+
+SENSE = Block(
+    "sense", "CATH RST RST_H RSTB_H IREP DET_H DETB_H DET VDDH VDDL VSS",
+    top=[
+        # lv shifter PMOS, VDDL well
+        (0.0, Device("XMLP1", "pmos", 0.3, 0.13, 1, "LVB LVT VDDL")),
+        (2.5, Device("XMLP2", "pmos", 0.3, 0.13, 1, "LVT LVB VDDL")),
+        (5.0, Device("XMDP", "pmos", 1, 0.13, 1, "DET LVB VDDL")),
+
+        # zero gating and outputs
+        (17.5, Device("XMZP1", "pmos_hv", 0.6, 0.5, 1, "AZB RST_H VDDH")),
+        (20.0, Device("XMZP2", "pmos_hv", 0.6, 0.5, 1, "AZB CATHOK VDDH")),
+        (22.5, Device("XMCLP", "pmos_hv", 0.6, 0.5, 1, "CLR AZB VDDH")),
+        (25.0, Device("XMOKP", "pmos_hv", 0.6, 0.5, 1, "CATHOK CATHB VDDH")),
+        (27.5, Device("XMI2P", "pmos_hv", 1.2, 0.5, 1, "DET_H DETB_H VDDH")),
+        (30.0, Device("XMI1P", "pmos_hv", 0.6, 0.5, 1, "DETB_H SX VDDH")),
+        (32.5, unit("XMKON", "SX DETB_H KEEP")),
+
+        # The sense units, replicas and zero replica share one row, symmetric about
+        # the hysteresis unit, with a dummy at each end. The zero replica is drawn
+        # as two halves of 16 fingers, which LVS merges.
+        (35.0, unit("XMDUM1", "VDDH VDDH VDDH")),
+        (37.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
+        (53.0, Device("XMCP", "pmos_hv", 1, 0.5, 1, "CATHB CATH VDDH")),
+        (55.5, unit("XMREP1", "IREP IREP VDDH")),
+        (58.0, unit("XMS1", "SX SG VDDH")),
+        (60.5, unit("XMKS", "KEEP SG VDDH")),
+        (63.0, Device("XMPR", "pmos_hv", 0.3, 1, 1, "SG IREP IREP")),
+        (66.0, Device("XMAZ", "pmos_hv", 1, 0.5, 1, "SG AZB ZERO")),
+        (68.5, Device("XMAZD", "pmos_hv", 0.7, 0.5, 1, "SG CLR SG")),
+        (71.0, unit("XMS2", "SX SG VDDH")),
+        (73.5, unit("XMREP2", "IREP IREP VDDH")),
+        (76.0, unit("XMBIAS", "VBN IREP VDDH")),
+        (78.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
+        (94.0, unit("XMDUM2", "VDDH VDDH VDDH")),
+    ],
+    bottom=[
+        # lv
+        (0.0, Device("XMDN", "nmos", 0.5, 0.13, 1, "DET LVB VSS")),
+
+        # hv
+        (12.5, Device("XMLN1", "nmos_hv", 0.6, 0.6, 1, "LVB DET_H VSS")),
+        (15.0, Device("XMLN2", "nmos_hv", 0.6, 0.6, 1, "LVT DETB_H VSS")),
+        (17.5, Device("XMZN1", "nmos_hv", 0.6, 0.6, 1, "AZMID RST_H VSS")),
+        (20.0, Device("XMZN2", "nmos_hv", 0.6, 0.6, 1, "AZB CATHOK AZMID")),
+        (22.5, Device("XMCLN", "nmos_hv", 0.3, 0.6, 1, "CLR AZB VSS")),
+        (25.0, Device("XMOKN", "nmos_hv", 0.3, 0.6, 1, "CATHOK CATHB VSS")),
+        (27.5, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
+        (30.0, Device("XMI1N", "nmos_hv", 1.2, 0.6, 1, "DETB_H SX VSS")),
+        (32.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
+        (35.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SX VDDL SXC")),
+        (37.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "SXC VBN VSS")),
+        (40.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
+        (42.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
+        (45.5, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
+        (64.0, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
+        (81.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "ZSRC CLR VSS")),
+
+        # lv zero sink switch, beyond the second bar
+        (100.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
+    ],
+    rails=[Rail("VDDL", -1.9, 6.6), Rail("VDDH", 15.6, 96.0)],
+    tracks="DETB_H|CATH DET|DET_H|VSS:SG:above LVB|AZMID|SXC|SG LVT|CATHOK|VSS:SG:below "
+           "RSTB_H|RST_H|SX|RST VSS|ZSRC VDDL|IREP AZB ZERO VBN CLR CATHB KEEP VDDH",
+    capacitors=[Capacitor("XCC", 6.8, "CATH", "SG", 49.0, bottom_right=True, gate_join=45.05),
+                Capacitor("XCBN", 4.5, "VBN", "VSS", 57.6)],
+    bars=[8.5, 97.5],
+)
+
+
+BLOCKS = {"quench": QUENCH, "sense": SENSE, "reset": RESET}
 
 
 def build_pcells(blocks):
