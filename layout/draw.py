@@ -253,7 +253,8 @@ class Capacitor:
 
 
 class Block:
-    def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=()):
+    def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=(),
+                 jumpers=(), straps=()):
         self.name = name
         self.ports = ports.split()
         self.top = top                # (x, PMOS)
@@ -262,6 +263,23 @@ class Block:
         self.tracks = [group.split("|") for group in tracks.split()]
         self.capacitors = capacitors
         self.bars = bars              # x of tie bars between lv and hv
+        self.jumpers = jumpers        # (net, x0, x1, row, depth, keep): strips joined on Metal1
+        self.straps = straps          # (net, x0, x1, keep): NMOS strips joined on Metal2
+
+    def jumped(self, net, x, row):
+        """True for a strip that reaches its net through a jumper or strap, not a track."""
+        joins = list(self.jumpers) + [(net_, x0, x1, "bottom", None, keep)
+                                      for net_, x0, x1, keep in self.straps]
+        for joined, x0, x1, where, _, keep in joins:
+            if (net == joined and where == row and x0 - 0.01 <= x <= x1 + 0.01
+                    and (keep is None or abs(x - keep) > 0.01)):
+                return True
+        return False
+
+    def joined_strips(self, row, net, x0, x1):
+        devices = self.top if row == "top" else self.bottom
+        return [x + offset for x, device in devices for offset, strip in device.strips()
+                if strip == net and x0 - 0.01 <= x + offset <= x1 + 0.01]
 
     def pcells(self):
         items = ([device for _, device in self.top + self.bottom] + list(self.rails)
@@ -301,6 +319,8 @@ class Block:
                 if rail is not None and net == rail.net:
                     box(cell, METAL1, strip_x - 0.1, 0.1, strip_x + 0.1, rail_y + 0.5)
                     continue
+                if self.jumped(net, strip_x, "top"):
+                    continue
                 y = exit_to(net, strip_x)
                 via12(cell, strip_x, 0.145)
                 box(cell, METAL2, strip_x - 0.1, 0.29, strip_x + 0.1, y - 0.145)
@@ -315,6 +335,8 @@ class Block:
                 if net == "VSS" and exit_y < base:
                     box(cell, METAL1, exit_x - 0.1, ring_bottom + 0.25, exit_x + 0.1, base - 0.1)
                     continue
+                if self.jumped(net, exit_x, "bottom"):
+                    continue
                 if any(capacitor.gate_join == exit_x and capacitor.top == net
                        for capacitor in self.capacitors):
                     via12(cell, exit_x, exit_y)
@@ -326,6 +348,19 @@ class Block:
                 stack(cell, exit_x, exit_y)
                 box(cell, METAL4, exit_x - 0.1, exit_y - 0.145, exit_x + 0.1, y + 0.145)
                 via34(cell, exit_x, y)
+
+        # strip to strip on Metal1
+        for net, x0, x1, row, depth, _ in self.jumpers:
+            y = depth if row == "top" else base - depth
+            box(cell, METAL1, x0 - 0.08, y - 0.1, x1 + 0.08, y + 0.1)
+            for x in self.joined_strips(row, net, x0, x1):
+                box(cell, METAL1, x - 0.08, y, x + 0.08, 0.1 if row == "top" else base - 0.1)
+        for net, x0, x1, _ in self.straps:
+            y = base - 0.145
+            box(cell, METAL2, x0, y - 0.1, x1, y + 0.1)
+            for x in self.joined_strips("bottom", net, x0, x1):
+                via12(cell, x, y)
+                box(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
         # well ties and wells
         for rail in self.rails:
@@ -543,18 +578,18 @@ SENSE = Block(
         (22.5, Device("XMCLP", "pmos_hv", 0.6, 0.5, 1, "CLR AZB VDDH")),
         (25.0, Device("XMOKP", "pmos_hv", 0.6, 0.5, 1, "CATHOK CATHB VDDH")),
         (27.5, Device("XMI2P", "pmos_hv", 1.2, 0.5, 1, "DET_H DETB_H VDDH")),
-        (30.0, Device("XMI1P", "pmos_hv", 0.6, 0.5, 1, "DETB_H SX VDDH")),
-        (32.5, unit("XMKON", "SX DETB_H KEEP")),
 
-        # The sense units, replicas and zero replica share one row, symmetric about
-        # the hysteresis unit, with a dummy at each end. The zero replica is drawn
-        # as two halves of 16 fingers, which LVS merges.
-        (35.0, unit("XMDUM1", "VDDH VDDH VDDH")),
-        (37.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
-        (53.0, Device("XMCP", "pmos_hv", 1, 0.5, 1, "CATHB CATH VDDH")),
-        (55.5, unit("XMREP1", "IREP IREP VDDH")),
-        (58.0, unit("XMS1", "SX SG VDDH")),
-        (60.5, unit("XMKS", "KEEP SG VDDH")),
+        # The sense units and replicas sit between the two halves of the zero
+        # replica, which LVS merges, with a dummy at each end. Each pair is placed
+        # symmetric about the centre of the row.
+        (30.0, unit("XMDUM1", "VDDH VDDH VDDH")),
+        (32.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
+        (48.0, Device("XMCP", "pmos_hv", 1, 0.5, 1, "CATHB CATH VDDH")),
+        (50.5, unit("XMREP1", "IREP IREP VDDH")),
+        (53.0, unit("XMS1", "SX SG VDDH")),
+        (55.5, unit("XMKS", "KEEP SG VDDH")),
+        (58.0, unit("XMKON", "SX DETB_H KEEP")),
+        (60.5, Device("XMI1P", "pmos_hv", 0.6, 0.5, 1, "DETB_H SX VDDH")),
         (63.0, Device("XMPR", "pmos_hv", 0.3, 1, 1, "SG IREP IREP")),
         (66.0, Device("XMAZ", "pmos_hv", 1, 0.5, 1, "SG AZB ZERO")),
         (68.5, Device("XMAZD", "pmos_hv", 0.7, 0.5, 1, "SG CLR SG")),
@@ -576,25 +611,29 @@ SENSE = Block(
         (22.5, Device("XMCLN", "nmos_hv", 0.3, 0.6, 1, "CLR AZB VSS")),
         (25.0, Device("XMOKN", "nmos_hv", 0.3, 0.6, 1, "CATHOK CATHB VSS")),
         (27.5, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
-        (30.0, Device("XMI1N", "nmos_hv", 1.2, 0.6, 1, "DETB_H SX VSS")),
-        (32.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
-        (35.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SX VDDL SXC")),
-        (37.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "SXC VBN VSS")),
-        (40.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
-        (42.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
-        (45.5, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
+        (30.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
+        (32.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
+        (40.8, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
+        (53.0, Device("XMI1N", "nmos_hv", 1.2, 0.6, 1, "DETB_H SX VSS")),
+        (55.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
+        (58.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SXC VDDL SX")),
+        (60.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "VSS VBN SXC")),
         (64.0, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
-        (81.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "ZSRC CLR VSS")),
+        (81.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "VSS CLR ZSRC")),
 
         # lv zero sink switch, beyond the second bar
         (100.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
     ],
     rails=[Rail("VDDL", -1.9, 6.6), Rail("VDDH", 15.6, 96.0)],
-    tracks="DETB_H|CATH DET|DET_H|VSS:SG:above LVB|AZMID|SXC|SG LVT|CATHOK|VSS:SG:below "
-           "RSTB_H|RST_H|SX|RST VSS|ZSRC VDDL|IREP AZB ZERO VBN CLR CATHB KEEP VDDH",
-    capacitors=[Capacitor("XCC", 6.8, "CATH", "SG", 49.0, bottom_right=True, gate_join=45.05),
-                Capacitor("XCBN", 4.5, "VBN", "VSS", 57.6)],
+    tracks="LVB|AZMID|ZERO DET|DET_H|CATH|SX LVT|CATHOK|VSS:SG:above RSTB_H|RST_H|CATHB|SG "
+           "VSS|VSS:SG:below DETB_H|ZSRC AZB|RST IREP VDDL VBN CLR VDDH",
+    capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 35.3),
+                Capacitor("XCC", 6.8, "CATH", "SG", 44.2, bottom_right=True, gate_join=40.35)],
     bars=[8.5, 97.5],
+    jumpers=[("KEEP", 56.53, 58.15, "top", 0.9, None),
+             ("SXC", 59.13, 60.65, "bottom", 1.5, None),
+             ("ZSRC", 64.15, 81.15, "bottom", 0.75, 81.15)],
+    straps=[("ZERO", 65.13, 78.85, 65.13)],
 )
 
 
