@@ -626,7 +626,7 @@ SENSE = Block(
     ],
     rails=[Rail("VDDL", -1.9, 6.6), Rail("VDDH", 15.6, 96.0)],
     tracks="LVB|AZMID|ZERO DET|DET_H|CATH|SX LVT|CATHOK|VSS:SG:above RSTB_H|RST_H|CATHB|SG "
-           "VSS|VSS:SG:below DETB_H|ZSRC AZB|RST IREP VDDL VBN CLR VDDH",
+           "VSS|VSS:SG:below DETB_H|ZSRC VDDL AZB|RST CLR VDDH VBN IREP",
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 35.3),
                 Capacitor("XCC", 6.8, "CATH", "SG", 44.2, bottom_right=True, gate_join=40.35)],
     bars=[8.5, 97.5],
