@@ -240,7 +240,8 @@ class Capacitor:
         square(cell, TOPVIA1, top_x, pad_y, 0.21)
         square(cell, METAL5, top_x, pad_y, 0.4)
         square(cell, VIA4, top_x, pad_y, 0.095)
-        box(cell, METAL4, top_x - 0.1, pad_y - 0.145, top_x + 0.1, track_y[self.top] + 0.145)
+        low, high = sorted((pad_y, track_y[self.top]))
+        box(cell, METAL4, top_x - 0.15, low - 0.145, top_x + 0.15, max(high + 0.145, low + 0.4))
         via34(cell, top_x, track_y[self.top])
 
         # a neighbouring gate on the same plate, on Metal3 under the tracks
@@ -254,7 +255,7 @@ class Capacitor:
 
 class Block:
     def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=(),
-                 jumpers=(), straps=()):
+                 jumpers=(), straps=(), taps=()):
         self.name = name
         self.ports = ports.split()
         self.top = top                # (x, PMOS)
@@ -265,6 +266,7 @@ class Block:
         self.bars = bars              # x of tie bars between lv and hv
         self.jumpers = jumpers        # (net, x0, x1, row, depth, keep): strips joined on Metal1
         self.straps = straps          # (net, x0, x1, keep): NMOS strips joined on Metal2
+        self.taps = taps              # (track, x): a ground line fed from an NMOS source strip
 
     def jumped(self, net, x, row):
         """True for a strip that reaches its net through a jumper or strap, not a track."""
@@ -349,6 +351,13 @@ class Block:
                 box(cell, METAL4, exit_x - 0.1, exit_y - 0.145, exit_x + 0.1, y + 0.145)
                 via34(cell, exit_x, y)
 
+        # ground lines fed from a grounded NMOS source
+        for net, x in self.taps:
+            stack(cell, x, base - 0.145)
+            box(cell, METAL4, x - 0.1, base - 0.29, x + 0.1, track_y[net] + 0.145)
+            via34(cell, x, track_y[net])
+            landings[net].append(x)
+
         # strip to strip on Metal1
         for net, x0, x1, row, depth, _ in self.jumpers:
             y = depth if row == "top" else base - depth
@@ -387,21 +396,20 @@ class Block:
         # supply tracks reach down from their rail or the ring
         for net in list(track_y):
             if net.split(":")[0] == "VSS":
-                ties = [x + RING_WIDTH / 2 for x in self.bars] or [ring_left + RING_WIDTH / 2]
-                if ":" in net:
-                    ties.append(ring_right - RING_WIDTH / 2)
-                    centre = sum(landings[net.split(":")[1]]) / len(landings[net.split(":")[1]])
-                    x = min(ties, key=lambda tie: abs(tie - centre))
-                else:
-                    x = ties[0]
-                via12(cell, x, track_y[net])
-                box(cell, METAL2, x - 0.15, track_y[net] - 0.25, x + 0.15, track_y[net] + 0.25)
-                via23(cell, x, track_y[net])
-                landings[net].append(x)
                 if ":" in net:
                     # a ground line beside a sensitive track, over its whole span
                     guarded = landings[net.split(":")[1]]
                     landings[net] += [min(guarded) - 0.6, max(guarded) + 0.6]
+                if any(tap[0] == net for tap in self.taps):
+                    continue
+                ties = ([x + RING_WIDTH / 2 for x in self.bars]
+                        + [ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2])
+                centre = sum(landings[net]) / len(landings[net])
+                x = min(ties, key=lambda tie: abs(tie - centre))
+                via12(cell, x, track_y[net])
+                box(cell, METAL2, x - 0.15, track_y[net] - 0.25, x + 0.15, track_y[net] + 0.25)
+                via23(cell, x, track_y[net])
+                landings[net].append(x)
             for rail in self.rails:
                 if rail.net == net:
                     # The drop crosses every track on Metal2, so the rail must start a
@@ -460,7 +468,8 @@ class Block:
             x0 = min(outline[0][0] for outline in hv) - 0.5
             x1 = max(outline[1][0] for outline in hv)
             y0 = min(outline[0][1] for outline in hv)
-            tied = [rail for rail in self.rails if rail.x0 >= x0 - 1.0]
+            tied = [rail for rail in self.rails
+                    if any(device.hv and rail.x0 <= x <= rail.x1 for x, device in self.top)]
             x0 = min([x0] + [rail.x0 - 0.7 for rail in tied])
             x1 = max([x1] + [rail.x1 + 0.7 for rail in tied])
             box(cell, THICKGATEOX, x0, y0, x1, rail_y + 1.7 if tied else
@@ -567,73 +576,72 @@ def unit(name, nets):
 SENSE = Block(
     "sense", "CATH RST RST_H RSTB_H IREP DET_H DETB_H DET VDDH VDDL VSS",
     top=[
-        # lv shifter PMOS, VDDL well
-        (0.0, Device("XMLP1", "pmos", 0.3, 0.13, 1, "LVB LVT VDDL")),
-        (2.5, Device("XMLP2", "pmos", 0.3, 0.13, 1, "LVT LVB VDDL")),
-        (5.0, Device("XMDP", "pmos", 1, 0.13, 1, "DET LVB VDDL")),
+        # zero and clear gating
+        (0.0, Device("XMZP1", "pmos_hv", 0.6, 0.5, 1, "AZB RST_H VDDH")),
+        (2.5, Device("XMZP2", "pmos_hv", 0.6, 0.5, 1, "AZB CATHOK VDDH")),
+        (5.0, Device("XMCLP", "pmos_hv", 0.6, 0.5, 1, "CLR AZB VDDH")),
+        (7.5, Device("XMOKP", "pmos_hv", 0.6, 0.5, 1, "CATHOK CATHB VDDH")),
 
-        # zero gating and outputs
-        (17.5, Device("XMZP1", "pmos_hv", 0.6, 0.5, 1, "AZB RST_H VDDH")),
-        (20.0, Device("XMZP2", "pmos_hv", 0.6, 0.5, 1, "AZB CATHOK VDDH")),
-        (22.5, Device("XMCLP", "pmos_hv", 0.6, 0.5, 1, "CLR AZB VDDH")),
-        (25.0, Device("XMOKP", "pmos_hv", 0.6, 0.5, 1, "CATHOK CATHB VDDH")),
-        (27.5, Device("XMI2P", "pmos_hv", 1.2, 0.5, 1, "DET_H DETB_H VDDH")),
+        # The sense units, replicas and switches sit between the two halves of the
+        # zero replica, which LVS merges, with a dummy at each end. The three sense
+        # units are placed together, and the replicas symmetric about them.
+        (10.0, unit("XMDUM1", "VDDH VDDH VDDH")),
+        (12.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
+        (28.0, Device("XMCP", "pmos_hv", 1, 0.5, 1, "CATHB CATH VDDH")),
+        (30.5, unit("XMREP1", "IREP IREP VDDH")),
+        (33.0, Device("XMAZ", "pmos_hv", 1, 0.5, 1, "SG AZB ZERO")),
+        (35.5, Device("XMAZD", "pmos_hv", 0.7, 0.5, 1, "SG CLR SG")),
+        (38.0, Device("XMPR", "pmos_hv", 0.3, 1, 1, "SG IREP IREP")),
+        (40.5, unit("XMS1", "SX SG VDDH")),
+        (43.0, unit("XMKS", "KEEP SG VDDH")),
+        (45.5, unit("XMS2", "SX SG VDDH")),
+        (48.0, unit("XMKON", "SX DETB_H KEEP")),
+        (50.5, Device("XMI1P", "pmos_hv", 0.6, 0.5, 1, "DETB_H SX VDDH")),
+        (53.0, unit("XMREP2", "IREP IREP VDDH")),
+        (55.5, unit("XMBIAS", "VBN IREP VDDH")),
+        (58.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
+        (74.0, unit("XMDUM2", "VDDH VDDH VDDH")),
 
-        # The sense units and replicas sit between the two halves of the zero
-        # replica, which LVS merges, with a dummy at each end. Each pair is placed
-        # symmetric about the centre of the row.
-        (30.0, unit("XMDUM1", "VDDH VDDH VDDH")),
-        (32.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
-        (48.0, Device("XMCP", "pmos_hv", 1, 0.5, 1, "CATHB CATH VDDH")),
-        (50.5, unit("XMREP1", "IREP IREP VDDH")),
-        (53.0, unit("XMS1", "SX SG VDDH")),
-        (55.5, unit("XMKS", "KEEP SG VDDH")),
-        (58.0, unit("XMKON", "SX DETB_H KEEP")),
-        (60.5, Device("XMI1P", "pmos_hv", 0.6, 0.5, 1, "DETB_H SX VDDH")),
-        (63.0, Device("XMPR", "pmos_hv", 0.3, 1, 1, "SG IREP IREP")),
-        (66.0, Device("XMAZ", "pmos_hv", 1, 0.5, 1, "SG AZB ZERO")),
-        (68.5, Device("XMAZD", "pmos_hv", 0.7, 0.5, 1, "SG CLR SG")),
-        (71.0, unit("XMS2", "SX SG VDDH")),
-        (73.5, unit("XMREP2", "IREP IREP VDDH")),
-        (76.0, unit("XMBIAS", "VBN IREP VDDH")),
-        (78.5, Device("XMZERO", "pmos_hv", 24, 0.5, 16, "ZERO ZERO VDDH")),
-        (94.0, unit("XMDUM2", "VDDH VDDH VDDH")),
+        # output inverter
+        (77.5, Device("XMI2P", "pmos_hv", 1.2, 0.5, 1, "DET_H DETB_H VDDH")),
+
+        # lv shifter, VDDL well
+        (85.5, Device("XMLP1", "pmos", 0.3, 0.13, 1, "LVB LVT VDDL")),
+        (88.0, Device("XMLP2", "pmos", 0.3, 0.13, 1, "LVT LVB VDDL")),
+        (90.5, Device("XMDP", "pmos", 1, 0.13, 1, "DET LVB VDDL")),
     ],
     bottom=[
-        # lv
-        (0.0, Device("XMDN", "nmos", 0.5, 0.13, 1, "DET LVB VSS")),
+        (0.0, Device("XMZN1", "nmos_hv", 0.6, 0.6, 1, "AZMID RST_H VSS")),
+        (2.5, Device("XMZN2", "nmos_hv", 0.6, 0.6, 1, "AZB CATHOK AZMID")),
+        (5.0, Device("XMCLN", "nmos_hv", 0.3, 0.6, 1, "CLR AZB VSS")),
+        (7.5, Device("XMOKN", "nmos_hv", 0.3, 0.6, 1, "CATHOK CATHB VSS")),
+        (10.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
+        (12.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
+        (23.5, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
+        (36.0, Device("XMI1N", "nmos_hv", 1.2, 0.6, 1, "DETB_H SX VSS")),
+        (38.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
+        (41.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SXC VDDL SX")),
+        (43.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "VSS VBN SXC")),
+        (47.0, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
+        (64.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "VSS CLR ZSRC")),
+        (67.0, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
+        (69.5, Device("XMLN1", "nmos_hv", 0.6, 0.6, 1, "LVB DET_H VSS")),
+        (72.0, Device("XMLN2", "nmos_hv", 0.6, 0.6, 1, "LVT DETB_H VSS")),
 
-        # hv
-        (12.5, Device("XMLN1", "nmos_hv", 0.6, 0.6, 1, "LVB DET_H VSS")),
-        (15.0, Device("XMLN2", "nmos_hv", 0.6, 0.6, 1, "LVT DETB_H VSS")),
-        (17.5, Device("XMZN1", "nmos_hv", 0.6, 0.6, 1, "AZMID RST_H VSS")),
-        (20.0, Device("XMZN2", "nmos_hv", 0.6, 0.6, 1, "AZB CATHOK AZMID")),
-        (22.5, Device("XMCLN", "nmos_hv", 0.3, 0.6, 1, "CLR AZB VSS")),
-        (25.0, Device("XMOKN", "nmos_hv", 0.3, 0.6, 1, "CATHOK CATHB VSS")),
-        (27.5, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
-        (30.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
-        (32.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
-        (40.8, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
-        (53.0, Device("XMI1N", "nmos_hv", 1.2, 0.6, 1, "DETB_H SX VSS")),
-        (55.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
-        (58.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SXC VDDL SX")),
-        (60.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "VSS VBN SXC")),
-        (64.0, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
-        (81.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "VSS CLR ZSRC")),
-
-        # lv zero sink switch, beyond the second bar
-        (100.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
+        # lv, beyond the bar
+        (85.5, Device("XMDN", "nmos", 0.5, 0.13, 1, "DET LVB VSS")),
+        (88.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
     ],
-    rails=[Rail("VDDL", -1.9, 6.6), Rail("VDDH", 15.6, 96.0)],
-    tracks="LVB|AZMID|ZERO DET|DET_H|CATH|SX LVT|CATHOK|VSS:SG:above RSTB_H|RST_H|CATHB|SG "
-           "VSS|VSS:SG:below DETB_H|ZSRC VDDL AZB|RST CLR VDDH VBN IREP",
-    capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 35.3),
-                Capacitor("XCC", 6.8, "CATH", "SG", 44.2, bottom_right=True, gate_join=40.35)],
-    bars=[8.5, 97.5],
-    jumpers=[("KEEP", 56.53, 58.15, "top", 0.9, None),
-             ("SXC", 59.13, 60.65, "bottom", 1.5, None),
-             ("ZSRC", 64.15, 81.15, "bottom", 0.75, 81.15)],
-    straps=[("ZERO", 65.13, 78.85, 65.13)],
+    rails=[Rail("VDDH", -1.9, 79.4), Rail("VDDL", 83.6, 92.0)],
+    tracks="RSTB_H|ZERO|DET AZMID|CATHB|SX|ZSRC CATHOK|CATH|VSS:SG:above|DET_H RST_H|SG|LVB "
+           "VSS|VSS:SG:below|LVT AZB|KEEP|RST DETB_H IREP VDDL CLR VDDH VBN",
+    capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
+                Capacitor("XCC", 6.8, "CATH", "SG", 27.0, bottom_right=True, gate_join=23.05)],
+    bars=[81.0],
+    jumpers=[("SXC", 42.13, 43.65, "bottom", 1.5, None),
+             ("ZSRC", 47.15, 64.15, "bottom", 0.75, 64.15)],
+    straps=[("ZERO", 48.13, 61.85, 48.13)],
+    taps=[("VSS:SG:above", 36.15), ("VSS:SG:below", 38.65)],
 )
 
 
