@@ -633,15 +633,15 @@ SENSE = Block(
         (88.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
     ],
     rails=[Rail("VDDH", -1.9, 79.4), Rail("VDDL", 83.6, 92.0)],
-    tracks="RSTB_H|ZERO|DET AZMID|CATHB|SX|ZSRC CATHOK|CATH|VSS:SG:above|DET_H RST_H|SG|LVB "
-           "VSS|VSS:SG:below|LVT AZB|KEEP|RST DETB_H IREP VDDL CLR VDDH VBN",
+    tracks="RSTB_H|ZERO|DET VSS:ZERO:below AZMID|CATHB|SX|ZSRC CATHOK|CATH|VSS:SG:above|DET_H "
+           "RST_H|SG|LVB VSS|VSS:SG:below|LVT AZB|KEEP|RST DETB_H CLR VDDL IREP VDDH VBN",
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
                 Capacitor("XCC", 6.8, "CATH", "SG", 27.0, bottom_right=True, gate_join=23.05)],
     bars=[81.0],
     jumpers=[("SXC", 42.13, 43.65, "bottom", 1.5, None),
              ("ZSRC", 47.15, 64.15, "bottom", 0.75, 64.15)],
     straps=[("ZERO", 48.13, 61.85, 48.13)],
-    taps=[("VSS:SG:above", 36.15), ("VSS:SG:below", 38.65)],
+    taps=[("VSS:ZERO:below", 10.15), ("VSS:SG:above", 36.15), ("VSS:SG:below", 38.65)],
 )
 
 
