@@ -255,7 +255,7 @@ class Capacitor:
 
 class Block:
     def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=(),
-                 jumpers=(), straps=(), taps=()):
+                 jumpers=(), straps=(), taps=(), upper=None):
         self.name = name
         self.ports = ports.split()
         self.top = top                # (x, PMOS)
@@ -267,6 +267,7 @@ class Block:
         self.jumpers = jumpers        # (net, x0, x1, row, depth, keep): strips joined on Metal1
         self.straps = straps          # (net, x0, x1, keep): NMOS strips joined on Metal2
         self.taps = taps              # (track, x): a ground line fed from an NMOS source strip
+        self.upper = upper or {}      # net: height of its Metal3 line over the PMOS row
 
     def jumped(self, net, x, row):
         """True for a strip that reaches its net through a jumper or strap, not a track."""
@@ -294,6 +295,7 @@ class Block:
         for index, group in enumerate(self.tracks):
             for net in group:
                 track_y[net] = TRACK_TOP - index * TRACK_PITCH
+        track_y.update(self.upper)
         landings = {net: [] for net in track_y}
         base = TRACK_TOP - (len(self.tracks) - 1) * TRACK_PITCH - 1.25
         rail_y = max(device.finger for _, device in self.top) + RAIL_GAP
@@ -314,7 +316,10 @@ class Block:
             rail = self.rail_over(x)
             gate_y = exit_to(device.gate, x - 0.45)
             via12(cell, x - 0.45, -0.45)
-            box(cell, METAL2, x - 0.55, -0.2, x - 0.35, gate_y - 0.145)
+            if device.gate in self.upper:
+                box(cell, METAL2, x - 0.55, -0.6, x - 0.35, gate_y + 0.145)
+            else:
+                box(cell, METAL2, x - 0.55, -0.2, x - 0.35, gate_y - 0.145)
             via23(cell, x - 0.45, gate_y)
             for offset, net in device.strips():
                 strip_x = x + offset
@@ -322,6 +327,12 @@ class Block:
                     box(cell, METAL1, strip_x - 0.1, 0.1, strip_x + 0.1, rail_y + 0.5)
                     continue
                 if self.jumped(net, strip_x, "top"):
+                    continue
+                if net in self.upper:
+                    y = exit_to(net, strip_x)
+                    via12(cell, strip_x, 0.145)
+                    box(cell, METAL2, strip_x - 0.1, 0.0, strip_x + 0.1, y + 0.145)
+                    via23(cell, strip_x, y)
                     continue
                 y = exit_to(net, strip_x)
                 via12(cell, strip_x, 0.145)
@@ -420,8 +431,8 @@ class Block:
                     via23(cell, x, track_y[net])
                     landings[net].append(x)
 
-        # tracks and port labels
-        for group in self.tracks:
+        # tracks, lines over the PMOS row, and port labels
+        for group in self.tracks + [[net] for net in self.upper]:
             spans = []
             for net in group:
                 if not landings[net] and net in self.ports:
@@ -633,15 +644,16 @@ SENSE = Block(
         (88.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
     ],
     rails=[Rail("VDDH", -1.9, 79.4), Rail("VDDL", 83.6, 92.0)],
-    tracks="RSTB_H|ZERO|DET VSS:ZERO:below AZMID|CATHB|SX|ZSRC CATHOK|CATH|VSS:SG:above|DET_H "
-           "RST_H|SG|LVB VSS|VSS:SG:below|LVT AZB|KEEP|RST DETB_H CLR VDDL IREP VDDH VBN",
+    tracks="RSTB_H|ZERO|DET VSS:ZERO:below AZMID|CATHB|SX|ZSRC CATHOK|CATH|DET_H "
+           "RST_H|KEEP|LVB VSS|LVT AZB|RST DETB_H CLR VDDL VDDH VBN",
+    upper={"SG": 0.5, "IREP": 1.4},
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
                 Capacitor("XCC", 6.8, "CATH", "SG", 27.0, bottom_right=True, gate_join=23.05)],
     bars=[81.0],
     jumpers=[("SXC", 42.13, 43.65, "bottom", 1.5, None),
              ("ZSRC", 47.15, 64.15, "bottom", 0.75, 64.15)],
     straps=[("ZERO", 48.13, 61.85, 48.13)],
-    taps=[("VSS:ZERO:below", 10.15), ("VSS:SG:above", 36.15), ("VSS:SG:below", 38.65)],
+    taps=[("VSS:ZERO:below", 10.15)],
 )
 
 
