@@ -331,7 +331,7 @@ class Block:
                 if net in self.upper:
                     y = exit_to(net, strip_x)
                     via12(cell, strip_x, 0.145)
-                    box(cell, METAL2, strip_x - 0.1, 0.0, strip_x + 0.1, y + 0.145)
+                    box(cell, METAL2, strip_x - 0.1, -0.16, strip_x + 0.1, y + 0.145)
                     via23(cell, strip_x, y)
                     continue
                 y = exit_to(net, strip_x)
