@@ -1,11 +1,11 @@
 Drawn front end
 ===============
 
-Quench and reset are drawn by ``layout/draw.py`` with gdstk. Each transistor and MIM is
-a variant of the kit's KLayout PCells (library SG13_dev), generated one at a time by
-``layout/pcells.py`` in ``klayout -zz`` and then placed, wired and labelled at
-coordinates written in the script. ``make layout`` writes ``build/layout/CELL.gds``;
-no GDS is committed. The sense is not drawn yet.
+Quench, sense and reset are drawn by ``layout/draw.py`` with gdstk. Each transistor and
+MIM is a variant of the kit's KLayout PCells (library SG13_dev), generated one at a time
+by ``layout/pcells.py`` in ``klayout -zz`` and then placed, wired and labelled at
+coordinates written in the script. ``make layout`` writes ``build/layout/CELL.gds``; no
+GDS is committed. Ramp, mirror and control stay schematic.
 
 .. image:: frontend_layout.png
 
@@ -14,77 +14,100 @@ Floorplan
 
 Every block has the same plan. The PMOS are placed in a row with their actives upward
 and their sources on an ntap1 strip above them, which is both the well tie and the
-supply rail (VDDH, or VDDL over the lv PMOS of the reset). The NMOS are placed in a
-mirrored row below, with their sources run down to the substrate ring. Gates are
-contacted on a poly bar that runs on the side facing the channel between the rows.
-Each other terminal goes into the channel on its own line (Metal2 from the PMOS row,
-Metal4 from the NMOS row) and lands on the Metal3 track of its net. Nets whose spans
-do not overlap share a track; the script refuses a track where they do. A net's PMOS
-and NMOS are placed in the same column, so most tracks are a few micrometres long.
+supply rail (VDDH, or VDDL over the lv PMOS). The NMOS are placed in a mirrored row
+below, with their sources run down to the substrate ring. Gates are contacted on a poly
+bar on the side that faces the channel between the rows. Each other terminal goes into
+the channel on its own line (Metal2 from the PMOS row, Metal4 from the NMOS row) and
+lands on the Metal3 track of its net. Nets whose spans do not overlap share a track, and
+the script refuses a track where they do. A net's PMOS and NMOS are placed in the same
+column where the circuit allows, so most tracks are a few micrometres long.
 
-The hv devices of each block sit in one thick-oxide region, which a p+ substrate ring
-encloses. In the reset a tie bar across the ring separates the lv section (delay line
-and edge NORs) from the hv section, so the hv devices have a guarded region of their
-own. The ring and the bar are the substrate ties, and every N+ area lies within a few
-micrometres of them. The MIMs of the reset's hold driver are placed at the end of the
-NMOS row, with their plates taken to the tracks on Metal4.
+The hv devices of each block sit in one thick-oxide region inside a p+ substrate ring.
+In the reset and the sense a tie bar across the ring separates the lv devices from the
+hv region, so the hv devices have a guarded region of their own. The ring and the bars
+are the substrate ties, and every N+ area lies within a few micrometres of them. The
+MIMs are placed in the NMOS row, with their plates taken to the tracks on Metal4.
 
-The cathode is the first track under the PMOS row, so it crosses no other track.
-Its wiring inside the blocks is 4.7 fF in the reset and 1.7 fF in the quench (Magic
-extraction, ``signoff extract signoff/frontend.toml``), 6.4 fF together against the
-8 fF estimate of the cathode wire.
+In the sense, the three sense units (XMS1, XMKS, XMS2), the two replica units and the
+switches sit between the two halves of the zero replica (16 fingers each, which LVS
+merges into XMZERO), with a dummy PMOS at each end of the row. The replicas are placed
+symmetric about the sense units. SG and the replica bias IREP do not enter the channel.
+Each runs on its own Metal3 line over the PMOS row, so the switching tracks (DET_H,
+DETB_H, RST_H, CLR and the rest) never run beside them. The SG line is 11 um long and
+carries 6.9 fF. The zero node has a ground line beside it, fed from an NMOS source. The
+coupling MIM's SG plate is reached from the NMOS row, and its cathode plate is joined to
+XMCN's gate under the tracks, so the cathode crosses the channel once.
 
-Ports are labelled in upper case on their Metal3 track, the supplies on their rail
-and VSS on the ring.
+Ports are labelled in upper case on their Metal3 track or line, the supplies on their
+rail and VSS on the ring.
 
 Results
 -------
 
-All results are from the extracted layout of quench and reset with the sense on its
-schematic, since the sense is not drawn yet.
+Every figure in this section is from the extracted layout of quench, sense and reset
+(Magic, capacitance only) with ramp, mirror and control on their schematics.
 
-=================================================  ==========  =========  =========
-Check or figure (run)                              quench      reset      limit
-=================================================  ==========  =========  =========
-KLayout DRC, kit deck (``signoff run --only drc``)  0 errors    0 errors   0
-LVS, Magic and netgen (``--only lvs``)             match       match      match
-LVS, kit's KLayout deck (``make klayout-lvs``)     match       match      match
-Wiring capacitance (``--only pex``)                14.5 fF     95.1 fF
-Area (``--only lvs``)                              324 um2     1819 um2
-LU.b and wide-line spacing (``make rules``)        0           0          0
-=================================================  ==========  =========  =========
+=================================================  ==========  =========  =========  =====
+Check or figure (run)                              quench      sense      reset      limit
+=================================================  ==========  =========  =========  =====
+KLayout DRC, kit deck (``signoff run --only drc``)  0 errors    0 errors   0 errors   0
+LVS, Magic and netgen (``--only lvs``)             match       match      match      match
+LVS, kit's KLayout deck (``make klayout-lvs``)     match       match      match      match
+Wiring capacitance (``--only pex``)                14.7 fF     139.3 fF   95.1 fF
+Cathode wiring (``signoff extract``)               1.5 fF      5.2 fF     4.7 fF
+Area (``--only lvs``)                              376 um2     2303 um2   1819 um2
+LU.b and wide-line spacing (``make rules``)        0           0          0          0
+=================================================  ==========  =========  =========  =====
 
-The locked rows on the extracted quench and reset, from one ``signoff sim`` at each
-corner (``frontend`` bench of signoff/tinquell.toml, which still takes an ideal
-replica current and reset command; quench time also from the whole-channel
-``frontend`` bench of signoff/frontend.toml):
+The locked row of signoff/frontend.toml, from one ``signoff sim`` of its ``frontend``
+bench (the whole channel, first photon after EN) at each corner:
 
 ===============================  ======  ======  ======  =======
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  =======
-quench_time, tinquell (ns)       0.749   0.899   0.710   2.5
-reset_time, tinquell (ns)        1.586   1.969   1.422   3.0
-quench_time, frontend (ns)       0.843   1.166   0.762   2.5
-RST to RST_H rise (ns)           0.937   1.245   0.802
-RST to RST_H fall (ns)           1.155   1.434   1.051
+quench_time (ns)                 0.996   1.254   0.910   2.5
 ===============================  ======  ======  ======  =======
 
-On the schematic at tt the same bench gave 0.735 ns of quench and 1.396 ns of reset,
-with 0.730 and 0.792 ns from RST to RST_H. The current-limited pull-ups of the reset
-latch see most of the extracted wiring, which is why its edges slow most.
+The ``frontend`` bench of signoff/tinquell.toml at each corner (one ``signoff sim``
+each), with the rows that it holds:
+
+===============================  ======  ======  ======  ===========
+Figure                           tt      slow    fast    limit
+===============================  ======  ======  ======  ===========
+quench_time (ns)                 0.995   1.254   0.910   2.5
+reset_time (ns)                  1.673   2.092   1.487   3.0
+RST to RST_H rise (ns)           1.003   1.340   0.851
+RST to RST_H fall (ns)           1.160   1.417   1.054
+trip_point (mV)                  487.2   472.5   520.2   300 to 500
+release_point (mV)               98.1    97.6    94.3    100 to 200
+zero_error (mV)                  7.7     12.3    12.8    30
+hv_stress (V)                    3.398   3.090   3.709   3.6
+supply_step (pulses)             0       0       0       0
+===============================  ======  ======  ======  ===========
+
+On the schematic at tt the same bench gave 0.837 ns of quench, 1.665 ns of reset, a
+trip point of 425.1 mV and a release point of 113.4 mV. The wiring of the sense node SX
+(7.9 fF) slows the stage at the 77 mV/ns of the trip-point pull, and the wiring on SG
+lowers the coupled share of the cathode step, so the trip point rises by 60 to 95 mV
+and the release point falls by about 15 mV. The release point then misses its band by
+2 to 6 mV at every corner, and the trip point passes 500 mV at fast. The channel bench
+at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
+time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
+and 20 reset-window points.
 
 KLayout LVS
 -----------
 
 The specification names KLayout LVS, while signoff matches with Magic and netgen, so
 ``make klayout-lvs`` runs the kit's deck (``run_lvs.py`` under ``$PYTHON_EXE``) once on
-each drawn block. The deck cannot read ``spice/CELL.spice`` as it is. With the
-schematic as given it stopped with "Pin count mismatch between circuit definition and
-circuit call: 13 expected, got 12", because it reads the inline ``$`` comments as
-nodes. With the comments removed it ran and printed "Comparison mode: FAIL (netlists
-do not match)", because it extracts each ntap1 as a device (``R$10 VDDH $13 ntap1``)
-between the supply and the well, which the schematic joins directly.
-``layout/klayout_lvs.py`` therefore compares against a copy in
+each drawn block. The deck cannot read ``spice/CELL.spice`` as it is. With the schematic
+as given it stopped with "Pin count mismatch between circuit definition and circuit
+call: 13 expected, got 12", because it reads the inline ``$`` comments as nodes. With
+the comments removed it ran and printed "Comparison mode: FAIL (netlists do not match)",
+because it extracts each ntap1 as a device (``R$10 VDDH $13 ntap1``) between the supply
+and the well, which the schematic joins directly, and it keeps the sense's dummy PMOS,
+which netgen drops. ``layout/klayout_lvs.py`` therefore compares against a copy in
 ``build/klayout_lvs/CELL.cdl`` that drops the comments, writes transistors as M lines
-and MIMs as C lines, puts each PMOS bulk on its well and adds the ntap1 of each drawn
-rail. Against that copy both blocks print "Comparison mode: PASS (netlists match)".
+and MIMs as C lines, puts each PMOS bulk on its well, and adds the ntap1 of each drawn
+rail and the drawn dummies. Against that copy all three blocks print "Comparison mode:
+PASS (netlists match)".
