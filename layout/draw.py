@@ -644,8 +644,8 @@ SENSE = Block(
         (88.0, Device("XMZRST", "nmos", 4, 0.13, 1, "ZSRC RST VSS")),
     ],
     rails=[Rail("VDDH", -1.9, 79.4), Rail("VDDL", 83.6, 92.0)],
-    tracks="RSTB_H|ZERO|DET VSS:ZERO:below AZMID|CATHB|SX|ZSRC CATHOK|CATH|DET_H "
-           "RST_H|KEEP|LVB VSS|LVT AZB|RST DETB_H CLR VDDL VDDH VBN",
+    tracks="RSTB_H|ZERO|DET RST_H|LVB AZMID|CATHB|SX|ZSRC CATHOK|CATH|DET_H "
+           "VSS|KEEP|LVT AZB|RST DETB_H CLR VDDL VDDH VBN",
     upper={"SG": 0.5, "IREP": 1.4},
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
                 Capacitor("XCC", 6.8, "CATH", "SG", 27.0, bottom_right=True, gate_join=23.05)],
@@ -653,7 +653,6 @@ SENSE = Block(
     jumpers=[("SXC", 42.13, 43.65, "bottom", 1.5, None),
              ("ZSRC", 47.15, 64.15, "bottom", 0.75, 64.15)],
     straps=[("ZERO", 48.13, 61.85, 48.13)],
-    taps=[("VSS:ZERO:below", 10.15)],
 )
 
 
