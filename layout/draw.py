@@ -646,7 +646,7 @@ SENSE = Block(
     rails=[Rail("VDDH", -1.9, 79.4), Rail("VDDL", 83.6, 92.0)],
     tracks="RSTB_H|ZERO|DET RST_H|LVB AZMID|CATHB|SX|ZSRC CATHOK|CATH|DET_H "
            "VSS|KEEP|LVT AZB|RST DETB_H CLR VDDL VDDH VBN",
-    upper={"SG": 0.5, "IREP": 1.4},
+    upper={"SG": 0.5, "IREP": 2.2},
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
                 Capacitor("XCC", 6.8, "CATH", "SG", 27.0, bottom_right=True, gate_join=23.05)],
     bars=[81.0],
