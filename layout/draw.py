@@ -27,7 +27,6 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
-MIM = (36, 0)
 THICKGATEOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -255,7 +254,7 @@ class Capacitor:
 
 class Block:
     def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=(),
-                 jumpers=(), straps=(), taps=(), upper=None):
+                 jumpers=(), straps=(), upper=None):
         self.name = name
         self.ports = ports.split()
         self.top = top                # (x, PMOS)
@@ -266,7 +265,6 @@ class Block:
         self.bars = bars              # x of tie bars between lv and hv
         self.jumpers = jumpers        # (net, x0, x1, row, depth, keep): strips joined on Metal1
         self.straps = straps          # (net, x0, x1, keep): NMOS strips joined on Metal2
-        self.taps = taps              # (track, x): a ground line fed from an NMOS source strip
         self.upper = upper or {}      # net: height of its Metal3 line over the PMOS row
 
     def jumped(self, net, x, row):
@@ -362,13 +360,6 @@ class Block:
                 box(cell, METAL4, exit_x - 0.1, exit_y - 0.145, exit_x + 0.1, y + 0.145)
                 via34(cell, exit_x, y)
 
-        # ground lines fed from a grounded NMOS source
-        for net, x in self.taps:
-            stack(cell, x, base - 0.145)
-            box(cell, METAL4, x - 0.1, base - 0.29, x + 0.1, track_y[net] + 0.145)
-            via34(cell, x, track_y[net])
-            landings[net].append(x)
-
         # strip to strip on Metal1
         for net, x0, x1, row, depth, _ in self.jumpers:
             y = depth if row == "top" else base - depth
@@ -406,13 +397,7 @@ class Block:
 
         # supply tracks reach down from their rail or the ring
         for net in list(track_y):
-            if net.split(":")[0] == "VSS":
-                if ":" in net:
-                    # a ground line beside a sensitive track, over its whole span
-                    guarded = landings[net.split(":")[1]]
-                    landings[net] += [min(guarded) - 0.6, max(guarded) + 0.6]
-                if any(tap[0] == net for tap in self.taps):
-                    continue
+            if net == "VSS":
                 ties = ([x + RING_WIDTH / 2 for x in self.bars]
                         + [ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2])
                 centre = sum(landings[net]) / len(landings[net])

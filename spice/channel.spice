@@ -19,8 +19,8 @@ Xcontrol DONE DET EN RST PULSE VDDL VSS control
 * wire loads
 * Estimated at 0.15 fF/um of Metal2 over the planned block spacing; the
 * cathode wire is kept short because its load adds to the quench time.
-* They stand for the wires between blocks. The wiring inside quench and reset
-* comes from their extracted layouts, and no drawn cell joins the blocks yet.
+* They stand for the wires between blocks. The wiring inside quench, sense and
+* reset comes from their extracted layouts, and no drawn cell joins the blocks yet.
 Cw_cath CATH VSS 8f
 Cw_deth DET_H VSS 3f
 Cw_detbh DETB_H VSS 3f
