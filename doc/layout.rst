@@ -28,15 +28,19 @@ hv region, so the hv devices have a guarded region of their own. The ring and th
 are the substrate ties, and every N+ area lies within a few micrometres of them. The
 MIMs are placed in the NMOS row, with their plates taken to the tracks on Metal4.
 
-In the sense, the three sense units (XMS1, XMKS, XMS2), the two replica units and the
-switches sit between the two halves of the zero replica (16 fingers each, which LVS
-merges into XMZERO), with a dummy PMOS at each end of the row. The replicas are placed
-symmetric about the sense units. SG and the replica bias IREP do not enter the channel.
-Each runs on its own Metal3 line over the PMOS row, so the switching tracks (DET_H,
-DETB_H, RST_H, CLR and the rest) never run beside them. The SG line is 11 um long and
-carries 6.9 fF. The zero node has a ground line beside it, fed from an NMOS source. The
-coupling MIM's SG plate is reached from the NMOS row, and its cathode plate is joined to
-XMCN's gate under the tracks, so the cathode crosses the channel once.
+In the sense, the three sense units (XMS1, XMKS, XMS2), the two replica units, the
+zero switches and the first output inverter sit between the two halves of the zero
+replica (16 fingers each, which LVS merges into XMZERO), with a dummy PMOS at each end
+of the row. The replicas are placed symmetric about the sense units. SG and the replica
+bias IREP do not enter the channel. Each runs on its own Metal3 line over the PMOS row,
+so the switching tracks (DET_H, DETB_H, RST_H, CLR and the rest) never run beside them.
+The SG line is 11 um long and SG carries 6.4 fF of wiring. The sink bias VBN runs
+between VDDH and the channel edge, away from CLR. The coupling MIM's SG plate is reached
+from the NMOS row, and its cathode plate is joined to XMCN's gate under the tracks, so
+the cathode crosses the channel once. Where two neighbouring strips share a net that
+nothing else needs (KEEP, SXC, the zero sink's source), they are joined on Metal1
+beside the devices, and the drains of the zero sink are joined on Metal2 before one
+line goes up to the zero node.
 
 Ports are labelled in upper case on their Metal3 track or line, the supplies on their
 rail and VSS on the ring.
@@ -53,9 +57,9 @@ Check or figure (run)                              quench      sense      reset 
 KLayout DRC, kit deck (``signoff run --only drc``)  0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)             match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)     match       match      match      match
-Wiring capacitance (``--only pex``)                14.7 fF     139.3 fF   95.1 fF
+Wiring capacitance (``--only pex``)                14.7 fF     125.5 fF   95.1 fF
 Cathode wiring (``signoff extract``)               1.5 fF      5.2 fF     4.7 fF
-Area (``--only lvs``)                              376 um2     2303 um2   1819 um2
+Area (``--only lvs``)                              376 um2     2244 um2   1819 um2
 LU.b and wide-line spacing (``make rules``)        0           0          0          0
 =================================================  ==========  =========  =========  =====
 
@@ -65,7 +69,7 @@ bench (the whole channel, first photon after EN) at each corner:
 ===============================  ======  ======  ======  =======
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  =======
-quench_time (ns)                 0.996   1.254   0.910   2.5
+quench_time (ns)                 0.969   1.210   0.889   2.5
 ===============================  ======  ======  ======  =======
 
 The ``frontend`` bench of signoff/tinquell.toml at each corner (one ``signoff sim``
@@ -74,23 +78,26 @@ each), with the rows that it holds:
 ===============================  ======  ======  ======  ===========
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  ===========
-quench_time (ns)                 0.995   1.254   0.910   2.5
-reset_time (ns)                  1.673   2.092   1.487   3.0
-RST to RST_H rise (ns)           1.003   1.340   0.851
+quench_time (ns)                 0.968   1.210   0.889   2.5
+reset_time (ns)                  1.671   2.090   1.486   3.0
+RST to RST_H rise (ns)           1.002   1.339   0.851
 RST to RST_H fall (ns)           1.160   1.417   1.054
-trip_point (mV)                  487.2   472.5   520.2   300 to 500
-release_point (mV)               98.1    97.6    94.3    100 to 200
-zero_error (mV)                  7.7     12.3    12.8    30
+trip_point (mV)                  473.2   459.4   504.7   300 to 500
+release_point (mV)               98.1    97.2    94.6    100 to 200
+zero_error (mV)                  8.3     12.0    7.9     30
 hv_stress (V)                    3.398   3.090   3.709   3.6
 supply_step (pulses)             0       0       0       0
 ===============================  ======  ======  ======  ===========
 
-On the schematic at tt the same bench gave 0.837 ns of quench, 1.665 ns of reset, a
-trip point of 425.1 mV and a release point of 113.4 mV. The wiring of the sense node SX
-(7.9 fF) slows the stage at the 77 mV/ns of the trip-point pull, and the wiring on SG
-lowers the coupled share of the cathode step, so the trip point rises by 60 to 95 mV
-and the release point falls by about 15 mV. The release point then misses its band by
-2 to 6 mV at every corner, and the trip point passes 500 mV at fast. The channel bench
+On the schematic the same bench gave 0.837 ns of quench, 1.665 ns of reset, a trip
+point of 425.1 mV and a release point of 113.4 mV at tt, and 448.8 mV, 113.2 mV and
+3.644 V of stress (on XMHOLD) at fast. The wiring of the sense node SX (6.3 fF) slows
+the stage at the 77 mV/ns of the trip-point pull, and the wiring on SG lowers the
+coupled share of the cathode step, so the trip point rises by about 50 mV and the
+release point falls by about 15 mV. The release point then misses its band by 2 to 6 mV
+at every corner, and the trip point passes 500 mV at fast by 4.7 mV. At fast the worst
+sustained stress moves to the reset's XMQBP1 (QB to RESB, 3.709 V), over 3.6 V as it is
+on the schematic. The channel bench
 at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
 time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
 and 20 reset-window points.
