@@ -100,8 +100,10 @@ sustained stress moves to the reset's XMQBP1 (QB to RESB, 3.709 V), over 3.6 V a
 on the schematic. The channel bench
 at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
 time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
-and 20 reset-window points. With all three blocks extracted the power bench gives
-103.8 uW at tt over 10 counts (limit 150 uW).
+and 20 reset-window points. With all three blocks extracted the channel bench
+at tt gives a dead time of 3.59 ns, a quench margin of 2.21 ns and no failure among 25
+reset-window points (a run of 19.8 minutes), and the power bench 103.8 uW over 10
+counts (limit 150 uW).
 
 KLayout LVS
 -----------
