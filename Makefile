@@ -5,17 +5,35 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables crossings crossings-record clean sense-mismatch
+.PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs picture
+.PHONY: crossings crossings-record sense-mismatch
 
 all: build
 
-# logic for the co-simulated counter
-build: counter
+# logic for the co-simulated counter, and the drawn front end
+build: counter layout
 
 .PHONY: counter
 counter:
 	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && mkdir -p build/counter && \
 	iverilog -g2012 -o build/counter/counter_cosim.vvp rtl/counter.sv benches/counter_cosim.sv
+
+# quench, sense and reset as build/layout/CELL.gds
+layout:
+	cd $(dir $(abspath $(firstword $(MAKEFILE_LIST)))) && $(PYTHON) layout/draw.py
+
+# our own LU.b and wide-line spacing on the drawn blocks
+DRAWN := quench sense reset
+rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
+
+# the kit's KLayout LVS deck on each drawn block (a record, not part of the test)
+klayout-lvs: layout
+	$(PYTHON) layout/klayout_lvs.py $(DRAWN)
+
+# doc/frontend_layout.png from the built GDS
+picture: layout
+	$(PYTHON) layout/picture.py $(DRAWN)
 
 # channel at typical
 run: build
@@ -40,7 +58,7 @@ signoff: build
 pending:
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "  none"
 
-test: pytest pending signoff
+test: pytest rules pending signoff
 
 # crossings of the specification's ranges, run once outside CI; the record goes to doc/
 CROSSING_BENCHES := frontend holdoff control
