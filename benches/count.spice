@@ -39,7 +39,7 @@ Xcounter clk rst_n pulse vddl 0 vddl vddl vddl vddl vddl 0 0 0 0 0 0 0 0 vddl
 
 .save v(trig) v(fired) v(pulse) v(en) v(rst_n)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
-.tran 20p 1130n
+.tran 100p 1130n
 
 .control
 run

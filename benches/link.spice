@@ -27,7 +27,7 @@ Xcounter clk rst_n pulse 0 0 0 vddl 0 vddl 0 0 0 0 0 0 0 0 vddl 0
 
 .save v(trig) v(fired) v(pulse) v(en) v(rst_n)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
-.tran 20p 840n
+.tran 100p 840n
 
 .control
 run

@@ -17,7 +17,7 @@ Vtrig trig 0 pwl(0 0 110n 0 110.05n {vdd} 110.1n {vdd} 110.15n 0
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
 .save v(trig) v(fired) v(pulse) v(en)
-.tran 20p 200n
+.tran 100p 200n
 
 .control
 run
