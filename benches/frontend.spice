@@ -68,7 +68,8 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 + v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
 + v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
 + v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
-+ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
++ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
 + v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
 + v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
@@ -94,7 +95,8 @@ wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_
 + v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
 + v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
 + v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
-+ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
++ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
 + v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
 + v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 delete all

@@ -22,7 +22,7 @@ XMZCLR ZSRC CLR VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 4
 
 * coupling and zero
-XCC CATH SG cap_cmim w=6.8u l=6.8u $ 70 fF, about 0.75 of the cathode step on SG
+XCC CATH SG cap_cmim w=9u l=9u $ 121 fF, so that the wiring on SG takes little of the cathode step
 XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ half the switch, takes back its charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
@@ -31,19 +31,21 @@ XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off whil
 XMS1 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMS2 SX SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges off VBN
-XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, 7 uA, static trip near 0.21 V of cathode fall
+XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, 7 uA
 
 * hysteresis
-* Once tripped, a third sense unit joins the pair, so the stage releases where the
-* sense current is two thirds of its trip current. A keeper that outweighs the
-* starved side would make the stage a latch with no release point.
-XMKS KEEP SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+* Once tripped, a stacked pair of sense units joins through XMKON. The stack carries
+* about half a unit, so the stage releases where the sense current is four fifths of
+* its trip current. A keeper that outweighs the starved side would make the stage a
+* latch with no release point.
+XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs
 XMI1P DETB_H SX VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1 $ low threshold and little load on SX
+XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=2.4u l=0.6u ng=1 $ low threshold, so SX swings less before DETB_H falls
 XMI2P DET_H DETB_H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMI2N DET_H DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
