@@ -615,7 +615,7 @@ SENSE = Block(
         (10.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
         (12.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
         (23.5, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
-        (36.0, Device("XMI1N", "nmos_hv", 2.4, 0.6, 1, "DETB_H SX VSS")),
+        (36.0, Device("XMI1N", "nmos_hv", 4.8, 0.6, 1, "DETB_H SX VSS")),
         (38.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
         (41.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SXC VDDL SX")),
         (43.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "VSS VBN SXC")),

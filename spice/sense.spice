@@ -45,7 +45,7 @@ XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs
 XMI1P DETB_H SX VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=2.4u l=0.6u ng=1 $ low threshold, so SX swings less before DETB_H falls
+XMI1N DETB_H SX VSS VSS sg13_hv_nmos w=4.8u l=0.6u ng=1 $ low threshold, so SX swings less before DETB_H falls
 XMI2P DET_H DETB_H VDDH VDDH sg13_hv_pmos w=1.2u l=0.5u ng=1
 XMI2N DET_H DETB_H VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
