@@ -28,13 +28,13 @@ hv region, so the hv devices have a guarded region of their own. The ring and th
 are the substrate ties, and every N+ area lies within a few micrometres of them. The
 MIMs are placed in the NMOS row, with their plates taken to the tracks on Metal4.
 
-In the sense, the three sense units (XMS1, XMKS, XMS2), the two replica units, the
-zero switches and the first output inverter sit between the two halves of the zero
-replica (16 fingers each, which LVS merges into XMZERO), with a dummy PMOS at each end
-of the row. The replicas are placed symmetric about the sense units. SG and the replica
-bias IREP do not enter the channel. Each runs on its own Metal3 line over the PMOS row,
-so the switching tracks (DET_H, DETB_H, RST_H, CLR and the rest) never run beside them.
-The SG line is 11 um long and SG carries 6.4 fF of wiring. The sink bias VBN runs
+In the sense, the four sense units (XMS1, the stacked keeper XMKS1 and XMKS2, and
+XMS2), the two replica units, the zero switches and the first output inverter sit
+between the two halves of the zero replica (16 fingers each, which LVS merges into
+XMZERO), with a dummy PMOS at each end of the row. The replicas are placed nearly
+symmetric about the sense units. SG and the replica bias IREP do not enter the channel.
+Each runs on its own Metal3 line over the PMOS row, so the switching tracks (DET_H,
+DETB_H, RST_H, CLR and the rest) never run beside them. The SG line is 14 um long. The sink bias VBN runs
 between VDDH and the channel edge, away from CLR. The coupling MIM's SG plate is reached
 from the NMOS row, and its cathode plate is joined to XMCN's gate under the tracks, so
 the cathode crosses the channel once. Where two neighbouring strips share a net that
@@ -57,14 +57,19 @@ Check or figure (run)                              quench      sense      reset 
 KLayout DRC, kit deck (``signoff run --only drc``)  0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)             match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)     match       match      match      match
-Wiring capacitance (``--only pex``)                14.7 fF     125.5 fF   95.1 fF
-Cathode wiring (``signoff extract``)               1.5 fF      5.2 fF     4.7 fF
-Area (``--only lvs``)                              376 um2     2244 um2   1819 um2
+Wiring capacitance (``--only pex``)                14.7 fF     132.5 fF   95.1 fF
+Cathode wiring (``signoff extract``)               1.5 fF      5.8 fF     4.7 fF
+Area (``--only lvs``)                              376 um2     2523 um2   1819 um2
 LU.b and wide-line spacing (``make rules``)        0           0          0          0
 =================================================  ==========  =========  =========  =====
 
+The sense's cathode wiring is summed from the capacitors on CATH in the extracted
+netlist of the fast ``frontend`` run. The same sum gave 5.2 fF for the sense as first
+drawn.
+
 The locked row of signoff/frontend.toml, from one ``signoff sim`` of its ``frontend``
-bench (the whole channel, first photon after EN) at each corner:
+bench (the whole channel, first photon after EN) at each corner, with the sense as
+first drawn:
 
 ===============================  ======  ======  ======  =======
 Figure                           tt      slow    fast    limit
@@ -73,35 +78,41 @@ quench_time (ns)                 0.969   1.210   0.889   2.5
 ===============================  ======  ======  ======  =======
 
 The ``frontend`` bench of signoff/tinquell.toml at each corner (one ``signoff sim``
-each), with the rows that it holds:
+each), with the rows that it holds, and the trip point of the ``armed`` bench:
 
 ===============================  ======  ======  ======  ===========
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  ===========
-quench_time (ns)                 0.968   1.210   0.889   2.5
-reset_time (ns)                  1.671   2.090   1.486   3.0
+quench_time (ns)                 0.915   1.167   0.837   2.5
+reset_time (ns)                  1.673   2.093   1.488   3.0
 RST to RST_H rise (ns)           1.002   1.339   0.851
-RST to RST_H fall (ns)           1.160   1.417   1.054
-trip_point (mV)                  473.2   459.4   504.7   300 to 500
-release_point (mV)               98.1    97.2    94.6    100 to 200
-zero_error (mV)                  8.3     12.0    7.9     30
-hv_stress (V)                    3.398   3.090   3.709   3.6
+RST to RST_H fall (ns)           1.160   1.417   1.053
+trip_point (mV)                  468.6   458.8   498.2   300 to 500
+release_point (mV)               108.7   106.8   105.1   100 to 200
+zero_error (mV)                  17.7    20.2    19.4    30
+hv_stress (V)                    3.398   3.090   3.708   3.6
 supply_step (pulses)             0       0       0       0
+supply_step_photon (pulses)      1       1       1       1
+trip_point_armed (mV)            451.1   431.7   466.4   300 to 500
 ===============================  ======  ======  ======  ===========
 
-On the schematic the same bench gave 0.837 ns of quench, 1.665 ns of reset, a trip
-point of 425.1 mV and a release point of 113.4 mV at tt, and 448.8 mV, 113.2 mV and
-3.644 V of stress (on XMHOLD) at fast. The wiring of the sense node SX (6.3 fF) slows
-the stage at the 77 mV/ns of the trip-point pull, and the wiring on SG lowers the
-coupled share of the cathode step, so the trip point rises by about 50 mV and the
-release point falls by about 15 mV. The release point then misses its band by 2 to 6 mV
-at every corner, and the trip point passes 500 mV at fast by 4.7 mV. At fast the worst
-sustained stress moves to the reset's XMQBP1 (QB to RESB, 3.709 V), over 3.6 V as it is
-on the schematic. The channel bench
+On the schematic the same bench gave a trip point of 441.4, 430.9 and 463.2 mV and a
+release point of 125.6, 121.6 and 123.2 mV at tt, slow and fast, 0.824 ns of quench and
+1.469 ns of reset at tt, and 3.644 V of stress (on XMHOLD) at fast. Its zero error is
+39.1, 37.3 and 38.7 mV, over the 30 mV of the row, which the extracted blocks meet. The
+wiring
+of the sense node SX slows the stage at the 77 mV/ns of the trip-point pull, and the
+wiring on SG lowers the coupled share of the cathode step. With the sense as first
+drawn (70 fF coupling MIM, one keeper unit) the trip point was 473.2, 459.4 and
+504.7 mV and the release point 98.1, 97.2 and 94.6 mV at tt, slow and fast. The
+stacked keeper, the 121 fF coupling MIM and the wider XMI1N bring both into their
+bands, with little margin at fast. At fast the worst sustained stress is on the reset's
+XMQBP1 (QB to RESB, 3.708 V), over 3.6 V as it is on the schematic. The figures of the
+channel and power benches below come from the sense as first drawn. The channel bench
 at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
 time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
 and 20 reset-window points. With all three blocks extracted the channel bench
-at tt gives a dead time of 3.59 ns, a quench margin of 2.21 ns and no failure among 25
+at tt gave a dead time of 3.59 ns, a quench margin of 2.21 ns and no failure among 25
 reset-window points (a run of 19.8 minutes), and the power bench 103.8 uW over 10
 counts (limit 150 uW).
 

@@ -19,6 +19,8 @@ Results
 -------
 
 Slow corner (ss, 1.08 V, VDDH 3.0 V, -20 C, V_EX 1.0 V), schematic, 30 samples.
+These figures come from the sense before its keeper became a stacked pair of units,
+its coupling MIM 121 fF and XMI1N 4.8 um wide. The run has not been repeated since.
 
 ==================  =======  =====  =====  ======  =======  ===========
 Figure              Nominal  Mean   Sigma  Lowest  Highest  Budget

@@ -16,24 +16,35 @@ release_mv     98.1    97.2    94.6    100 to 200
 The trip point at 77 mV/ns is mostly the delay of the stage after its static trip, so
 the load on SX raised it. The release is close to a static point, and the third sense
 unit that joins once tripped held the stage until the cathode was within 100 mV of
-VDDH. A larger coupling MIM alone would have lowered both points together.
+VDDH.
 
-The fix has three parts, each tried on its own at tt on the extracted blocks. The
-keeper is now two sense units in series (XMKS1 and XMKS2), about half a unit, which
-raised the release point from 98.1 to 129.1 mV and the trip point from 473.2 to 490.1 mV.
-XMI1N is 2.4 um wide instead of 1.2 um, which lowered the SX threshold and took the trip
-point to 484.3 mV (release 121.1 mV). The coupling MIM XCC is 121 fF instead of 70 fF
-(9 um square), which took the trip point to 460.0 mV and left the release at 121.0 mV.
-A 96 fF MIM had given 469.2 mV at tt and 501.8 mV at fast. The zero error grows with
-the MIM, from 8.7 mV to 18.8 mV at tt.
+The keeper is now two sense units in series (XMKS1 and XMKS2), about half a unit. To
+bring the trip point back down, the coupling MIM XCC is 121 fF instead of 70 fF (9 um
+square) and the first inverter's NMOS XMI1N is 4.8 um wide instead of 1.2 um, which
+lowers the level at which SX turns DETB_H over. Each step was run on the extracted
+blocks (frontend bench, and the armed bench for its trip point after 20 us armed).
 
-=============  ======  ======  ======  ===========
-Figure         tt      slow    fast    limit
-=============  ======  ======  ======  ===========
-trip_mv        460.0   447.3   491.5   300 to 500
-release_mv     121.0   117.1   120.0   100 to 200
-zero_mv        18.8    21.0    21.4    30
-=============  ======  ======  ======  ===========
+==========================================  ============  ============  ===========  ==========
+Sense (corner)                              trip_mv       release_mv    zero_mv      armed trip
+==========================================  ============  ============  ===========  ==========
+70 fF, keeper one unit (tt)                 473.2         98.1          8.3
+70 fF, stacked keeper (tt)                  490.1         129.1         8.9
+as above, XMI1N 2.4 um (tt)                 484.3         121.1         8.7
+96 fF, XMI1N 2.4 um (tt)                    469.2         120.2         13.5
+96 fF, XMI1N 2.4 um (fast)                  501.8         118.9         13.5
+121 fF, XMI1N 2.4 um (tt, slow, fast)       460.0, 447.3, 121.0, 117.1, 18.8, 21.0,  512.1 (fast)
+                                            491.5         120.0         21.4
+150 fF, XMI1N 4.8 um (fast)                 489.1         106.7         28.4         457.3
+121 fF, XMI1N 4.8 um (fast)                 498.2         105.1         19.4         466.4
+==========================================  ============  ============  ===========  ==========
 
-The trip point at fast keeps only 8.5 mV of margin, above the 400 to 450 mV that we
-aimed for.
+The last line is the design now. A larger MIM lowers the trip point by little and
+raises the zero error, because the zero replica takes longer to settle SG. The wider
+XMI1N rescued the armed trip point at fast but lowered the release point and did not
+help the first pull. The trip point at fast keeps only 1.8 mV of margin and the
+release point 5 to 9 mV, far from the 400 to 450 mV and 120 to 150 mV that we aimed
+for, so the two rows stay close to their limits.
+
+On the schematic the sense now trips at 441.4, 430.9 and 463.2 mV and releases at
+125.6, 121.6 and 123.2 mV at tt, slow and fast, but its zero error is 37 to 39 mV there,
+over its 30 mV row, against 17.7 to 20.2 mV on the extracted blocks.
