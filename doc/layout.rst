@@ -51,17 +51,17 @@ Results
 Every figure in this section is from the extracted layout of quench, sense and reset
 (Magic, capacitance only) with ramp, mirror and control on their schematics.
 
-=================================================  ==========  =========  =========  =====
-Check or figure (run)                              quench      sense      reset      limit
-=================================================  ==========  =========  =========  =====
-KLayout DRC, kit deck (``signoff run --only drc``)  0 errors    0 errors   0 errors   0
-LVS, Magic and netgen (``--only lvs``)             match       match      match      match
-LVS, kit's KLayout deck (``make klayout-lvs``)     match       match      match      match
-Wiring capacitance (``--only pex``)                14.7 fF     132.5 fF   95.1 fF
-Cathode wiring (``signoff extract``)               1.5 fF      5.8 fF     4.7 fF
-Area (``--only lvs``)                              376 um2     2523 um2   1819 um2
-LU.b and wide-line spacing (``make rules``)        0           0          0          0
-=================================================  ==========  =========  =========  =====
+===================================================  ==========  =========  =========  =====
+Check or figure (run)                                quench      sense      reset      limit
+===================================================  ==========  =========  =========  =====
+KLayout DRC, kit deck (``signoff run --only drc``)   0 errors    0 errors   0 errors   0
+LVS, Magic and netgen (``--only lvs``)               match       match      match      match
+LVS, kit's KLayout deck (``make klayout-lvs``)       match       match      match      match
+Wiring capacitance (``--only pex``)                  14.7 fF     132.5 fF   95.1 fF
+Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.7 fF
+Area (``--only lvs``)                                376 um2     2523 um2   1819 um2
+LU.b and wide-line spacing (``make rules``)          0           0          0          0
+===================================================  ==========  =========  =========  =====
 
 The sense's cathode wiring is summed from the capacitors on CATH in the extracted
 netlist of the fast ``frontend`` run. The same sum gave 5.2 fF for the sense as first

@@ -13,8 +13,8 @@ trip_mv        473.2   459.4   504.7   300 to 500
 release_mv     98.1    97.2    94.6    100 to 200
 =============  ======  ======  ======  ===========
 
-The trip point at 77 mV/ns is mostly the delay of the stage after its static trip, so
-the load on SX raised it. The release is close to a static point, and the third sense
+The static trip point of the schematic was about 0.2 V of cathode fall, so most of the
+trip point at 77 mV/ns is the delay of the stage, which the load on SX lengthened. The release is close to a static point, and the third sense
 unit that joins once tripped held the stage until the cathode was within 100 mV of
 VDDH.
 
@@ -24,22 +24,25 @@ square) and the first inverter's NMOS XMI1N is 4.8 um wide instead of 1.2 um, wh
 lowers the level at which SX turns DETB_H over. Each step was run on the extracted
 blocks (frontend bench, and the armed bench for its trip point after 20 us armed).
 
-==========================================  ============  ============  ===========  ==========
-Sense (corner)                              trip_mv       release_mv    zero_mv      armed trip
-==========================================  ============  ============  ===========  ==========
-70 fF, keeper one unit (tt)                 473.2         98.1          8.3
-70 fF, stacked keeper (tt)                  490.1         129.1         8.9
-as above, XMI1N 2.4 um (tt)                 484.3         121.1         8.7
-96 fF, XMI1N 2.4 um (tt)                    469.2         120.2         13.5
-96 fF, XMI1N 2.4 um (fast)                  501.8         118.9         13.5
-121 fF, XMI1N 2.4 um (tt, slow, fast)       460.0, 447.3, 121.0, 117.1, 18.8, 21.0,  512.1 (fast)
-                                            491.5         120.0         21.4
-150 fF, XMI1N 4.8 um (fast)                 489.1         106.7         28.4         457.3
-121 fF, XMI1N 4.8 um (fast)                 498.2         105.1         19.4         466.4
-==========================================  ============  ============  ===========  ==========
+========================  ======  =========  ============  =========  ============
+Sense                     Corner  trip_mv    release_mv    zero_mv    armed trip
+========================  ======  =========  ============  =========  ============
+70 fF, one keeper unit    tt      473.2      98.1          8.3
+70 fF, stacked keeper     tt      490.1      129.1         8.9
+as above, XMI1N 2.4 um    tt      484.3      121.1         8.7
+96 fF, XMI1N 2.4 um       tt      469.2      120.2         13.5
+96 fF, XMI1N 2.4 um       fast    501.8      118.9         13.5
+121 fF, XMI1N 2.4 um      tt      460.0      121.0         18.8
+121 fF, XMI1N 2.4 um      slow    447.3      117.1         21.0
+121 fF, XMI1N 2.4 um      fast    491.5      120.0         21.4       512.1
+150 fF, XMI1N 4.8 um      fast    489.1      106.7         28.4       457.3
+121 fF, XMI1N 4.8 um      tt      468.6      108.7         17.7       451.1
+121 fF, XMI1N 4.8 um      slow    458.8      106.8         20.2       431.7
+121 fF, XMI1N 4.8 um      fast    498.2      105.1         19.4       466.4
+========================  ======  =========  ============  =========  ============
 
-The last line is the design now. A larger MIM lowers the trip point by little and
-raises the zero error, because the zero replica takes longer to settle SG. The wider
+The last three lines are the design now. A larger MIM lowers the trip point by little and
+raises the zero error. The wider
 XMI1N rescued the armed trip point at fast but lowered the release point and did not
 help the first pull. The trip point at fast keeps only 1.8 mV of margin and the
 release point 5 to 9 mV, far from the 400 to 450 mV and 120 to 150 mV that we aimed
