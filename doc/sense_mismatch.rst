@@ -3,7 +3,7 @@ Sense trip and release spread
 
 The trip point of the sense is set by the ratio of the starved NMOS to the sense
 PMOS pair, both fed from the replica, and by how well the zero taken in each reset
-matches the replica. The release point adds the third sense unit that joins the pair
+matches the replica. The release point adds the keeper that joins the pair
 once the stage has tripped. None of these is trimmed, so their spread over device
 mismatch is recorded here for the error model.
 
