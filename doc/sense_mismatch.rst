@@ -3,7 +3,7 @@ Sense trip and release spread
 
 The trip point of the sense is set by the ratio of the starved NMOS to the sense
 PMOS pair, both fed from the replica, and by how well the zero taken in each reset
-matches the replica. The release point adds the third sense unit that joins the pair
+matches the replica. The release point adds the keeper that joins the pair
 once the stage has tripped. None of these is trimmed, so their spread over device
 mismatch is recorded here for the error model.
 
@@ -19,6 +19,8 @@ Results
 -------
 
 Slow corner (ss, 1.08 V, VDDH 3.0 V, -20 C, V_EX 1.0 V), schematic, 30 samples.
+These figures come from the sense before its keeper became a stacked pair of units,
+its coupling MIM 121 fF and XMI1N 4.8 um wide. The run has not been repeated since.
 
 ==================  =======  =====  =====  ======  =======  ===========
 Figure              Nominal  Mean   Sigma  Lowest  Highest  Budget
