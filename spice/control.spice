@@ -32,6 +32,13 @@ xmpc y c vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 xmpd y d vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends control_nand4
 
+.subckt control_nor2 a b y vddl vss wn=1u wp=2u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmpa mid a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+xmpb y b mid vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends control_nor2
+
 .subckt control DONE DET EN RST PULSE VDDL VSS
 
 * supply good
@@ -101,7 +108,10 @@ xarmed armb armedb armed VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch a
 xarmedb armed ENQ armedb VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the request
 
 * PULSE gate
+* PULSE is held low by por, which rises with VDDL while the RC lags. ARMED and DET are
+* undefined under a threshold or two of VDDL and can come up high together, so the
+* gate alone would pass a PULSE with no photon on a ramp with EN high.
 xpulseb DET armed pulseb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
-xpulse pulseb PULSE VDDL VSS control_inv wn=1u wp=2u $ counter input bridge, a few fF
+xpulse pulseb por PULSE VDDL VSS control_nor2 wn=1u wp=4u $ two-high stack, 2x the unit width
 
 .ends control
