@@ -42,9 +42,10 @@ xmpb y b mid vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 .subckt control DONE DET EN RST PULSE VDDL VSS
 
 * supply good
-* EN is held low inside the block until about 10 ns after VDDL is up. With EN already
-* high through the supply ramp, ARMED would otherwise keep its power-up state and the
-* first reset would be a short one. A supply ramp much slower than the RC is not caught.
+* EN is held low inside the block, and PULSE low at the output, until about 10 ns after
+* VDDL is up. With EN already high through the supply ramp, ARMED would otherwise keep
+* its power-up state and the first reset would be a short one. A supply ramp much slower
+* than the RC is not caught.
 xrpor VDDL porc VSS rhigh w=0.5u l=37u $ about 100 kOhm
 xcpor porc VSS cap_cmim w=8.2u l=8.2u $ 100 fF, 10 ns with the rhigh
 xpor porc por VDDL VSS control_inv wn=0.5u wp=1u
