@@ -19,5 +19,5 @@ runs at tt, slow and fast). The photon at 1045 ns is counted once when its armin
 reset ends, at 1075.1 ns at tt, 1102.7 ns at slow and 1055.2 ns at fast. On the
 second ramp PULSE peaks at 29 mV at tt, 30 mV at slow and 35 mV at fast, and on the
 first ramp at 133, 165 and 96 mV. The control bench gives every row at tt, slow and
-fast (recovery 0.130, 0.237 and 0.081 ns), and the frontend bench at tt is unchanged
-(hv stress 3.34 V).
+fast (recovery 0.130, 0.237 and 0.081 ns), and every row of the frontend bench at tt
+is still met, with the hv stress at 3.34 V as before.
