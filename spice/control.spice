@@ -32,12 +32,20 @@ xmpc y c vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 xmpd y d vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends control_nand4
 
+.subckt control_nor2 a b y vddl vss wn=1u wp=2u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmpa mid a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+xmpb y b mid vddl sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends control_nor2
+
 .subckt control DONE DET EN RST PULSE VDDL VSS
 
 * supply good
-* EN is held low inside the block until about 10 ns after VDDL is up. With EN already
-* high through the supply ramp, ARMED would otherwise keep its power-up state and the
-* first reset would be a short one. A supply ramp much slower than the RC is not caught.
+* EN is held low inside the block, and PULSE low at the output, until about 10 ns after
+* VDDL is up. With EN already high through the supply ramp, ARMED would otherwise keep
+* its power-up state and the first reset would be a short one. A supply ramp much slower
+* than the RC is not caught.
 xrpor VDDL porc VSS rhigh w=0.5u l=37u $ about 100 kOhm
 xcpor porc VSS cap_cmim w=8.2u l=8.2u $ 100 fF, 10 ns with the rhigh
 xpor porc por VDDL VSS control_inv wn=0.5u wp=1u
@@ -101,7 +109,10 @@ xarmed armb armedb armed VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch a
 xarmedb armed ENQ armedb VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the request
 
 * PULSE gate
+* PULSE is held low by por, which rises with VDDL while the RC lags. ARMED and DET are
+* undefined under a threshold or two of VDDL and can come up high together, so the
+* gate alone would pass a PULSE with no photon on a ramp with EN high.
 xpulseb DET armed pulseb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
-xpulse pulseb PULSE VDDL VSS control_inv wn=1u wp=2u $ counter input bridge, a few fF
+xpulse pulseb por PULSE VDDL VSS control_nor2 wn=1u wp=4u $ two-high stack, 2x the unit width
 
 .ends control
