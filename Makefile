@@ -51,8 +51,15 @@ sense-mismatch:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the long channel runs of one leave cores
+# idle; each log is printed whole once its run ends.
 signoff: build
-	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
+	@mkdir -p build/logs; pids=""; \
+	for c in $(CONFIGS); do name=$$(basename $$c .toml); \
+		$(SIGNOFF) run $$c > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	status=0; for entry in $$pids; do pid=$${entry%%:*}; name=$${entry#*:}; \
+		wait $$pid || status=1; echo "== signoff run signoff/$$name.toml"; cat build/logs/$$name.log; done; \
+	exit $$status
 
 # open items first, so that they show whatever signoff says
 pending:
