@@ -93,7 +93,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - A quench to VSS couples 0.84 of the fall onto the sense gate, which then sits up to 0.6 V below VSS for the whole hold-off: 3.54 V across the sense PMOS at tt and 4.14 V at ss, -20 C, 1.08 V with VDDH 3.6 V. The peak measure missed it.
      - serious
      - A diode-connected hv NMOS under the quench NMOS stops the cathode about a threshold above VSS. The stress is the level held for longer than 1 ns.
-     - hv_stress (frontend.stress_v) at every corner, and in signoff/crossings.toml at the crossings
+     - hv_stress (frontend.stress_v) at every corner, and in signoff/crossings.toml at the crossings. The stress below VSS is gone, but the row is not met at fast and at the two crossings with VDDH 3.6 V, where the cathode sits about 25 mV above VDDH after the reset (an open item).
    * - 17
      - The sense is a latch rather than a Schmitt trigger: with the cathode back within 27 mV of VDDH, DET_H stays high until the reset.
      - moderate

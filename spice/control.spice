@@ -76,7 +76,10 @@ xclrn clrb clr VDDL VSS control_inv wn=0.5u wp=1u $ drives the arming gate only
 
 * RST latch
 xlatchq setb qb q VDDL VSS control_nand2 wn=1u wp=1u $ drives the other half only
-xlatchqb clrb q qb VDDL VSS control_nand2 wn=1u wp=1.5u $ also drives the output inverter, about 5 fF
+* The supply-good signal clears the latch as well. A latch that powers up set holds RST
+* high with DONE high and never gives the reset shifter its set edge, so the quench and
+* the reset would wait on each other for ever.
+xlatchqb clrb q porb qb VDDL VSS control_nand3 wn=1.5u wp=1.5u $ also drives the output inverter, about 5 fF
 xrst qb RST VDDL VSS control_inv wn=1.5u wp=3u $ drives the timer switches (10 fF) and the reset shifter input
 
 * W_RST timer
