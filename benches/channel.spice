@@ -14,8 +14,18 @@ Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
 Vcode code 0 0
 
 * two photons, the second one spacing after the first
-Vtrig trig 0 pwl(0 0 {first} 0 {first+0.05n} {vdd} {first+0.1n} {vdd} {first+0.15n} 0
-+ {first+spacing} 0 {first+spacing+0.05n} {vdd} {first+spacing+0.1n} {vdd} {first+spacing+0.15n} 0)
+.param pair=1
+Vtrig trig_pair 0 pwl(0 0 {first} 0 {first+0.05n} {vdd*pair} {first+0.1n} {vdd*pair}
++ {first+0.15n} 0 {first+spacing} 0 {first+spacing+0.05n} {vdd*pair} {first+spacing+0.1n} {vdd*pair}
++ {first+spacing+0.15n} 0)
+
+* Reset-window sweep in one run: a pair of photons every pair_period, the second one
+* window_start after the first in the first pair and 0.25 ns later in each next pair.
+* The two trains sit in series with the pair source, which is held at 0 V meanwhile.
+.param sweep=0 window_start=2n pair_period=40n
+Vtrain1 trig trig_first pulse(0 {vdd*sweep} {first} 0.05n 0.05n 0.05n {pair_period})
+Vtrain2 trig_first trig_pair pulse(0 {vdd*sweep} {first+window_start} 0.05n 0.05n 0.05n
++ {pair_period+0.25n})
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
@@ -106,39 +116,50 @@ if $hi gt 0
 end
 
 * second photon across the reset window
-let trial = $window_start
+* Every pair must end armed and with one pulse for each firing before the next starts.
+set pairs = 40
+set period = 40e-9
+let needed = floor(($window_stop - $window_start) / 0.25e-9 + 1e-3) + 1
+if needed gt $pairs
+  echo "error: the window sweep needs $&needed points and the run holds $pairs pairs"
+  let needed = 0
+end
+let stop = $first + $pairs * $period - 2e-9
+set stop = "$&stop"
+alterparam sweep = 1
+alterparam pair_period = $period
+alterparam window_start = $window_start
+alterparam pair = 0
+alterparam stop = $stop
+reset
+run
+let fired_hi = v(fired) gt 0.5
+let pulse_hi = v(pulse) gt $half_l
+let n = length(fired_hi)
+let tt = time[1,n-1]
+let fire_up = (fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5
+let pulse_up = (pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5
 let points = 0
 let failures = 0
-set points = 0
-set failures = 0
-set trial = "$&trial"
-while $trial le $window_stop
-  let stop = $first + $trial + 20e-9
-  set stop = "$&stop"
-  alterparam spacing = $trial
-  alterparam stop = $stop
-  reset
-  run
-  let fired_hi = v(fired) gt 0.5
-  let pulse_hi = v(pulse) gt $half_l
-  let armed_hi = v(xrig.xchan.xcontrol.armed) gt $half_l
-  let n = length(fired_hi)
-  let fires = mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1)
-  let pulses = mean((pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5) * (n - 1)
-  let armed_end = armed_hi[n-1]
-  let failed = (abs(fires - pulses) gt 0.5) | (armed_end lt 0.5)
-  let points = $points + 1
-  let failures = $failures + failed
+let k = 0
+while k < needed
+  let from = $first + k * $period - 2e-9
+  let to = from + $period
+  let fires = floor(mean(fire_up and (tt gt from) and (tt le to)) * (n - 1) + 0.5)
+  let pulses = floor(mean(pulse_up and (tt gt from) and (tt le to)) * (n - 1) + 0.5)
+  meas tran armed_end find v(xrig.xchan.xcontrol.armed) at=$&to
+  let failed = (fires ne pulses) | (fires lt 1) | (armed_end lt $half_l)
+  let points = points + 1
+  let failures = failures + failed
   if failed eq 1
-    echo "window point $trial: $&fires firings, $&pulses pulses, armed at the end $&armed_end"
+    let trial = $window_start + k * 0.25e-9
+    echo "window point $&trial: $&fires firings, $&pulses pulses, armed at the end $&armed_end"
   end
-  set points = "$&points"
-  set failures = "$&failures"
-  let trial = $trial + 0.25e-9
-  set trial = "$&trial"
-  destroy all
+  let k = k + 1
 end
-echo "window_points = $points"
-echo "window_failures = $failures"
+if needed gt 0
+  echo "window_points = $&points"
+  echo "window_failures = $&failures"
+end
 .endc
 .end
