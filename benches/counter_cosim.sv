@@ -6,7 +6,7 @@ module counter_cosim (
     output logic [9:0]  dout
 );
 
-    // din = {threshold, window, pulse, rst_n, clk}, dout = {valid, bit, count}
+    // din = {threshold, window, pulse, rst_n, clk}, dout = {valid, decision, count}
     counter dut (
         .clk       (din[0]),
         .rst_n     (din[1]),
@@ -14,7 +14,7 @@ module counter_cosim (
         .window    (din[10:3]),
         .threshold (din[18:11]),
         .count     (dout[7:0]),
-        .\bit      (dout[8]),
+        .decision  (dout[8]),
         .valid     (dout[9])
     );
 

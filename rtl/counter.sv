@@ -2,7 +2,7 @@
 // PULSE edges can come faster than clk, so they advance a 3-bit Gray counter
 // clocked by pulse itself. The clk domain samples it through two flip-flops,
 // adds the difference since the last clock to a count that saturates at 255,
-// and after `window` clocks (0 means 256) registers count, bit = count >= threshold
+// and after `window` clocks (0 means 256) registers count, decision = count >= threshold
 // and a one-clock valid.
 
 `timescale 1ns / 1ps
@@ -14,7 +14,7 @@ module counter (
     input  logic [7:0] window,
     input  logic [7:0] threshold,
     output logic [7:0] count,
-    output logic       \bit ,
+    output logic       decision,
     output logic       valid
 );
 
@@ -69,12 +69,17 @@ module counter (
     assign increment  = binary_now - binary_last;
 
     // saturating count and window
-    logic [7:0] total, clocks;
+    logic [7:0] total, clocks, last_clock;
     logic [8:0] sum;
     logic [7:0] total_next;
 
     assign sum        = {1'b0, total} + {6'd0, increment};
     assign total_next = sum[8] ? 8'd255 : sum[7:0];
+
+    // A window shortened below the clocks already run ends on the next clock, since
+    // an equality test would let clocks run on through 255 first. Window 0 wraps to
+    // a last clock of 255, so it still means 256 clocks.
+    assign last_clock = window - 8'd1;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -82,20 +87,20 @@ module counter (
             total       <= 8'd0;
             clocks      <= 8'd0;
             count       <= 8'd0;
-            \bit        <= 1'b0;
+            decision    <= 1'b0;
             valid       <= 1'b0;
         end else begin
             binary_last <= binary_now;
-            if (clocks == window - 8'd1) begin
-                clocks <= 8'd0;
-                total  <= 8'd0;
-                count  <= total_next;
-                \bit   <= (total_next >= threshold);
-                valid  <= 1'b1;
+            if (clocks >= last_clock) begin
+                clocks   <= 8'd0;
+                total    <= 8'd0;
+                count    <= total_next;
+                decision <= (total_next >= threshold);
+                valid    <= 1'b1;
             end else begin
-                clocks <= clocks + 8'd1;
-                total  <= total_next;
-                valid  <= 1'b0;
+                clocks   <= clocks + 8'd1;
+                total    <= total_next;
+                valid    <= 1'b0;
             end
         end
     end
