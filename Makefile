@@ -83,3 +83,11 @@ crossings-%: build
 
 clean:
 	rm -rf build
+
+# counter: its own bench in Icarus and the stock flow (about 80 s on 2 cores)
+.PHONY: counter-tb counter-flow
+counter-tb:
+	$(SIGNOFF) sim signoff/tinquell.toml counter_tb
+
+counter-flow:
+	$(SIGNOFF) sim signoff/tinquell.toml counter_flow

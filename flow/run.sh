@@ -31,13 +31,14 @@ if ! make -f "$FLOW_HOME/Makefile" "$logs/6_report.log" > flow.log 2>&1; then
     exit 1
 fi
 
-for file in "$logs/5_2_route.log" "$reports/5_route_drc.rpt" "$results/6_final.v" \
-        "$results/6_final.spef" "$logs/6_report.log"; do
-    [ -s "$file" ] || [ -f "$file" -a "$file" = "$reports/5_route_drc.rpt" ] || {
-        echo "counter_flow: $file is missing" >&2; exit 1; }
+for file in "$logs/5_2_route.log" "$logs/6_report.log" "$results/6_final.v" "$results/6_final.spef"; do
+    [ -s "$file" ] || { echo "counter_flow: $file is missing or empty" >&2; exit 1; }
 done
 
-# router violations, from the router's last count and its report
+# The router's report is empty when it lists no violation, so only its presence is needed.
+[ -f "$reports/5_route_drc.rpt" ] || { echo "counter_flow: 5_route_drc.rpt is missing" >&2; exit 1; }
+
+# router violations, the larger of its last count and its report's entries
 violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [ -n "$violations" ] || { echo "counter_flow: no violation count in 5_2_route.log" >&2; exit 1; }
 listed=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)

@@ -1,10 +1,4 @@
-// Self-checking bench of the symbol-window counter against its reference model.
-// The stimulus runs one clock at a time: it checks every output against the model
-// 0.2 ns after the clock edge, then sends up to seven PULSE edges inside the period,
-// all clear of both clock edges. A plan of directed cases (reset, fast pulses,
-// saturation, windows of 1, 255 and 256 clocks, thresholds 0 and 255, window
-// changes) is followed by seeded random traffic, and the figures are printed at
-// the end only if every case of the plan was reached.
+// Counter against its reference model, over a fixed plan and seeded random traffic
 `timescale 1ns / 1ps
 
 module counter_tb;
@@ -126,7 +120,8 @@ module counter_tb;
         if (length_now == 256) reached[WINDOW_256] = 1;
     endtask
 
-    // one clock: check, then send edges
+    // One clock. Outputs are checked 0.2 ns after the rising edge, and the edges
+    // then sent stay clear of both clock edges, so no expected count hangs on a race.
     task automatic run_clock(int edges);
         if (edges > MOST_EDGES) $fatal(1, "counter_tb: %0d edges do not fit in one clock", edges);
         @(posedge clk);
