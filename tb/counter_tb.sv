@@ -111,24 +111,32 @@ module counter_tb;
     int length_now;
 
     task automatic note_window();
-        if (model_clipped)                                     reached[SATURATION] = 1;
-        if (threshold == 8'd255 && model_count == 8'd255 && model_decision) reached[FULL_COUNT_MET] = 1;
-        if (threshold == 8'd255 && model_count == 8'd254 && !model_decision) reached[SHORT_COUNT_MISSED] = 1;
-        if (threshold == 8'd0 && model_count == 8'd0 && model_decision)     reached[ZERO_THRESHOLD] = 1;
+        if (model_clipped) reached[SATURATION] = 1;
+        if (threshold == 8'd255 && model_count == 8'd255 && model_decision)
+            reached[FULL_COUNT_MET] = 1;
+        if (threshold == 8'd255 && model_count == 8'd254 && !model_decision)
+            reached[SHORT_COUNT_MISSED] = 1;
+        if (threshold == 8'd0 && model_count == 8'd0 && model_decision)
+            reached[ZERO_THRESHOLD] = 1;
         if (length_now == 1)   reached[WINDOW_1] = 1;
         if (length_now == 255) reached[WINDOW_255] = 1;
         if (length_now == 256) reached[WINDOW_256] = 1;
     endtask
 
-    // One clock. Outputs are checked 0.2 ns after the rising edge, and the edges
-    // then sent stay clear of both clock edges, so no expected count hangs on a race.
+    // Every rising clk edge once the clock runs, apart from the stimulus, which
+    // counts the clocks it plans on its own.
+    always @(posedge clk) begin
+        #0.2;
+        check("clock");
+    end
+
+    // One clock. The edges are sent after the check, clear of both clock edges, so
+    // no expected count hangs on a race.
     task automatic run_clock(int edges);
         if (edges > MOST_EDGES) $fatal(1, "counter_tb: %0d edges do not fit in one clock", edges);
         @(posedge clk);
         planned++;
-        #0.2;
-        check("clock");
-        #0.3;
+        #0.5;
         send(edges);
         if (edges >= 2)          reached[FAST_PULSES] = 1;
         if (edges == MOST_EDGES) reached[MOST_PULSES] = 1;
