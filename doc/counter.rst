@@ -122,6 +122,14 @@ windows          windows ended in the model                                     
 gave failures 0, unknown_outputs 0, checks 6983 and windows 308. The same bench run
 by hand on the RTL before the window fix gave 3138 failures.
 
+The counter in the whole channel was rerun after the window fix, through d_cosim at
+tt (2026-12-24), with quench, sense and reset extracted and ramp, mirror and control
+as schematics. ``signoff sim signoff/tinquell.toml count --corner tt`` gave
+miscounts 0 (19 firings, 18 pulses), and ``signoff sim signoff/tinquell.toml link
+--corner tt`` gave symbol_errors 0 (12 firings, 12 pulses). ``benches/cosim_check.spice``,
+run by hand in ngspice with ``$ROOT`` filled in, read 5, 2 and 0 counts in its three
+windows with no error.
+
 The planted fault ``tests/faults/counter_decision_strict.patch`` turns ``>=`` into
 ``>`` in the decision. In a scratch copy of the repository with the patch applied,
 the same command gave failures 1655 (counter_bench missed), unknown_outputs 0 and
