@@ -150,8 +150,10 @@ only, and the routing tracks are laid on the cells' grid (0.48 by 0.42 um on Met
 to Metal5). OR_SEED is 1 and NUM_CORES is 2. The script exits non-zero when a step
 fails or a report or figure is missing.
 
-The constraints are in ``flow/counter.sdc``. clk has a 5 ns period and PULSE a 2 ns
-one, and the two are asynchronous groups, since the Gray code is their only crossing.
+The constraints are in ``flow/counter.sdc``. clk has a 5 ns period. PULSE is timed
+at 2 ns, under the shortest dead time in the project overview's Results (2.58 ns,
+schematic, fast), and the worst setup slack at both corners is in its Gray loop. The two clocks are asynchronous groups, since the Gray
+code is their only crossing.
 rst_n is a false path, because its release is synchronised inside the counter. The
 synchronised reset is timed for recovery and removal against clk. Window, threshold
 and the outputs have 1 ns (20%) of the period outside the counter.

@@ -4,7 +4,7 @@ set clk_period 5.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # PULSE clocks the Gray counter alone. Its edges come no closer than the channel's
-# dead time, so 2 ns leaves the three-bit loop room.
+# dead time, which is longer than 2 ns at every corner.
 create_clock -name pulse -period 2.0 [get_ports pulse]
 
 # The Gray code crosses to clk through two flip-flops, and the synchronised reset
