@@ -152,14 +152,15 @@ fails or a report or figure is missing.
 
 The constraints are in ``flow/counter.sdc``. clk has a 5 ns period. PULSE is timed
 at 2 ns, under the shortest dead time in the project overview's Results (2.58 ns,
-schematic, fast), and the worst setup slack at both corners is in its Gray loop. The two clocks are asynchronous groups, since the Gray
-code is their only crossing.
+schematic, fast), and the worst setup slack at both corners is in its Gray loop.
+The two clocks are asynchronous groups, since the Gray code is their only crossing.
 rst_n is a false path, because its release is synchronised inside the counter. The
 synchronised reset is timed for recovery and removal against clk. Window, threshold
 and the outputs have 1 ns (20%) of the period outside the counter.
 
-``signoff sim signoff/tinquell.toml counter_flow`` (2026-12-24, 78 s on 2 cores,
-269 cells of which 40 flip-flops after synthesis) gave:
+``signoff sim signoff/tinquell.toml counter_flow`` (2026-12-24) synthesised 269 cells,
+40 of them flip-flops, and gave the figures below. Two runs of the command took 78 and 66 s
+on 2 cores and gave the same figures.
 
 ==================== ========== ==========
 Figure               Value      Row limit
