@@ -24,7 +24,8 @@ decision   out       1     ``count >= threshold`` for the last window
 valid      out       1     high for the one clock after a window ends
 ========== ========= ===== =======================================================
 
-Every output is registered on clk. count and decision hold their values until the next window ends.
+Every output is registered on clk. count and decision hold their values until the
+next window ends.
 
 Operation
 ---------
@@ -35,9 +36,9 @@ converts it to binary and adds the difference from the previous clock to the run
 total. Only one bit of the Gray value changes on each edge, so a sample taken while
 an edge lands is either the old or the new value. The difference is taken modulo 8,
 so at most seven edges may arrive in one clock period. The channel's dead time keeps
-PULSE well below that. An edge reaches the total at the third rising clk edge after it
-arrives (two to three clock periods), and the bench's reference model has the same
-latency.
+PULSE well below that. An edge reaches the total at the third rising clk edge after
+it arrives (two to three clock periods), and the bench's reference model has the
+same latency.
 
 The total saturates at 255 and never wraps. A clock tally runs from 0 in each
 window, and the window ends on the clock where the tally reaches ``window - 1`` or
@@ -81,7 +82,7 @@ The plan holds these cases, in order:
 Case                           Stimulus
 ============================== ==========================================================
 reset at power-up              rst_n falls with window and threshold unknown and clk
-                               stopped; every output must be known and 0 before any edge
+                               stopped, and every output must be 0 before any edge
 release gap                    four edges between rst_n rising and the synchronised
                                release, which must not count
 short windows                  window 10, threshold 3, 0 to 3 edges a clock
@@ -91,12 +92,12 @@ threshold 255                  window 255 with one edge every clock (count 255, 
                                1), then with one clock a window left empty (254, 0)
 threshold 0                    window 5 with no edge (count 0, decided 1)
 window of 1                    valid on every clock, thresholds 0, 255 and 4
-window cut below the run       200 cut to 20 after 100 clocks, to 31 and to 1 after 30;
-                               each must end at the next clock
+window cut below the run       200 cut to 20 after 100 clocks, to 31 and to 1 after 30,
+                               each to end at the next clock
 window moved ahead of the run  200 cut to 50 after 10 clocks, 20 raised to 60, 20 raised
                                to 0 (256)
-reset in a running window      rst_n falls mid-period with edges arriving; outputs must
-                               clear before any clock edge; the release gap again
+reset in a running window      rst_n falls mid-period with edges arriving, outputs to
+                               clear before any clock edge, then the release gap again
 random traffic                 3000 clocks of 0 to 7 edges, with window and threshold
                                changed at random clocks
 reset after traffic            as above, then 20 clocks
@@ -112,9 +113,9 @@ failures         clocks where an output differed from the model, directed checks
                  missed and cases not reached                                     counter_bench, 0
 unknown_outputs  samples of count, decision or valid with an unknown bit, from
                  the first reset on                                               counter_reset, 0
-checks           checks run, one on every clock edge and two at each reset; the
+checks           checks run, one on every clock edge and two at each reset (the
                  stimulus counts the clocks it plans on its own, and any other
-                 number stops the bench                                           counter_checks, at least 6983
+                 number stops the bench)                                          counter_checks, at least 6983
 windows          windows ended in the model                                       none
 ================ =============================================================== =======
 
