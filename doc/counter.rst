@@ -114,8 +114,8 @@ failures         clocks where an output differed from the model, directed checks
 unknown_outputs  samples of count, decision or valid with an unknown bit, from
                  the first reset on                                               counter_reset, 0
 checks           checks run, one on every clock edge, two at each reset and one
-                 at each window cut (the stimulus counts the ones it plans on its
-                 own, and any other number stops the bench)                       counter_checks, at least 6983
+                 at each window cut (the stimulus counts the ones it plans on
+                 its own, and any other number stops the bench)                   counter_checks, at least 6983
 windows          windows ended in the model                                       none
 ================ =============================================================== =======
 
