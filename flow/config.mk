@@ -29,6 +29,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(TINQUELL_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(TINQUELL_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed as fill break the router's rules, so only plain fillers.
+# plain fillers, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 0
