@@ -24,7 +24,8 @@ foreach slack [list $setup $hold] {
     }
 }
 
+puts [format "period = %.4f" [get_property [get_clocks clk] period]]
+
 # slack from seconds to ns
-puts [format "period = %.4f" [expr [get_property [get_clocks clk] period]]]
 puts [format "setup_slack = %.4f" [expr $setup * 1e9]]
 puts [format "hold_slack = %.4f" [expr $hold * 1e9]]
