@@ -46,7 +46,9 @@ save v(rst) v(pulse) v(done) v(det) v(en) v(xctl.ready)
 set failed = 0
 
 * arming, disarmed DET and an armed DET with DONE falling inside the reset
-tran 5p 150n
+* Steps up to 50 ps between the edges: at tt every figure came out within 3 ps of a
+* run capped at 5 ps, in a sixth of its time.
+tran 5p 150n 0 50p
 let half = vdd_bench/2
 let n = length(time)
 let tt = time[1,n-1]
@@ -99,7 +101,7 @@ set second_rst = -1
 repeat 2
   alterparam t_det_fall = $t_fall_late
   reset
-  tran 5p 150n
+  tran 5p 150n 0 50p
   let half = vdd_bench/2
   let n = length(time)
   let tt = time[1,n-1]

@@ -18,7 +18,9 @@ Vtrig trig 0 pulse(0 {vdd} 100n 50p 50p 50p 100n 11)
 Xrig vddhq vddhs vddhr vddl trig en code code code code pulse fired cath rig
 
 .save v(vddh) v(vddl) v(fired) i(Vh) i(Vhq) i(Vhs) i(Vhr) i(Vl)
-.tran 50p 1.1u
+* Steps up to 200 ps between the edges: at tt the power came out within 0.01% of a run
+* capped at 50 ps.
+.tran 50p 1.1u 0 200p
 
 .control
 run

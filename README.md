@@ -48,7 +48,7 @@ An avalanche pulls the cathode down. The sense stage sees the fall through a cou
 | EN | input | lv | enable |
 | PULSE | output | lv | one pulse for every avalanche while armed |
 | clk, rst_n, window[7:0], threshold[7:0] | input | logic | counter clock (200 MHz), reset, window length in clocks, decision threshold |
-| count[7:0], bit, valid | output | logic | count of the last window, its decision, one-clock strobe |
+| count[7:0], decision, valid | output | logic | count of the last window, its decision, one-clock strobe |
 
 In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VDDH_SENSE, VDDH_RESET), which meet at the VDDH pin, so that the power bench can read each block's charge.
 
