@@ -3,7 +3,7 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param t_en=12n t_photon=95n t_held_end=103n t_stop=150n
+.param t_en=12n t_photon=95n t_held_end=103n t_stop=170n
 
 * supplies and pins
 Vh vddh 0 pwl(0 0 5n {vddh})

@@ -209,7 +209,7 @@ def symbol_errors(photons, window, threshold, timing, parameters):
 
     # a 1
     rate_one = parameters.pdp * photons / window_time + dark
-    error_one = 1 - counts_at_least(rate_one, window_time, timing, threshold)[threshold]
+    error_one = 1 - float(counts_at_least(rate_one, window_time, timing, threshold)[threshold])
 
     # a 0
     p_quenched, p_held = afterpulse_probabilities(timing, parameters)

@@ -189,6 +189,7 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        vex = float(os.environ["SIGNOFF_VEX"])
     except KeyError as missing:
         print("error: %s is not set" % missing, file=sys.stderr)
         return 2
@@ -210,8 +211,7 @@ def main(argv=None):
     loss = model.count_loss(20e6, timing, parameters)
     print("loss_20mcps_pct = %.6g" % (loss * 100))
     print("threshold_sigma_mv = %.6g" % (parameters.threshold_sigma * 1e3))
-    print("dead_time_sigma_ps = %.6g" % (model.dead_time_sigma(timing, parameters, vex=float(
-        os.environ.get("SIGNOFF_VEX", "nan"))) * 1e12))
+    print("dead_time_sigma_ps = %.6g" % (model.dead_time_sigma(timing, parameters, vex) * 1e12))
 
     if args.channel:
         window = trigger_window_ns(vdd)
