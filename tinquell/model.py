@@ -18,13 +18,13 @@ class Parameters:
     which has no dark counts, traps or optical figures, so these are stated here.
     """
 
-    # Stated assumption: 10 kcps, within the range of the small CMOS SPADs that the
-    # perimeter-gated SPAD dissertation (Chapter 4.3) models at room temperature.
+    # Stated assumption. The perimeter-gated SPAD dissertation (Chapter 4.3) models how
+    # the dark count rate grows with temperature and excess bias, but gives no figure
+    # for a SPAD in this kit.
     dark_count_rate: float = 10e3
 
-    # Stated assumption: 1% for a quenched avalanche. Neither reference gives a figure
-    # (the perimeter-gated SPAD dissertation, Chapter 4.2, found no afterpulsing in its
-    # device and left it out of its model).
+    # Stated assumption, for a quenched avalanche. Neither reference gives a figure: the
+    # same dissertation (Chapter 4.3) found no afterpulsing in its device and left it out.
     afterpulse_probability: float = 0.01
 
     # Stated assumption: one trap level with a release time constant of 20 ns.
