@@ -229,6 +229,13 @@ charge and the held avalanche's DET (24 ps later), every block figure stayed wit
 3 ps of its value without the patch, and the block sum of the dead time stayed at
 3.53 ns.
 
+The ``model`` bench with the patch (same scratch copy, tt) fails as well, but not on a
+figure. From 3.77 ns of spacing up the second photon fired, so the cathode was back
+above breakdown as before, but its pulse came only at the end of the 47 ns reset, after
+the 20 ns that each run goes on past the second photon. No spacing in the bracket gave
+two pulses, so the search ended on its bracket end and the bench exited with an error.
+The channel bench has the same 20 ns tail.
+
 We hold the two figures as binding rows of our own at tt because the specification's
 rows on them are stretch rows, which gate nothing, so a slip that moves only them
 would pass CI unseen. The ``model_blocks`` bench takes about 1.5 minutes a corner,
