@@ -28,7 +28,10 @@ Vpar_t par_t 0 {t_photon*1e9}
 .save v(trig) v(fired) v(pulse) v(cath) v(xrig.xspad.aval) v(xrig.xchan.det)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.xcontrol.armed)
 + v(par_h) v(par_l) v(par_x) v(par_t)
-.tran 20p {t_stop}
+* A 100 ps print step lets the simulator take long steps between the edges, which it
+* still steps finely. At tt every figure came within 6 ps of a 20 ps print step, in a
+* third of the time.
+.tran 100p {t_stop}
 
 .control
 run
