@@ -181,27 +181,31 @@ and loss are from the model.
 =====================================================  =======  =======  =======
 Figure                                                 tt       slow     fast
 =====================================================  =======  =======  =======
-Avalanche to DET (ns)                                  0.920    1.181    0.811
+Avalanche to DET (ns)                                  0.919    1.176    0.810
 Code-0 delay, DET to DONE (ns)                         0.794    1.284    0.559
 DONE to RST (ns)                                       0.276    0.433    0.199
-RST to RST_H, rising (ns)                              1.002    1.339    0.851
+RST to RST_H, rising (ns)                              1.003    1.340    0.851
 RST_H to breakdown (ns)                                0.537    0.607    0.506
-Block sum, the model's dead time (ns)                  3.529    4.845    2.927
+Block sum, the model's dead time (ns)                  3.528    4.841    2.926
 Trigger window of the bench photon (ns)                0.100    0.097    0.102
-Model dead time as the bisection sees it (ns)          3.429    4.748    2.824
-Channel dead time, bisected (ns)                       3.505    4.879    2.871
+Model dead time as the bisection sees it (ns)          3.428    4.743    2.824
+Channel dead time, bisected (ns)                       3.504    4.875    2.871
 Step of the bisection (ns)                             0.019    0.026    0.016
 dead_time_error_pct (at most 10)                       2.17     2.70     1.64
 W_RST (ns)                                             2.937    4.174    2.288
-RST to RST_H, falling (ns)                             1.161    1.417    1.053
-RST_H falling to the held avalanche's DET (ns)         1.812    2.352    1.616
-Reset cycle (ns)                                       6.979    9.660    5.716
-Charge of a quenched avalanche (pC)                    0.366    0.254    0.478
-Charge of a held avalanche (pC)                        6.97     5.45     8.75
-Maximum count rate (Mcps)                              143.3    103.5    174.9
+RST to RST_H, falling (ns)                             1.163    1.421    1.056
+RST_H falling to the held avalanche's DET (ns)         1.806    2.344    1.614
+Reset cycle (ns)                                       6.975    9.655    5.717
+Charge of a quenched avalanche (pC)                    0.365    0.252    0.477
+Charge of a held avalanche (pC)                        6.98     5.46     8.77
+Maximum count rate (Mcps)                              143.4    103.6    174.9
 Count loss at 20 Mcps (%)                              6.89     9.37     5.74
 Dead-time spread from the trip point (ps)              2.9      5.3      2.0
 =====================================================  =======  =======  =======
+
+Each ``signoff sim`` of the bench took 176, 221 and 165 s at tt, slow and fast, with
+two ngspice runs at a time. ``signoff sim signoff/tinquell.toml model_blocks --corner tt``
+gave the same block figures, 143.4 Mcps and 6.89%.
 
 The channel bench's own bisection (whole CI run named in the README, step 0.078 ns)
 gave 3.52, 4.92 and 2.89 ns on the same netlists, within one of its steps of the figures
@@ -237,9 +241,11 @@ two pulses, so the search ended on its bracket end and the bench exited with an 
 The channel bench has the same 20 ns tail.
 
 We hold the two figures as binding rows of our own at tt because the specification's
-rows on them are stretch rows, which gate nothing, so a slip that moves only them
-would pass CI unseen. The ``model_blocks`` bench takes about 1.5 minutes a corner,
-against about 3 minutes for ``model`` with its bisection.
+rows on them are stretch rows, which gate nothing. A slip that lengthens the reset
+cycle moves neither dead time, so it would pass every binding row of the
+specification. With this patch the channel benches fail as well, but only because the
+held photon's pulse comes after the end of their runs, not on a figure. The ``model_blocks`` bench runs only at tt, so the fault's rerun is a
+single run of about 1.5 minutes (86 s with the patch).
 
 Plots
 -----

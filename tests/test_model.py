@@ -209,3 +209,8 @@ def test_simulation_that_stops_early_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "simulate", short)
     with pytest.raises(model_bench.SimulationError):
         model_bench.bisect_dead_time("h", "n", tmp_path, 3.0, 2)
+
+
+def test_parse_figures_skips_garbled_numbers():
+    figures = model_bench.parse_figures("det_ns = 0.92\ncode0_ns = e\nw_rst_ns = 1.2.3\n")
+    assert figures == {"det_ns": 0.92}

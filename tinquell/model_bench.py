@@ -45,12 +45,15 @@ def parse_figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
     return figures
 
 
 def override(deck, params):
-    """Set .param values of a deck by name; every name must be found once."""
+    """Set .param values of a deck by name; every name must be found."""
     found = set()
     lines = []
     for line in deck.splitlines():
