@@ -32,8 +32,8 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
    * - 4
      - A model of quench plus reset reads about half the code-0 dead time, and a model that reads the channel's own dead time only compares it with itself.
      - serious
-     - Dead time is the shortest spacing of two photons that both give a pulse, bisected in the channel deck. The model sums block figures.
-     - dead_time (channel.dead_time_ns). The model is not built yet.
+     - Dead time is the shortest spacing of two photons that both give a pulse, bisected in the channel deck. The model sums block figures from its own frontend, control and holdoff runs. A photon that fires inside the reset pulse is held and counted when the pulse ends, so W_RST sets the reset cycle and the maximum count rate rather than the dead time, and a longer W_RST moves neither dead time.
+     - dead_time (channel.dead_time_ns), model_agreement (model.dead_time_error_pct), model_max_rate (model_blocks.max_rate_mcps) and model_loss (model_blocks.loss_20mcps_pct). The planted one-shot resistor ten times too long fails model_max_rate.
    * - 5
      - At fast transistors, 1.32 V and the MIM high, the MIM and V_M alone spread the hold-off by 1.21 to 1.25, so codes 3 to 15 leave the 25% band once delay and leakage are added.
      - serious
@@ -132,13 +132,13 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
    * - 24
      - Shortening the counter's window below the running clock count makes it wrap through 255 before the window ends.
      - moderate
-     - Compare with the window minus one, or latch the window at its start.
-     - not built yet (counter self-checking testbench)
+     - A window ends once the clock tally reaches the window minus one or more, so a window cut below the clocks already run ends at the next clock.
+     - counter_bench (counter_tb.failures) with counter_checks (counter_tb.checks)
    * - 25
      - The counter's reference tally starts at the rst_n rise, while the RTL counts from the synchronised release two clocks later, and no testbench exercises the gap.
      - minor
      - The reference model follows the synchroniser.
-     - not built yet (counter self-checking testbench)
+     - counter_bench (counter_tb.failures) and counter_reset (counter_tb.unknown_outputs)
    * - 26
      - A 20 us armed wait with a 10 ps step in a whole-channel deck is about 2 M points, about 3.7 h a run.
      - serious
