@@ -93,3 +93,132 @@ def test_repeated_short_names_fail(tmp_path):
     write(tmp_path / "w.txt", ["time", "v(a.out)", "v(b.out)"], [time, time, time])
     with pytest.raises(waves.WaveformError, match="repeats"):
         waves.read(tmp_path / "w.txt")
+
+
+@pytest.mark.parametrize("name, message", [("header_only.txt", "fewer than two"), ("one_sample.txt", "fewer than two"),
+                                           ("nan_value.txt", "not finite"), ("inf_value.txt", "not finite")])
+def test_short_and_non_finite_files_fail(name, message):
+    with pytest.raises(waves.WaveformError, match=message):
+        waves.read(CASES / name)
+
+
+def test_two_samples_are_enough(tmp_path):
+    write(tmp_path / "w.txt", ["time", "a"], [[0, 1e-9], [0.5, 0.7]])
+    assert list(waves.read(tmp_path / "w.txt")["a"]) == [0.5, 0.7]
+
+
+def test_repeated_time_is_allowed(tmp_path):
+    # ngspice writes a breakpoint twice
+    write(tmp_path / "w.txt", ["time", "a"], [[0, 1e-9, 1e-9, 2e-9], [0, 0, 1, 1]])
+    assert len(waves.read(tmp_path / "w.txt")["time"]) == 4
+
+
+def test_missing_vectors_are_all_named():
+    with pytest.raises(waves.WaveformError, match="fired, en"):
+        waves.read(CASES / "missing_fired.txt", required=("trig", "fired", "pulse", "en"))
+
+
+def test_full_names_keep_the_path(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write(tmp_path / "w.txt", ["time", "v(XRIG.xchan.Det)", "i(vh)"], [time, time, time])
+    assert set(waves.read(tmp_path / "w.txt", full_names=True)) == {"time", "xrig.xchan.det", "i(vh)"}
+    assert set(waves.read(tmp_path / "w.txt")) == {"time", "Det", "i(vh)"}
+
+
+# stop time
+
+@pytest.mark.parametrize("stop, passes", [(2e-9, True), (2e-9 * (1 + 1e-7), True), (2.01e-9, False),
+                                          (2.2e-9, False), (1e-9, True)])
+def test_file_ending_before_the_stop_time_fails(tmp_path, stop, passes):
+    write(tmp_path / "w.txt", ["time", "a"], [[0, 1e-9, 2e-9], [0, 1, 1]])
+    if passes:
+        waves.read(tmp_path / "w.txt", stop=stop)
+    else:
+        with pytest.raises(waves.WaveformError, match="ends at 2.000 ns"):
+            waves.read(tmp_path / "w.txt", stop=stop)
+
+
+@pytest.mark.parametrize("deck, stop", [("deck_tran_card.spice", 1.13e-6), ("deck_tran_control.spice", 535e-9)])
+def test_stop_time_of_a_deck(deck, stop):
+    assert waves.stop_time(CASES / deck) == pytest.approx(stop, rel=1e-9)
+
+
+@pytest.mark.parametrize("deck, message", [("deck_tran_parameter.spice", "not a number"),
+                                           ("deck_no_tran.spice", "no transient"),
+                                           ("absent.spice", "no such deck")])
+def test_stop_time_unreadable_fails(deck, message):
+    with pytest.raises(waves.WaveformError, match=message):
+        waves.stop_time(CASES / deck)
+
+
+def test_stop_time_of_the_project_benches():
+    benches = pathlib.Path(__file__).parent.parent / "benches"
+    assert waves.stop_time(benches / "count.spice") == pytest.approx(1130e-9)
+    assert waves.stop_time(benches / "link.spice") == pytest.approx(840e-9)
+    assert waves.stop_time(benches / "yield.spice") == pytest.approx(200e-9)
+
+
+@pytest.mark.parametrize("text, value", [("1130n", 1.13e-6), ("100p", 1e-10), ("2.5u", 2.5e-6), ("3m", 3e-3),
+                                         ("5meg", 5e6), ("4k", 4e3), ("2e-9", 2e-9), ("535ns", 535e-9),
+                                         (".5f", 0.5e-15), ("7", 7.0), ("1E3", 1e3)])
+def test_spice_numbers(text, value):
+    assert waves.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n5", "{t_stop}", "1..2n"])
+def test_spice_number_garbled(text):
+    with pytest.raises(waves.WaveformError):
+        waves.number(text)
+
+
+# edges
+
+def test_crossings_interpolate_both_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 0.0, 2.0, 2.0, 1.0, 0.0])
+    assert waves.crossings(time, values, 0.5, "rise") == pytest.approx([1.25])
+    assert waves.crossings(time, values, 1.5, "fall") == pytest.approx([3.5])
+    assert waves.crossings(time, values, 0.5, "fall") == pytest.approx([4.5])
+    assert len(waves.crossings(time, values, 2.5, "rise")) == 0
+
+
+def test_crossings_of_a_train_in_order():
+    time = np.linspace(0, 10, 1001)
+    values = (np.sin(2 * np.pi * time / 4) > 0).astype(float)
+    rises = waves.crossings(time, values, 0.5, "rise")
+    falls = waves.crossings(time, values, 0.5, "fall")
+    assert rises == pytest.approx([0.005, 4.005, 8.005], abs=1e-9)
+    assert falls == pytest.approx([2.005, 6.005], abs=1e-9)
+
+
+def test_sample_on_the_level_is_not_above_it():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 0.5, 1.0])
+    assert waves.crossings(time, values, 0.5, "rise") == pytest.approx([1.0])
+
+
+def test_value_at_interpolates():
+    assert waves.value_at([0.0, 2.0, 4.0], [1.0, 3.0, -1.0], 3.0) == pytest.approx(1.0)
+    assert waves.value_at([0.0, 2.0, 4.0], [1.0, 3.0, -1.0], 0.5) == pytest.approx(1.5)
+
+
+def test_delay_after_a_given_time():
+    # two start edges at 2 and 6 ns, stop edges at 3 and 8.5 ns
+    time = np.linspace(0, 10e-9, 2001)
+    start = ramp_edge(time, 1.95e-9, 0.1e-9, 1.2) - ramp_edge(time, 3.95e-9, 0.1e-9, 1.2) \
+        + ramp_edge(time, 5.95e-9, 0.1e-9, 1.2)
+    stop = ramp_edge(time, 2.95e-9, 0.1e-9, 1.2) - ramp_edge(time, 4.95e-9, 0.1e-9, 1.2) \
+        + ramp_edge(time, 8.45e-9, 0.1e-9, 1.2)
+    assert waves.delay(time, start, 0.6, "rise", stop, 0.6, "rise") == pytest.approx(1e-9, abs=5e-12)
+    assert waves.delay(time, start, 0.6, "rise", stop, 0.6, "rise", after=4e-9) == pytest.approx(2.5e-9, abs=5e-12)
+    assert waves.delay(time, start, 0.6, "rise", stop, 0.6, "rise", after=7e-9) is None
+    assert waves.delay(time, start, 0.6, "fall", stop, 0.6, "fall") == pytest.approx(1e-9, abs=5e-12)
+
+
+def test_delay_levels_on_slow_edges():
+    # 4 ns edges, wider than the delay: the levels, not the edge starts, set it
+    time = np.linspace(0, 20e-9, 4001)
+    start = ramp_edge(time, 2e-9, 4e-9, 1.2)
+    stop = ramp_edge(time, 3e-9, 4e-9, 3.3, falling=True)
+    assert waves.delay(time, start, 0.6, "rise", stop, 1.65, "fall") == pytest.approx(1e-9, abs=5e-12)
+    assert waves.delay(time, start, 0.3, "rise", stop, 1.65, "fall") == pytest.approx(2e-9, abs=5e-12)

@@ -21,8 +21,19 @@ DEAD_TIME_LIMIT = 16e-9
 EDGE_GUARD = 2e-9
 
 
+# the counter's outputs swing from 0 to this (out_high of its dac_bridge), V
+COUNTER_HIGH = 1.0
+
+# an output read between these fractions of COUNTER_HIGH is unknown
+UNKNOWN_BAND = (0.25, 0.75)
+
+
 class StimulusError(Exception):
     """The stimulus places a photon where its expected count is undefined."""
+
+
+class UnknownOutput(Exception):
+    """A counter output is neither high nor low when it is read."""
 
 
 @dataclass
@@ -96,13 +107,25 @@ def tally(time, trigger, fired, pulse, vdd, enable):
 
 
 def counter_readings(data, settle=1e-9):
-    """(time, count, bit) at every rising edge of the counter's valid, read settle later."""
+    """(time, count, bit) at every rising edge of the counter's valid, read settle later.
+
+    An output inside UNKNOWN_BAND at the read time raises UnknownOutput.
+    """
     time = data["time"]
+    low, high = (fraction * COUNTER_HIGH for fraction in UNKNOWN_BAND)
+    middle = COUNTER_HIGH / 2
+
+    def level(name, at):
+        value = waves.value_at(time, data[name], at)
+        if low < value < high:
+            raise UnknownOutput(f"{name} is {value:.3f} V at {at * 1e9:.2f} ns, neither high nor low")
+        return int(value > middle)
+
     readings = []
-    for when in waves.crossings(time, data["valid"], 0.5, "rise"):
+    for when in waves.crossings(time, data["valid"], middle, "rise"):
         at = when + settle
-        count = sum(int(waves.value_at(time, data[f"c{bit}"], at) > 0.5) << bit for bit in range(8))
-        readings.append((float(when), count, int(waves.value_at(time, data["bit"], at) > 0.5)))
+        count = sum(level(f"c{bit}", at) << bit for bit in range(8))
+        readings.append((float(when), count, level("bit", at)))
     return readings
 
 
@@ -141,6 +164,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the counting figures of a channel run.")
     parser.add_argument("bench", help="the bench name, which prefixes nothing but the log")
     parser.add_argument("--file", default="waves.txt", help="wrdata file in $SIGNOFF_DIR")
+    parser.add_argument("--deck", default=None,
+                        help="the deck that wrote the file, for its stop time (default run.sp in $SIGNOFF_DIR)")
     parser.add_argument("--firings", type=int, default=None,
                         help="the number of firings the bench must see")
     parser.add_argument("--counter", action="store_true",
@@ -148,35 +173,42 @@ def main(argv=None):
     parser.add_argument("--pattern", default=None,
                         help="on-off keyed bits sent, first first; prints symbol_errors")
     args = parser.parse_args(argv)
+    if args.pattern is not None and (not args.pattern or set(args.pattern) - {"0", "1"}):
+        print(f"error: the pattern {args.pattern!r} is not made of bits", file=sys.stderr)
+        return 1
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    required = ("trig", "fired", "pulse", "en") + (COUNTER if args.counter or args.pattern else ())
     try:
-        data = waves.read(folder / args.file, required=required)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("error: SIGNOFF_VDD does not give the supply", file=sys.stderr)
+        return 1
+    required = ("trig", "fired", "pulse", "en") + (COUNTER if args.counter or args.pattern is not None else ())
+    deck = pathlib.Path(args.deck) if args.deck else folder / "run.sp"
+    try:
+        data = waves.read(folder / args.file, required=required, stop=waves.stop_time(deck))
     except waves.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     try:
         result = tally(data["time"], data["trig"], data["fired"], data["pulse"], vdd, data["en"])
-    except StimulusError as error:
+        counted = counter_errors(data, vdd) if args.counter else None
+        decided = symbol_errors(data, args.pattern) if args.pattern is not None else None
+    except (StimulusError, UnknownOutput) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for note in result.notes:
         print(f"{args.bench}: {note}")
     miscounts = result.miscounts
     if args.counter:
-        errors, notes = counter_errors(data, vdd)
+        errors, notes = counted
         for note in notes:
             print(f"{args.bench}: {note}")
         if errors is None:
             print("error: the counter gave no reading", file=sys.stderr)
             return 1
         miscounts += errors
-    if args.pattern:
-        if set(args.pattern) - {"0", "1"}:
-            print(f"error: the pattern {args.pattern!r} is not made of bits", file=sys.stderr)
-            return 1
-        errors, notes = symbol_errors(data, args.pattern)
+    if args.pattern is not None:
+        errors, notes = decided
         for note in notes:
             print(f"{args.bench}: {note}")
         print(f"symbol_errors = {errors}")

@@ -1,0 +1,10 @@
+* Stop time from the last tran command of the control section
+V1 a 0 pwl(0 0 1n 1)
+R1 a 0 1k
+* .tran 1p 5n
+.control
+tran 20p 115n 90n
+destroy all
+tran 20p 535ns
+.endc
+.end
