@@ -455,3 +455,61 @@ def test_cli_pattern_unknown_decision_fails(tmp_path, monkeypatch, capsys):
     columns = counter_columns([(30e-9, 3, 1)], [10e-9], unknown="bit")
     status, _, captured = cli(tmp_path, monkeypatch, capsys, columns, ["link", "--pattern", "1"])
     assert status == 1 and "bit" in captured.err
+
+
+# slow edges at the pins, wider than the windows, so that a level other than half the supply shows
+
+def test_slow_enable_edge_is_timed_at_half_supply():
+    # EN takes 12 ns to rise and crosses VDD/2 at 20 ns
+    enable = trapezoid([(20e-9, 200e-9)], 12e-9, VDD)
+    run([17.5e-9], [17.6e-9], [], enable)
+    with pytest.raises(pulses.StimulusError):
+        run([18.5e-9], [18.6e-9], [], enable)
+
+
+def test_firing_on_a_slow_enable_edge_follows_half_supply():
+    # the photon fires at 18.5 ns, where the rising EN is at 0.375 of the supply
+    enable = trapezoid([(20e-9, 200e-9)], 12e-9, VDD)
+    result = run([17.9e-9], [18.5e-9], [], enable)
+    assert (result.expected, result.wrong) == (0, 0)
+
+
+def test_counter_window_opens_at_half_supply_of_rst_n():
+    # rst_n takes 12 ns to rise and crosses VDD/2 at 20 ns; a pulse at 19 ns is before it
+    data = counter_data([(60e-9, 1, 1)], [19e-9, 30e-9])
+    data["rst_n"] = trapezoid([(20e-9, 200e-9)], 12e-9, VDD)
+    assert pulses.counter_errors(data, VDD)[0] == 0
+
+
+def test_counter_window_closes_on_pulse_rises():
+    # a pulse that rises before valid and falls after it is in the window
+    assert pulses.counter_errors(counter_data([(60e-9, 2, 1)], [30e-9, 59e-9]), VDD)[0] == 0
+
+
+def test_slow_pulse_at_the_end_of_a_counter_window():
+    # the last pulse crosses VDD/2 1 ns after valid, its edge taking 12 ns
+    data = counter_data([(60e-9, 1, 1)], [30e-9])
+    data["pulse"] = trapezoid([(30e-9, 33e-9), (61e-9, 80e-9)], 12e-9, VDD)
+    assert pulses.counter_errors(data, VDD)[0] == 0
+
+
+def test_counter_read_time_is_one_nanosecond_after_valid():
+    # outputs that change 1.5 ns after valid are read before they change
+    data = counter_data([(50e-9, 5, 1)], [], lag=1.5e-9)
+    assert [reading[1:] for reading in pulses.counter_readings(data)] == [(0, 0)]
+
+
+def test_cli_notes_missing_decisions_only_when_short(tmp_path, monkeypatch, capsys):
+    columns = counter_columns([(30e-9, 3, 1), (60e-9, 0, 0)], [10e-9, 15e-9, 20e-9])
+    _, figures, captured = cli(tmp_path, monkeypatch, capsys, columns, ["link", "--pattern", "100"])
+    assert "2 decisions for 3 symbols" in captured.out and figures["symbol_errors"] == "1"
+    _, figures, captured = cli(tmp_path, monkeypatch, capsys, columns, ["link", "--pattern", "10"])
+    assert "decisions for" not in captured.out and figures["symbol_errors"] == "0"
+
+
+def test_cli_notes_short_firings_only_when_short(tmp_path, monkeypatch, capsys):
+    columns = channel_columns([10e-9, 40e-9], [10.1e-9, 40.1e-9], [11e-9, 41e-9])
+    _, _, captured = cli(tmp_path, monkeypatch, capsys, columns, ["yield", "--firings", "2"])
+    assert "firings where" not in captured.out
+    _, _, captured = cli(tmp_path, monkeypatch, capsys, columns, ["yield", "--firings", "3"])
+    assert "2 firings where 3 were fired" in captured.out

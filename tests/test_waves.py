@@ -30,6 +30,11 @@ def test_garbled_files_fail(name):
         waves.read(CASES / name)
 
 
+def test_garbled_row_is_named_by_its_line():
+    with pytest.raises(waves.WaveformError, match=r"garbled_short_row.txt:2: 3 columns where the header has 4"):
+        waves.read(CASES / "garbled_short_row.txt")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(waves.WaveformError, match="no such"):
         waves.read(tmp_path / "absent.txt")
@@ -127,7 +132,8 @@ def test_full_names_keep_the_path(tmp_path):
 
 # stop time
 
-@pytest.mark.parametrize("stop, passes", [(2e-9, True), (2e-9 * (1 + 1e-7), True), (2.01e-9, False),
+@pytest.mark.parametrize("stop, passes", [(2e-9, True), (2e-9 * (1 + 0.5e-6), True), (2e-9 * (1 + 1.5e-6), False),
+                                          (2.01e-9, False),
                                           (2.2e-9, False), (1e-9, True)])
 def test_file_ending_before_the_stop_time_fails(tmp_path, stop, passes):
     write(tmp_path / "w.txt", ["time", "a"], [[0, 1e-9, 2e-9], [0, 1, 1]])
@@ -140,7 +146,7 @@ def test_file_ending_before_the_stop_time_fails(tmp_path, stop, passes):
 
 @pytest.mark.parametrize("deck, stop", [("deck_tran_card.spice", 1.13e-6), ("deck_tran_control.spice", 535e-9)])
 def test_stop_time_of_a_deck(deck, stop):
-    assert waves.stop_time(CASES / deck) == pytest.approx(stop, rel=1e-9)
+    assert waves.stop_time(CASES / deck) == pytest.approx(stop, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("deck, message", [("deck_tran_parameter.spice", "not a number"),
@@ -159,10 +165,10 @@ def test_stop_time_of_the_project_benches():
 
 
 @pytest.mark.parametrize("text, value", [("1130n", 1.13e-6), ("100p", 1e-10), ("2.5u", 2.5e-6), ("3m", 3e-3),
-                                         ("5meg", 5e6), ("4k", 4e3), ("2e-9", 2e-9), ("535ns", 535e-9),
+                                         ("5meg", 5e6), ("4k", 4e3), ("2g", 2e9), ("3t", 3e12), ("1mil", 25.4e-6), ("2e-9", 2e-9), ("535ns", 535e-9),
                                          (".5f", 0.5e-15), ("7", 7.0), ("1E3", 1e3)])
 def test_spice_numbers(text, value):
-    assert waves.number(text) == pytest.approx(value, rel=1e-12)
+    assert waves.number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "n5", "{t_stop}", "1..2n"])
@@ -222,3 +228,19 @@ def test_delay_levels_on_slow_edges():
     stop = ramp_edge(time, 3e-9, 4e-9, 3.3, falling=True)
     assert waves.delay(time, start, 0.6, "rise", stop, 1.65, "fall") == pytest.approx(1e-9, abs=5e-12)
     assert waves.delay(time, start, 0.3, "rise", stop, 1.65, "fall") == pytest.approx(2e-9, abs=5e-12)
+
+
+def test_crossings_default_to_rising_edges():
+    assert waves.crossings([0.0, 1.0, 2.0, 3.0], [1.0, 0.0, 0.0, 1.0], 0.5) == pytest.approx([2.5])
+
+
+def test_plateau_on_the_level_crosses_where_it_leaves():
+    assert waves.crossings([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 0.5, 1.0], 0.5, "rise") == pytest.approx([2.0])
+
+
+def test_edges_at_the_bounds_are_taken():
+    # start and stop cross together at 1.5, and 'after' falls exactly on that edge
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    edge = np.array([0.0, 0.0, 1.0, 1.0])
+    assert waves.delay(time, edge, 0.5, "rise", edge, 0.5, "rise") == 0.0
+    assert waves.delay(time, edge, 0.5, "rise", edge, 0.5, "rise", after=1.5) == 0.0
