@@ -513,3 +513,18 @@ def test_cli_notes_short_firings_only_when_short(tmp_path, monkeypatch, capsys):
     assert "firings where" not in captured.out
     _, _, captured = cli(tmp_path, monkeypatch, capsys, columns, ["yield", "--firings", "3"])
     assert "2 firings where 3 were fired" in captured.out
+
+
+def test_slow_enable_fall_is_timed_at_half_supply():
+    # EN takes 12 ns to fall and crosses VDD/2 at 60 ns
+    enable = trapezoid([(-100e-9, 60e-9)], 12e-9, VDD)
+    run([62.5e-9], [62.6e-9], [], enable)
+    with pytest.raises(pulses.StimulusError):
+        run([61.5e-9], [61.6e-9], [], enable)
+
+
+def test_slow_valid_edge_is_timed_at_half_its_swing():
+    # valid takes 4 ns to rise and crosses 0.5 V at 50 ns; the outputs change at 50.6 ns
+    data = counter_data([(50e-9, 5, 1)], [], lag=0.6e-9)
+    data["valid"] = trapezoid([(50e-9, 60e-9)], 4e-9, 1.0)
+    assert [reading[1:] for reading in pulses.counter_readings(data)] == [(5, 1)]
