@@ -83,3 +83,40 @@ crossings-%: build
 
 clean:
 	rm -rf build
+
+# Datasheet: the runs its figures come from, its plots, rate points and results table,
+# and the mutation pass over the waveform measurements, all outside CI.
+.PHONY: mutation rate datasheet-runs plots datasheet-table
+
+mutation:
+	$(PYTHON) tests/mutation.py --jobs 2
+
+# whole channel at tt and code 0 under seeded Poisson photons (doc/rate_points.csv)
+RATE_POINTS := 10,20,40,80
+rate: build
+	$(SIGNOFF) sim sweeps/rate.toml rate --corner tt --at rate=$(RATE_POINTS) -j 2 --out build/rate
+	$(PYTHON) -m tinquell.rate record build/rate --out doc/rate_points.csv \
+		--command "signoff sim sweeps/rate.toml rate --corner tt --at rate=$(RATE_POINTS) -j 2"
+
+DATASHEET_RUNS ?= build/runs
+datasheet-runs: build
+	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner tt --out $(DATASHEET_RUNS)/frontend_tt
+	$(SIGNOFF) sim signoff/tinquell.toml count --corner tt --out $(DATASHEET_RUNS)/count_tt
+	$(SIGNOFF) sim signoff/tinquell.toml link --corner tt --out $(DATASHEET_RUNS)/link_tt
+	for corner in tt slow fast; do \
+		$(SIGNOFF) sim signoff/tinquell.toml holdoff --corner $$corner --out $(DATASHEET_RUNS)/holdoff_$$corner || exit 1; done
+
+# the model's curves are drawn once tinquell/model.py is there
+plots:
+	$(PYTHON) -m tinquell.plots --frontend $(DATASHEET_RUNS)/frontend_tt \
+		$(foreach corner,tt slow fast,--holdoff $(corner)=$(DATASHEET_RUNS)/holdoff_$(corner)) \
+		--rate doc/rate_points.csv $(if $(wildcard tinquell/model.py),--model) --out doc
+
+TABLE_RUNS ?= \
+	--run "Extracted=$(DATASHEET_RUNS)/frontend_tt=signoff sim signoff/tinquell.toml frontend --corner tt, quench, sense and reset extracted" \
+	--run "Extracted=$(DATASHEET_RUNS)/count_tt=signoff sim signoff/tinquell.toml count --corner tt, quench, sense and reset extracted" \
+	--run "Extracted=$(DATASHEET_RUNS)/link_tt=signoff sim signoff/tinquell.toml link --corner tt, quench, sense and reset extracted" \
+	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)")
+datasheet-table:
+	$(PYTHON) -m tinquell.results $(TABLE_RUNS) --columns Schematic,Extracted,Model --readme README.md \
+		--out doc/datasheet_results.rst
