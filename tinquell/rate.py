@@ -139,7 +139,8 @@ def main(argv=None):
     keep = commands.add_parser("record", help="collect the runs of a signoff sim folder into a CSV")
     keep.add_argument("folder", nargs="+")
     keep.add_argument("--out", required=True)
-    keep.add_argument("--command", default="signoff sim sweeps/rate.toml rate --corner tt")
+    keep.add_argument("--command", dest="source", default="signoff sim sweeps/rate.toml rate --corner tt",
+                      help="the command that made the runs, for the record")
     args = parser.parse_args(argv)
 
     if args.command == "photons":
@@ -148,7 +149,7 @@ def main(argv=None):
         return 0
     if args.command == "record":
         try:
-            rows = record(args.folder, args.out, args.command)
+            rows = record(args.folder, args.out, args.source)
         except (ValueError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
