@@ -100,7 +100,9 @@ rate: build
 
 DATASHEET_RUNS ?= build/runs
 datasheet-runs: build
-	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner tt --out $(DATASHEET_RUNS)/frontend_tt
+	for corner in tt slow fast; do \
+		$(SIGNOFF) sim signoff/tinquell.toml frontend --corner $$corner --out $(DATASHEET_RUNS)/frontend_$$corner || exit 1; done
+	$(SIGNOFF) sim signoff/tinquell.toml channel --corner tt --out $(DATASHEET_RUNS)/channel_tt
 	$(SIGNOFF) sim signoff/tinquell.toml count --corner tt --out $(DATASHEET_RUNS)/count_tt
 	$(SIGNOFF) sim signoff/tinquell.toml link --corner tt --out $(DATASHEET_RUNS)/link_tt
 	for corner in tt slow fast; do \
@@ -113,7 +115,8 @@ plots:
 		--rate doc/rate_points.csv $(if $(wildcard tinquell/model.py),--model) --out doc
 
 TABLE_RUNS ?= \
-	--run "Extracted=$(DATASHEET_RUNS)/frontend_tt=signoff sim signoff/tinquell.toml frontend --corner tt, quench, sense and reset extracted" \
+	$(foreach corner,tt slow fast,--run "Extracted=$(DATASHEET_RUNS)/frontend_$(corner)=signoff sim signoff/tinquell.toml frontend --corner $(corner), quench, sense and reset extracted") \
+	--run "Extracted=$(DATASHEET_RUNS)/channel_tt=signoff sim signoff/tinquell.toml channel --corner tt, quench, sense and reset extracted" \
 	--run "Extracted=$(DATASHEET_RUNS)/count_tt=signoff sim signoff/tinquell.toml count --corner tt, quench, sense and reset extracted" \
 	--run "Extracted=$(DATASHEET_RUNS)/link_tt=signoff sim signoff/tinquell.toml link --corner tt, quench, sense and reset extracted" \
 	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)")
