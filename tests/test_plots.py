@@ -40,7 +40,8 @@ def test_count_rate_with_and_without_a_model(tmp_path):
     (tmp_path / "points.csv").write_text("# generated\nrate_mcps,photons,firings,pulses,miscounts,incident_mcps,"
                                          "count_mcps\n10,10,10,10,0,10,10\n80,65,55,55,0,65,55\n")
     plots.count_rate(tmp_path / "points.csv", tmp_path / "a.png", "test")
-    plots.count_rate(tmp_path / "points.csv", tmp_path / "b.png", "test", lambda rate: rate / (1 + rate * 3.5e-3))
+    plots.count_rate(tmp_path / "points.csv", tmp_path / "b.png", "test",
+                     lambda rate: (rate / (1 + rate * 3.5e-3), 1 - 1 / (1 + rate * 3.5e-3)))
     assert (tmp_path / "a.png").stat().st_size < 100_000 and (tmp_path / "b.png").stat().st_size < 100_000
 
 

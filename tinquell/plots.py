@@ -109,7 +109,8 @@ def holdoff(folders, out, source):
 def count_rate(points_file, out, source, model_curve=None):
     """Count rate and count loss against incident rate: the rate bench's points and the model's curve.
 
-    model_curve, if given, maps incident rates (Mcps, array) to count rates (Mcps).
+    model_curve, if given, maps incident rates (Mcps, array) to count rates (Mcps) and
+    count losses (fractions).
     """
     points = rate.read_points(points_file)
     if not points:
@@ -119,9 +120,9 @@ def count_rate(points_file, out, source, model_curve=None):
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     if model_curve is not None:
         sweep = np.linspace(1, 150, 150)
-        modelled = np.asarray(model_curve(sweep), dtype=float)
+        modelled, losses = (np.asarray(curve, dtype=float) for curve in model_curve(sweep))
         left.plot(sweep, modelled, color="tab:blue", label="model")
-        right.plot(sweep, 100 * (1 - modelled / sweep), color="tab:blue", label="model")
+        right.plot(sweep, 100 * losses, color="tab:blue", label="model")
     left.plot(incident, counted, "o", color="black", markersize=5, label="transistors, tt")
     right.plot(incident, 100 * (1 - counted / incident), "o", color="black", markersize=5,
                label="transistors, tt")
@@ -142,20 +143,24 @@ def count_rate(points_file, out, source, model_curve=None):
     save(figure, out, source)
 
 
-def symbol_error(out, source, model_curve):
-    """On-off keying symbol error against mean photons per symbol, from the model.
+def symbol_error(out, source, model_curve, window, threshold):
+    """On-off keying symbol error against mean photons per one-symbol, from the model.
 
-    model_curve maps mean photons per one-symbol (array) to symbol error probability.
+    model_curve maps photons at the detector in a one-symbol (array) to the error
+    probabilities of a zero, of a one and their mean.
     """
-    photons = np.linspace(0.5, 30, 120)
-    errors = np.asarray(model_curve(photons), dtype=float)
+    photons = np.linspace(1, 60, 120)
+    zero, one, mean = (np.clip(np.asarray(curve, dtype=float), 1e-15, 1) for curve in model_curve(photons))
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.semilogy(photons, np.clip(errors, 1e-12, 1), color="tab:blue")
-    axis.set_xlabel("mean photons in a one-symbol")
-    axis.set_ylabel("symbol error probability")
-    axis.set_ylim(1e-9, 1)
-    axis.set_title("On-off keying symbol error at tt (model)", fontsize=10)
+    axis.semilogy(photons, mean, color="black", label="mean")
+    axis.semilogy(photons, one, color="tab:blue", linestyle="--", label="a one read as zero")
+    axis.semilogy(photons, zero, color="tab:red", linestyle=":", label="a zero read as one")
+    axis.set_xlabel("mean photons at the detector in a one-symbol")
+    axis.set_ylabel("error probability")
+    axis.set_ylim(1e-8, 1)
+    axis.set_title(f"On-off keying at tt, window {window} clocks, threshold {threshold} (model)", fontsize=10)
     axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
     save(figure, out, source)
 
 
@@ -165,7 +170,10 @@ def main(argv=None):
     parser.add_argument("--holdoff", action="append", default=[], metavar="CORNER=FOLDER",
                         help="a holdoff run folder (or its spec folder) at a corner")
     parser.add_argument("--rate", help="the rate bench's recorded CSV")
-    parser.add_argument("--model", action="store_true", help="draw the model's curves with tinquell.model")
+    parser.add_argument("--model", metavar="LOG",
+                        help="a model_blocks run log at tt, whose block figures the model's curves use")
+    parser.add_argument("--window", type=int, default=20, help="symbol window in clocks, as in the link bench")
+    parser.add_argument("--threshold", type=int, default=2, help="decision threshold, as in the link bench")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
@@ -189,15 +197,16 @@ def main(argv=None):
             drawn.append("holdoff.png")
         model_count = model_error = None
         if args.model:
-            model_count, model_error = model_curves()
+            model_count, model_error = model_curves(args.model, args.window, args.threshold)
         if args.rate:
             source = f"{args.rate} (make rate, whole channel with the extracted front end)"
             if model_count is not None:
-                source += " and the model (tinquell.model at tt)"
+                source += f" and the model (tinquell.model on the block figures of {args.model})"
             count_rate(args.rate, out / "count_rate.png", source, model_count)
             drawn.append("count_rate.png")
         if model_error is not None:
-            symbol_error(out / "symbol_error.png", "the model (tinquell.model at tt)", model_error)
+            symbol_error(out / "symbol_error.png", f"the model (tinquell.model on the block figures of {args.model})",
+                         model_error, args.window, args.threshold)
             drawn.append("symbol_error.png")
     except (PlotError, waves.WaveformError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -210,10 +219,34 @@ def main(argv=None):
     return 0
 
 
-def model_curves():
-    """The model's count rate and symbol error at tt, as functions of arrays."""
+def block_figures(log):
+    """The block figures that a model_blocks run printed, as name = value lines."""
+    from tinquell import model_bench
+    path = pathlib.Path(log)
+    if not path.is_file():
+        raise PlotError(f"{log}: no model run log")
+    figures = model_bench.parse_figures(path.read_text(errors="replace"))
+    needed = [name for names in model_bench.BLOCK_FIGURES.values() for name in names]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise PlotError(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def model_curves(log, window, threshold):
+    """The model's count rate and symbol error at the corner of a model_blocks run."""
     from tinquell import model
-    return model.count_rate_curve, model.symbol_error_curve
+    timing = model.Timing.from_blocks(block_figures(log))
+    parameters = model.Parameters()
+
+    def count(incident_mcps):
+        counts, losses = model.rate_curve(np.asarray(incident_mcps) * 1e6, timing, parameters)
+        return counts / 1e6, losses
+
+    def error(photons):
+        return model.symbol_error_curve(photons, window, threshold, timing, parameters)
+
+    return count, error
 
 
 if __name__ == "__main__":
