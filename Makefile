@@ -103,23 +103,25 @@ datasheet-runs: build
 	for corner in tt slow fast; do \
 		$(SIGNOFF) sim signoff/tinquell.toml frontend --corner $$corner --out $(DATASHEET_RUNS)/frontend_$$corner || exit 1; done
 	$(SIGNOFF) sim signoff/tinquell.toml channel --corner tt --out $(DATASHEET_RUNS)/channel_tt
+	$(SIGNOFF) sim signoff/tinquell.toml model_blocks --corner tt --out $(DATASHEET_RUNS)/model_tt
 	$(SIGNOFF) sim signoff/tinquell.toml count --corner tt --out $(DATASHEET_RUNS)/count_tt
 	$(SIGNOFF) sim signoff/tinquell.toml link --corner tt --out $(DATASHEET_RUNS)/link_tt
 	for corner in tt slow fast; do \
 		$(SIGNOFF) sim signoff/tinquell.toml holdoff --corner $$corner --out $(DATASHEET_RUNS)/holdoff_$$corner || exit 1; done
 
-# the model's curves are drawn once tinquell/model.py is there
+# the model's curves use the block figures that the model_blocks run printed
 plots:
 	$(PYTHON) -m tinquell.plots --frontend $(DATASHEET_RUNS)/frontend_tt \
 		$(foreach corner,tt slow fast,--holdoff $(corner)=$(DATASHEET_RUNS)/holdoff_$(corner)) \
-		--rate doc/rate_points.csv $(if $(wildcard tinquell/model.py),--model) --out doc
+		--rate doc/rate_points.csv --model $(DATASHEET_RUNS)/model_tt/spec/model_blocks/tt/command.log --out doc
 
 TABLE_RUNS ?= \
 	$(foreach corner,tt slow fast,--run "Extracted=$(DATASHEET_RUNS)/frontend_$(corner)=signoff sim signoff/tinquell.toml frontend --corner $(corner), quench, sense and reset extracted") \
 	--run "Extracted=$(DATASHEET_RUNS)/channel_tt=signoff sim signoff/tinquell.toml channel --corner tt, quench, sense and reset extracted" \
 	--run "Extracted=$(DATASHEET_RUNS)/count_tt=signoff sim signoff/tinquell.toml count --corner tt, quench, sense and reset extracted" \
 	--run "Extracted=$(DATASHEET_RUNS)/link_tt=signoff sim signoff/tinquell.toml link --corner tt, quench, sense and reset extracted" \
-	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)")
+	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)") \
+	--run "Model=$(DATASHEET_RUNS)/model_tt=signoff sim signoff/tinquell.toml model_blocks --corner tt, the model on block runs with quench, sense and reset extracted"
 datasheet-table:
 	$(PYTHON) -m tinquell.results $(TABLE_RUNS) --columns Schematic,Extracted,Model --readme README.md \
 		--out doc/datasheet_results.rst

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 from PIL import Image
@@ -57,3 +59,24 @@ def test_cli_with_nothing_to_draw_fails(tmp_path, capsys):
     assert plots.main(["--out", str(tmp_path)]) == 1
     assert plots.main(["--frontend", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "stress.txt" in capsys.readouterr().err
+
+
+MODEL_CASES = pathlib.Path(__file__).parent / "cases" / "model"
+
+
+def test_model_curves_from_block_figures():
+    count, error = plots.model_curves(MODEL_CASES / "blocks.txt", 20, 2)
+    # afterpulses and dark counts lift the count above a low incident rate; the loss counts photons only
+    counted, losses = count(np.array([1.0, 20.0, 100.0]))
+    assert counted[0] > 1.0 and np.all(counted[1:] < [20.0, 100.0])
+    assert np.all(losses > 0) and np.all(np.diff(losses) > 0)
+    zero, one, mean = error(np.array([5.0, 30.0]))
+    assert one[1] < one[0] and mean[1] < mean[0]
+
+
+def test_model_curves_need_every_block_figure(tmp_path):
+    (tmp_path / "log").write_text("det_ns = 0.9\ncode0_ns = 0.8\n")
+    with pytest.raises(plots.PlotError, match="w_rst_ns"):
+        plots.block_figures(tmp_path / "log")
+    with pytest.raises(plots.PlotError, match="no model run log"):
+        plots.block_figures(tmp_path / "absent")
