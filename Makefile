@@ -108,6 +108,8 @@ datasheet-runs: build
 	$(SIGNOFF) sim signoff/tinquell.toml link --corner tt --out $(DATASHEET_RUNS)/link_tt
 	for corner in tt slow fast; do \
 		$(SIGNOFF) sim signoff/tinquell.toml holdoff --corner $$corner --out $(DATASHEET_RUNS)/holdoff_$$corner || exit 1; done
+	$(SIGNOFF) sim signoff/crossings.toml frontend --corner ss_cold_hv --out $(DATASHEET_RUNS)/frontend_ss_cold_hv
+	$(SIGNOFF) sim signoff/crossings.toml holdoff --corner ff_hot_high --out $(DATASHEET_RUNS)/holdoff_ff_hot_high
 
 # the model's curves use the block figures that the model_blocks run printed
 plots:
@@ -121,6 +123,8 @@ TABLE_RUNS ?= \
 	--run "Extracted=$(DATASHEET_RUNS)/count_tt=signoff sim signoff/tinquell.toml count --corner tt, quench, sense and reset extracted" \
 	--run "Extracted=$(DATASHEET_RUNS)/link_tt=signoff sim signoff/tinquell.toml link --corner tt, quench, sense and reset extracted" \
 	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)") \
+	--run "Extracted=$(DATASHEET_RUNS)/frontend_ss_cold_hv=signoff sim signoff/crossings.toml frontend --corner ss_cold_hv, quench, sense and reset extracted" \
+	--run "Schematic=$(DATASHEET_RUNS)/holdoff_ff_hot_high=signoff sim signoff/crossings.toml holdoff --corner ff_hot_high (ramp and mirror only)" \
 	--run "Model=$(DATASHEET_RUNS)/model_tt=signoff sim signoff/tinquell.toml model_blocks --corner tt, the model on block runs with quench, sense and reset extracted"
 datasheet-table:
 	$(PYTHON) -m tinquell.results $(TABLE_RUNS) --columns Schematic,Extracted,Model --readme README.md \

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/tinquell.limits.toml", "signoff/tinquell.toml")
+CONFIGS = ("signoff/tinquell.limits.toml", "signoff/tinquell.toml", "signoff/crossings.toml")
 CORNER_ORDER = ("tt", "slow", "fast")
 
 # figures of the README's Results table, by row of the configuration
@@ -40,12 +40,16 @@ class ResultsError(Exception):
 
 
 def rows_of_configuration(root=ROOT):
-    """(name, about, limit text, unit) of every row, in the order of the configurations."""
-    rows = []
+    """(name, about, limit text, unit) of every row, in the order of the configurations.
+    A name that a later configuration repeats keeps its first limits."""
+    rows, seen = [], set()
     for relative in CONFIGS:
         with open(root / relative, "rb") as handle:
             config = tomllib.load(handle)
         for spec in config.get("spec", []):
+            if spec["name"] in seen:
+                continue
+            seen.add(spec["name"])
             bounds = []
             if "min" in spec:
                 bounds.append(f"at least {spec['min']:g}")
