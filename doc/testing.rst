@@ -80,7 +80,7 @@ test catches them.
    * - pulses.py:115
      - ``fraction * COUNTER_HIGH`` to ``/``
      - COUNTER_HIGH is 1.0, so both give the same band.
-   * - pulses.py:73, 80, 83 (two), 84 (two), 85, 103, 120 (two), 122, 141 (two);
+   * - pulses.py:73, 80, 83 (two), 84 (two), 85, 103, 120 (two), 122, 141 (two), and
        waves.py:54
      - a strict comparison made inclusive, or the other way round, at the EN guard, the
        EN level, the fire window, the dead-time limit, the stray bound, the unknown band,
