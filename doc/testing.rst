@@ -63,7 +63,7 @@ operator swapped, a ``not`` or a minus sign dropped, a number doubled or raised 
 and ``"rise"`` swapped with ``"fall"``. Messages, docstrings and the command-line guard
 are left alone. A slip whose tests still pass survives.
 
-The last pass (``python3 tests/mutation.py --jobs 1`` on commit bf2c4be) tried 258
+The last pass (``make mutation`` on commit 942fad2) tried 258
 slips and caught 239. The 19 that survive are listed below with the reason that no
 test catches them.
 
