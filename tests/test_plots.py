@@ -66,7 +66,7 @@ MODEL_CASES = pathlib.Path(__file__).parent / "cases" / "model"
 
 def test_model_curves_from_block_figures():
     count, error = plots.model_curves(MODEL_CASES / "blocks.txt", 20, 2)
-    # afterpulses and dark counts lift the count above a low incident rate; the loss counts photons only
+    # afterpulses and dark counts lift the count above a low incident rate, while the loss counts photons only
     counted, losses = count(np.array([1.0, 20.0, 100.0]))
     assert counted[0] > 1.0 and np.all(counted[1:] < [20.0, 100.0])
     assert np.all(losses > 0) and np.all(np.diff(losses) > 0)

@@ -159,7 +159,7 @@ def test_slow_pulse_edge_is_timed_at_half_supply():
 
 
 def test_slow_firing_edge_is_timed_at_half_a_volt():
-    # FIRED swings 1 V; its edge takes 4 ns and crosses 0.5 V 0.5 ns after the pulse
+    # FIRED swings 1 V, and its edge takes 4 ns and crosses 0.5 V 0.5 ns after the pulse
     fired = trapezoid([(10.5e-9, 14e-9), (40.5e-9, 44e-9)], 4e-9, 1.0)
     result = pulses.tally(TIME, train([10e-9, 40e-9], 0.3e-9, VDD), fired, train([10e-9, 40e-9], 4e-9, VDD),
                           VDD, np.full_like(TIME, VDD))
@@ -314,7 +314,7 @@ def test_cli_deck_named_on_the_command_line(tmp_path, monkeypatch, capsys):
 
 
 def counter_data(readings, pulse_starts, release=5e-9, lag=0.0, low=0.0, high=1.0):
-    # readings: (valid time, count, bit); each output holds its value from lag after its valid edge
+    # readings are (valid time, count, bit), and each output holds its value from lag after its valid edge
     data = {"time": TIME, "pulse": train(pulse_starts, 2e-9, VDD),
             "rst_n": np.where(TIME < release, 0.0, VDD), "valid": train([r[0] for r in readings], 5e-9, 1.0)}
     for bit in range(8):
@@ -475,7 +475,7 @@ def test_firing_on_a_slow_enable_edge_follows_half_supply():
 
 
 def test_counter_window_opens_at_half_supply_of_rst_n():
-    # rst_n takes 12 ns to rise and crosses VDD/2 at 20 ns; a pulse at 19 ns is before it
+    # rst_n takes 12 ns to rise and crosses VDD/2 at 20 ns, so a pulse at 19 ns is before it
     data = counter_data([(60e-9, 1, 1)], [19e-9, 30e-9])
     data["rst_n"] = trapezoid([(20e-9, 200e-9)], 12e-9, VDD)
     assert pulses.counter_errors(data, VDD)[0] == 0
@@ -524,7 +524,7 @@ def test_slow_enable_fall_is_timed_at_half_supply():
 
 
 def test_slow_valid_edge_is_timed_at_half_its_swing():
-    # valid takes 4 ns to rise and crosses 0.5 V at 50 ns; the outputs change at 50.6 ns
+    # valid takes 4 ns to rise and crosses 0.5 V at 50 ns, and the outputs change at 50.6 ns
     data = counter_data([(50e-9, 5, 1)], [], lag=0.6e-9)
     data["valid"] = trapezoid([(50e-9, 60e-9)], 4e-9, 1.0)
     assert [reading[1:] for reading in pulses.counter_readings(data)] == [(5, 1)]

@@ -43,7 +43,7 @@ def write_run(folder, photons, fired, pulsed, stop_ns=1120):
 
 def test_tally_counts_against_the_stream(tmp_path):
     photons = rate.stream(10)
-    # every photon fires; the third gives no pulse
+    # every photon fires and the third gives no pulse
     pulsed = [when + 1.5e-9 for index, when in enumerate(photons) if index != 2]
     write_run(tmp_path, photons, photons + 0.1e-9, pulsed)
     figures = rate.tally(tmp_path, 10, 1.2)

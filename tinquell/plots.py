@@ -1,4 +1,4 @@
-"""The datasheet's plots, drawn from run folders and the model; every PNG says how it was made."""
+"""Plots for the datasheet, drawn from run folders and the model."""
 
 import argparse
 import csv

@@ -19,7 +19,7 @@ SEED = 1
 START = 100e-9
 WINDOW = 1e-6
 
-# a photon pulse is 0.15 ns long; one that would start within this of the last is dropped,
+# A photon pulse is 0.15 ns long. One that would start within this of the last is dropped,
 # since the SPAD is already avalanching then, s
 MIN_SPACING = 0.2e-9
 
@@ -61,7 +61,7 @@ def write_include(path=INCLUDE, seed=SEED):
         lines += [f"+ {point}" for point in points[1:]]
         lines.append("+ )")
         terms.append(f"v(stream_{rate}) * weight_{rate}")
-    lines.append("* the chosen stream; every other weight is 0")
+    lines.append("* the chosen stream, every other weight being 0")
     lines.append("Bpick TRIG 0 V = " + " + ".join(terms))
     lines.append(".ends photons")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
