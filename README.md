@@ -2,6 +2,8 @@
 
 Tinquell is the photon-counting receiver channel of an optical-link chip on IHP SG13G2. It quenches an on-chip single-photon avalanche diode (SPAD) actively, holds it off for a time set by a 4-bit code, recharges it with a timed active reset, and counts the pulses in symbol windows to decide on-off keyed bits. The cathode side is built from the kit's hv devices, sensing and timing from its lv devices. Its main figure is the dead time at code 0, at most 16 ns at every corner.
 
+The datasheet is doc/datasheet.rst: pins and their ranges, default conditions, the device split, the level shifting, the main curves and the results at every corner and crossing. The model of errors and noise is described in doc/model.rst and the counter in doc/counter.rst.
+
 Every circuit is a hand-written ngspice subcircuit on the kit's models (one block a file in `spice/`), the counter is SystemVerilog (`rtl/counter.sv`), and the benches are plain ngspice decks in `benches/`. Quench, sense and reset are drawn (`layout/draw.py`, see doc/layout.rst) and every bench simulates them from their extracted layouts. Ramp, mirror and control stay schematic.
 
 ## Block diagram
@@ -82,11 +84,11 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 
 Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run), and at the four passive crossings of `signoff/crossings.toml`. The drawn front end (`signoff/frontend.toml`) is clean in the kit's KLayout DRC deck, matches its schematics in LVS and meets its quench-time row extracted at three corners (doc/layout.rst). The crossings of the specification's ranges are recorded in doc/crossings.md and the 30-sample sense run in doc/sense_mismatch.rst; both were made before the last change of the sense, as `signoff/pending` says.
 
-The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. The attempts so far are in doc/failures/reset-cathode-above-vddh.rst. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row, the model and the counter's bench and flow stand in `signoff/pending` with every budget of the plan that is not met or not shown yet.
+The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. Its three recorded attempts are in doc/failures/reset-cathode-above-vddh.rst and in the row's out_of_reach list, so it stays printed as unmet with its best figure. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row stands in `signoff/pending` with every part and budget of the plan that is not met or not shown yet.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (a missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes and the front-end rows at five crossings of the specification's ranges. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. The `model` bench runs short frontend, control and holdoff decks at its corner, sums the dead time from their block figures and compares it with a bisection of the whole channel run in the same bench; `model_blocks` runs the same block decks and the model alone, at tt, for the count-rate and count-loss rows. `counter_tb` runs the counter's self-checking testbench and reset test in Icarus, and `counter_flow` takes the counter through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate. Two faults are planted there: the one-shot's timing resistor drawn ten times too long, which the model's maximum count rate must catch, and a decision that compares with > instead of >=, which the counter's testbench must catch. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (a missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes and the front-end rows at five crossings of the specification's ranges. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
 
 ## Set-up and commands
 
@@ -97,7 +99,7 @@ Two commands do all set-up on a fresh machine of this kind, from the project's r
 | `make run` | builds the co-simulated counter and the drawn front end and simulates the whole channel at the typical corner (`signoff sim signoff/tinquell.toml channel --corner tt`), printing the dead time, the quench margin and the reset-window sweep |
 | `make test` | CI's check: pytest, our own LU.b and wide-line checks on the drawn blocks, the open items, then `signoff run` on each configuration in `signoff/`, side by side |
 
-`.ci/run` installs what the checks use (Debian's make and patch after `apt-get update`; numpy, scipy, matplotlib, pytest, gdstk and klayout from PyPI) and calls `make test`. ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come with the machine.
+`.ci/run` installs what the checks use (Debian's make and patch after `apt-get update`; numpy, scipy, matplotlib, pytest, gdstk and klayout from PyPI) and calls `make test`. ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, KLayout, Magic, Netgen, Yosys, OpenROAD with OpenSTA and its flow scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come with the machine.
 
 Longer runs are make targets outside CI, whose results are recorded in doc/:
 
@@ -110,18 +112,24 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | `make crossings` | frontend, holdoff and control at eight crossings (doc/crossings.md) |
 | `make sense-mismatch` | the frontend bench over 30 mismatch samples at slow (doc/sense_mismatch.rst) |
 | `make tables` | the gm/ID and inverter-delay tables in tables/ from the kit's models, which the sizing comments cite |
+| `make counter-tb`, `make counter-flow` | the counter's testbench and its flow on their own (doc/counter.rst) |
+| `make rate` | the whole channel at tt under seeded Poisson photons at four incident rates (doc/rate_points.csv) |
+| `make datasheet-runs`, `make plots`, `make datasheet-table` | the single-bench runs that the datasheet's curves come from, its PNG plots, and its results table from signoff runs |
+| `make mutation` | the mutation pass over the waveform measurements and their tests (doc/testing.rst) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | quench, sense, reset, ramp, mirror and control, one block a file, and channel.spice, which joins them with estimated wire loads between the blocks |
-| benches/ | ngspice decks: frontend, armed, holdoff, control, channel, yield, power, count, link, and frontend_drawn for the drawn front end; the SPAD model, the channel rig and the counter's co-simulation hook-up |
+| benches/ | ngspice decks: frontend, armed, holdoff, control, channel, yield, power, count, link, frontend_drawn for the drawn front end, the model's short block decks and the rate points; the SPAD model, the channel rig and the counter's co-simulation hook-up |
 | layout/ | the gdstk script that draws the front end from the kit's PCells, our own rule checks, the KLayout LVS run and the picture |
 | rtl/ | the symbol-window counter |
-| tinquell/ | waveform reading, pulse accounting, hv stress and mismatch spread for the benches, the sizing sweep |
+| tb/ | the counter's self-checking testbench and its reference model |
+| flow/ | the counter's stock-flow settings, constraints and timing script |
+| tinquell/ | waveform reading, pulse accounting, hv stress and mismatch spread for the benches, the model of errors and noise and its bench, the rate points, the datasheet's plots and results table, the sizing sweep |
 | sweeps/ | the crossing corners and the script that writes their record |
 | tables/ | generated sizing tables |
 | signoff/ | the configurations, the locked limits and the open items |
 | tests/ | pytest, its hand-written cases and the planted faults |
-| doc/ | the design review table, the layout, the crossing and mismatch records, and one note for each design failure met so far |
+| doc/ | the datasheet and its plots, the model, the counter, the tests, the design review table, the layout, the crossing and mismatch records, and one note for each design failure met so far |
