@@ -123,12 +123,12 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - 36 of 74 mutations of the measurement code survived its tests, a truncated waveform file was accepted, and an unknown counter output read as 0.
      - moderate
      - Tests with edges wider than the windows, both orders at window bounds, and the command line with known wrong answers. The stop time is checked and an unknown output fails.
-     - pytest for the tally and the stress measurement. The stop-time check and the failure on an unknown counter output are not built yet.
+     - pytest (tests/test_pulses.py and tests/test_waves.py, including a truncated file, an unknown counter output and the command-line paths). The mutation pass (make mutation, outside CI) records the slips that survive in doc/testing.rst.
    * - 23
      - The target that lists the open items fails on an empty list, so the whole test would fail on a clean sign-off.
      - minor
      - An empty list is accepted.
-     - the Makefile's pending target
+     - pytest (tests/test_make_pending.py)
    * - 24
      - Shortening the counter's window below the running clock count makes it wrap through 255 before the window ends.
      - moderate
