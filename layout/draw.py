@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -656,8 +657,13 @@ def build_pcells(blocks):
     environment = dict(os.environ, PCELL_LIST=str(listing), PCELL_GDS=str(target))
     environment["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                "ihp-sg13g2", "libs.tech", "klayout")
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py")],
-                   env=environment, check=True)
+    # The kit's PCell library writes each module's preprocessed copy under one fixed
+    # name in the temporary folder and deletes it after loading, so two KLayout runs
+    # at once can lose each other's copy. Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="tinquell-pcells-") as private:
+        environment["TMPDIR"] = private
+        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py")],
+                       env=environment, check=True)
     return gdstk.read_gds(str(target))
 
 
