@@ -105,6 +105,40 @@ def number(value):
     return f"{value:.4g}"
 
 
+SAMPLE = re.compile(r"(.+) sample \d+")
+
+
+def bounds_of_configuration(root=ROOT):
+    """{row: (min, max)} of every row, None where a bound is not set; the first configuration wins."""
+    bounds = {}
+    for relative in CONFIGS:
+        with open(root / relative, "rb") as handle:
+            config = tomllib.load(handle)
+        for spec in config.get("spec", []):
+            bounds.setdefault(spec["name"], (spec.get("min"), spec.get("max")))
+    return bounds
+
+
+def fold_samples(values, bounds):
+    """Mismatch samples ("slow sample 7") folded into their corner as the worst sample.
+    The worst is the largest under a max and the smallest under a lone min.
+    Returns {(row, corner): value} and {(row, corner): number of samples}."""
+    folded, spread = {}, {}
+    for (row, where), value in values.items():
+        match = SAMPLE.fullmatch(where)
+        if match:
+            spread.setdefault((row, match.group(1)), []).append(value)
+        else:
+            folded[(row, where)] = value
+    counts = {}
+    for key, samples in spread.items():
+        low, high = bounds.get(key[0], (None, None))
+        worst = min(samples) if high is None and low is not None else max(samples)
+        folded[key] = worst
+        counts[key] = len(samples)
+    return folded, counts
+
+
 CORNER_TITLES = {"tt": "Typical (tt)", "slow": "Slow (slow)", "fast": "Fast (fast)"}
 
 
@@ -115,11 +149,15 @@ def build(runs, readme=None, root=ROOT, shown=()):
     even where no run fills them.
     """
     columns, corners, cells, sources = list(shown), [], {}, []
+    bounds = bounds_of_configuration(root)
     for column, folder, source in runs:
-        values = read_values(folder)
+        values, counts = fold_samples(read_values(folder), bounds)
         sources.append(f"{column}: {source}")
         for (row, corner), value in values.items():
-            cells.setdefault((column, row, corner), number(value))
+            text = number(value)
+            if (row, corner) in counts:
+                text += f" (worst of {counts[(row, corner)]} samples)"
+            cells.setdefault((column, row, corner), text)
             columns.append(column)
             corners.append(corner)
     marked = False
