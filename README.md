@@ -56,24 +56,24 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). The extracted columns come from the last whole run of `make test` in a fresh clone (`.ci/run` with an empty HOME, 1408 s on 8 cores, verdicts SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror and control from their schematics. The schematic columns come from `signoff sim signoff/tinquell.toml frontend --schematic` and the same for channel, run at the three corners on the same netlists. The hold-off bench simulates only ramp and mirror, which stay schematic, so its figures (from the CI run) stand in the schematic columns. Power and link are rows at typical only.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). The extracted columns come from the last whole run of `make test` in a fresh clone of commit eb980d0 (`.ci/run` with an empty HOME, 1148 s on 8 cores, verdicts SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings, open only on the hv stress row, which is recorded as out of reach), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror and control from their schematics. The schematic columns come from `signoff sim signoff/tinquell.toml frontend --schematic` and the same for channel, run at the three corners on the same netlists before the frontend and control benches were given longer steps between edges (a change that moved the extracted figures by at most 1 mV and 10 ps). The hold-off bench simulates only ramp and mirror, which stay schematic, so its figures (from the CI run) stand in the schematic columns. Power and link are rows at typical only. The model's rows stand in the extracted columns because the model reads block runs with the front end extracted, in the same CI run; the counter's rows are logic and flow figures with no corner of their own.
 
 | Figure | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.82 | 1.01 | 0.77 | 0.91 | 1.16 | 0.84 | frontend |
-| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.47 | 1.78 | 1.34 | 1.67 | 2.09 | 1.49 | frontend |
+| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.47 | 1.78 | 1.34 | 1.67 | 2.10 | 1.49 | frontend |
 | Dead time at code 0 | at most 16 ns | 3.12 | 4.38 | 2.58 | 3.52 | 4.92 | 2.89 | channel |
 | Quench margin at code 0 | at least 0.5 ns | 1.90 | 2.88 | 1.43 | 2.20 | 3.28 | 1.68 | channel |
 | Reset-window sweep, failing points | 0 | 0 | 0 | 0 | 0 | 0 | 0 | channel |
 | Reset-window sweep, points run | at least 15 | 21 | 23 | 21 | 26 | 29 | 25 | channel |
-| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 441 | 431 | 463 | 468 | 459 | 499 | frontend |
+| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 441 | 431 | 463 | 468 | 458 | 498 | frontend |
 | Trip point after 20 us armed | 300 to 500 mV |  |  |  | 455 | 432 | 469 | armed |
 | Release point, VDDH minus the cathode | 100 to 200 mV | 125 | 121 | 123 | 108 | 107 | 105 | frontend |
-| Zero error at the end of every reset | at most 30 mV | 39.1 | 37.3 | 38.7 | 17.8 | 20.3 | 18.8 | frontend |
+| Zero error at the end of every reset | at most 30 mV | 39.1 | 37.3 | 38.7 | 17.8 | 20.3 | 18.7 | frontend |
 | Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.340 | 3.058 | 3.644 | 3.398 | 3.090 | 3.708 | frontend |
 | Pulses from a 165 mV VDDH step in 1 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | frontend |
 | RST to RST_H, rising edge |  | 0.79 | 1.01 | 0.68 | 1.00 | 1.34 | 0.85 | frontend |
-| RST to RST_H, falling edge |  | 0.83 | 0.99 | 0.76 | 1.16 | 1.42 | 1.05 | frontend |
+| RST to RST_H, falling edge |  | 0.83 | 0.99 | 0.76 | 1.16 | 1.42 | 1.06 | frontend |
 | Hold-off at code 1 | 1200 to 2000 ns | 1583 | 1568 | 1569 |  |  |  | holdoff |
 | Hold-off at code 2 | 600 to 1000 ns | 793.3 | 788.5 | 786.6 |  |  |  | holdoff |
 | Hold-off at code 15 | 80 to 133.3 ns | 107.9 | 111.6 | 107.6 |  |  |  | holdoff |
@@ -81,10 +81,17 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 | Average power, code 0, 10 Mcps | at most 150 uW |  |  |  | 115.1 |  |  | power |
 | Link, eight OOK symbols, errors | 0 |  |  |  | 0 |  |  | link |
 | Low-voltage yield, miscounts over 30 mismatch samples at slow | 0 |  |  |  |  | 0 in every sample |  | yield |
+| Model dead time against the channel's bisection | at most 10% |  |  |  | 2.17 | 2.70 | 1.64 | model |
+| Maximum count rate, model on block runs | at least 70 Mcps |  |  |  | 143.4 |  |  | model, model_blocks |
+| Count loss at 20 Mcps, model on block runs | below 20% |  |  |  | 6.89 |  |  | model, model_blocks |
+| Counter testbench failures, unknown outputs after reset (checks run) | 0, 0 |  |  |  | 0, 0 (6983) |  |  | counter_tb |
+| Counter routed: violations, period | 0, at most 5 ns |  |  |  | 0, 5.0 |  |  | counter_flow |
+| Counter setup slack at slow, fast, 5% derate | not negative |  |  |  | 1.19, 1.67 ns |  |  | counter_flow |
+| Counter hold slack at slow, fast, 5% derate | not negative |  |  |  | 0.28, 0.12 ns |  |  | counter_flow |
 
 Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run), and at the four passive crossings of `signoff/crossings.toml`. The drawn front end (`signoff/frontend.toml`) is clean in the kit's KLayout DRC deck, matches its schematics in LVS and meets its quench-time row extracted at three corners (doc/layout.rst). The crossings of the specification's ranges are recorded in doc/crossings.md and the 30-sample sense run in doc/sense_mismatch.rst; both were made before the last change of the sense, as `signoff/pending` says.
 
-The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. Its three recorded attempts are in doc/failures/reset-cathode-above-vddh.rst and in the row's out_of_reach list, so it stays printed as unmet with its best figure. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row stands in `signoff/pending` with every part and budget of the plan that is not met or not shown yet.
+The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. Its three recorded attempts are in doc/attempts/ (hv-stress-1.rst to hv-stress-3.rst, named by the row's out_of_reach) and in doc/failures/reset-cathode-above-vddh.rst, so it stays printed as unmet with its best figure. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row stands in `signoff/pending` with every part and budget of the plan that is not met or not shown yet.
 
 ## Sign-off
 
