@@ -125,14 +125,12 @@ plots:
 		$(foreach corner,tt slow fast,--holdoff $(corner)=$(DATASHEET_RUNS)/holdoff_$(corner)) \
 		--rate doc/rate_points.csv --model $(DATASHEET_RUNS)/model_tt/spec/model_blocks/tt/command.log --out doc
 
+# The extracted columns come from the whole run of make test in this checkout
+# (build/signoff), the hold-off's schematic column and the model column from datasheet runs.
 TABLE_RUNS ?= \
-	$(foreach corner,tt slow fast,--run "Extracted=$(DATASHEET_RUNS)/frontend_$(corner)=signoff sim signoff/tinquell.toml frontend --corner $(corner), quench, sense and reset extracted") \
-	--run "Extracted=$(DATASHEET_RUNS)/channel_tt=signoff sim signoff/tinquell.toml channel --corner tt, quench, sense and reset extracted" \
-	--run "Extracted=$(DATASHEET_RUNS)/count_tt=signoff sim signoff/tinquell.toml count --corner tt, quench, sense and reset extracted" \
-	--run "Extracted=$(DATASHEET_RUNS)/link_tt=signoff sim signoff/tinquell.toml link --corner tt, quench, sense and reset extracted" \
-	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only)") \
-	--run "Extracted=$(DATASHEET_RUNS)/frontend_ss_cold_hv=signoff sim signoff/crossings.toml frontend --corner ss_cold_hv, quench, sense and reset extracted" \
-	--run "Schematic=$(DATASHEET_RUNS)/holdoff_ff_hot_high=signoff sim signoff/crossings.toml holdoff --corner ff_hot_high (ramp and mirror only)" \
+	--run "Extracted=build/signoff/tinquell=whole CI run (.ci/run, signoff run signoff/tinquell.toml), quench, sense and reset extracted, ramp, mirror and control schematic" \
+	--run "Extracted=build/signoff/crossings=the same CI run (signoff run signoff/crossings.toml), quench, sense and reset extracted, ramp, mirror and control schematic" \
+	$(foreach corner,tt slow fast,--run "Schematic=$(DATASHEET_RUNS)/holdoff_$(corner)=signoff sim signoff/tinquell.toml holdoff --corner $(corner) (ramp and mirror only, which stay schematic)") \
 	--run "Model=$(DATASHEET_RUNS)/model_tt=signoff sim signoff/tinquell.toml model_blocks --corner tt, the model on block runs with quench, sense and reset extracted"
 datasheet-table:
 	$(PYTHON) -m tinquell.results $(TABLE_RUNS) --columns Schematic,Extracted,Model --readme README.md \
