@@ -43,9 +43,9 @@ run: build
 tables:
 	$(PYTHON) -m tinquell.sweep --out tables
 
-# 30 mismatch samples of the front end at slow, outside CI (about 45 minutes)
+# 30 mismatch samples of the front end at slow, outside CI (about 20 minutes on 3 cores)
 sense-mismatch:
-	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 1 --out build/sense-mismatch
+	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 3 --out build/sense-mismatch
 	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/frontend trip_mv release_mv zero_mv
 
 pytest:

@@ -117,14 +117,13 @@ Threshold spread
 ----------------
 
 The trip point of the sense varies from sample to sample. The model takes its sigma,
-10.5 mV, from the 30-sample run of ``make sense-mismatch`` (slow corner, schematic),
-recorded in the document "Sense trip and release spread". That record was made on the sense
-before its coupling MIM grew to 121 fF and its keeper became a stacked pair, and it has
-not been repeated, so the figure is stale. The avalanche pulls the cathode down as
-V_EX (1 - exp(-t / R_S C)), so the spread moves the avalanche-to-DET time by
-R_S C sigma / (V_EX - trip point), 2.9 ps at tt and 5.3 ps at slow, which the dead time
-carries unchanged. A sample whose trip point lies beyond the whole fall would miss the
-photon. At 1.0 V of excess bias that is 56 sigma away.
+7.7 mV, and its nominal, 0.458 V, from the 30-sample run of ``make sense-mismatch``
+(slow corner, extracted front end), recorded in the document "Sense trip and release
+spread". The avalanche pulls the cathode down as V_EX (1 - exp(-t / R_S C)), so the
+spread moves the avalanche-to-DET time by R_S C sigma / (V_EX - trip point), 2.2 ps at
+tt, 4.3 ps at slow and 1.5 ps at fast (model, from the parameters alone), which the
+dead time carries unchanged. A sample whose trip point lies beyond the whole fall would
+miss the photon. At 1.0 V of excess bias that is 70 sigma away.
 
 Parameters
 ----------
@@ -147,8 +146,8 @@ Trap lifetime           20 ns        stated assumption, one trap level
 PDP                     30%          stated assumption at the link's wavelength
 Charge ratio            from the     frontend block run, held over quenched avalanche
                         run
-Trip-point sigma        10.5 mV      make sense-mismatch, stale as above
-Trip point              0.41 V       nominal of the same run
+Trip-point sigma        7.7 mV       make sense-mismatch, extracted front end, slow
+Trip point              0.458 V      nominal of the same run
 Avalanche time          0.3 ns       R_S times the cathode capacitance of the bench model
 constant
 ======================  ===========  ========================================================
@@ -200,8 +199,13 @@ Charge of a quenched avalanche (pC)                    0.365    0.252    0.477
 Charge of a held avalanche (pC)                        6.98     5.46     8.77
 Maximum count rate (Mcps)                              143.4    103.6    174.9
 Count loss at 20 Mcps (%)                              6.89     9.37     5.74
-Dead-time spread from the trip point (ps)              2.9      5.3      2.0
+Dead-time spread from the trip point (ps)              2.2      4.3      1.5
 =====================================================  =======  =======  =======
+
+The dead-time spread row was recomputed from the model's parameters after the
+sense-mismatch record was renewed on the extracted front end. The bench runs above
+printed 2.9, 5.3 and 2.0 ps with the earlier sigma of 10.5 mV from the schematic of the
+previous sense. No other figure of the table depends on the sigma.
 
 Each ``signoff sim`` of the bench took 176, 221 and 165 s at tt, slow and fast, with
 two ngspice runs at a time. ``signoff sim signoff/tinquell.toml model_blocks --corner tt``

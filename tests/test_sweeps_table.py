@@ -16,7 +16,7 @@ def test_values_by_corner(tmp_path):
     assert status == 0
     assert "| holdoff_code15 | 128.64 ns | 131.6 ns |" in text
     assert "| hold-off at code 1 | at least 1200, at most 2000 | met on the schematic |" in text
-    assert "The figures come from the schematic netlists." in text
+    assert "signoff marks the runs' netlists as schematic." in text
 
 
 def test_corner_with_no_figure_fails_and_is_written(tmp_path):

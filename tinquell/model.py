@@ -34,11 +34,11 @@ class Parameters:
     pdp: float = 0.3
 
     # Sigma of the sense trip point over 30 mismatch samples at slow (make sense-mismatch,
-    # schematic). That record predates the present sense and is stale.
-    threshold_sigma: float = 10.5e-3
+    # extracted front end), typed in from its record.
+    threshold_sigma: float = 7.7e-3
 
     # nominal trip point of the same run, cathode fall at which DET_H rises, V
-    trip_point: float = 0.41
+    trip_point: float = 0.458
 
     # R_S times the cathode capacitance of the bench SPAD model (1 kOhm, about 0.3 pF)
     avalanche_time_constant: float = 0.3e-9

@@ -89,7 +89,7 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 | Counter setup slack at slow, fast, 5% derate | not negative |  |  |  | 1.19, 1.67 ns |  |  | counter_flow |
 | Counter hold slack at slow, fast, 5% derate | not negative |  |  |  | 0.28, 0.12 ns |  |  | counter_flow |
 
-Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run), and at the four passive crossings of `signoff/crossings.toml`. The drawn front end (`signoff/frontend.toml`) is clean in the kit's KLayout DRC deck, matches its schematics in LVS and meets its quench-time row extracted at three corners (doc/layout.rst). The crossings of the specification's ranges are recorded in doc/crossings.md and the 30-sample sense run in doc/sense_mismatch.rst; both were made before the last change of the sense, as `signoff/pending` says.
+Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run), and at the four passive crossings of `signoff/crossings.toml`. The drawn front end (`signoff/frontend.toml`) is clean in the kit's KLayout DRC deck, matches its schematics in LVS and meets its quench-time row extracted at three corners (doc/layout.rst). The crossings of the specification's ranges are recorded in doc/crossings.md and the 30-sample sense run in doc/sense_mismatch.rst, both rerun on the extracted front end after the last CI run. The release point misses 100 mV at the crossings with VDDL 1.08 V and VDDH 3.6 V and in 8 of the 30 samples, the zero error passes 30 mV in 5 samples, and one crossing (ff, 85 C, 1.08 V, 2.0 V of excess bias) misbehaves in its EN-low release probe; these stand in `signoff/pending`.
 
 The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. Its three recorded attempts are in doc/attempts/ (hv-stress-1.rst to hv-stress-3.rst, named by the row's out_of_reach) and in doc/failures/reset-cathode-above-vddh.rst, so it stays printed as unmet with its best figure. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row stands in `signoff/pending` with every part and budget of the plan that is not met or not shown yet.
 
