@@ -56,7 +56,7 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). The extracted columns come from the last whole run of `make test` in a fresh clone of commit eb980d0 (`.ci/run` with an empty HOME, 1148 s on 8 cores, verdicts SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings, open only on the hv stress row, which is recorded as out of reach), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror and control from their schematics. The schematic columns come from `signoff sim signoff/tinquell.toml frontend --schematic` and the same for channel, run at the three corners on the same netlists before the frontend and control benches were given longer steps between edges (a change that moved the extracted figures by at most 1 mV and 10 ps). The hold-off bench simulates only ramp and mirror, which stay schematic, so its figures (from the CI run) stand in the schematic columns. Power and link are rows at typical only. The model's rows stand in the extracted columns because the model reads block runs with the front end extracted, in the same CI run; the counter's rows are logic and flow figures with no corner of their own.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). The extracted columns come from the last whole run of `make test` in a fresh clone of commit 761af0c (`.ci/run` with an empty HOME, 950 s on 8 cores, verdicts SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings, open only on the hv stress row, which is recorded as out of reach), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror and control from their schematics. The schematic columns come from `signoff sim signoff/tinquell.toml frontend --schematic` and the same for channel, run at the three corners on the same netlists before the frontend and control benches were given longer steps between edges (a change that moved the extracted figures by at most 1 mV and 10 ps). The hold-off bench simulates only ramp and mirror, which stay schematic, so its figures (from the CI run) stand in the schematic columns. Power and link are rows at typical only. The model's rows stand in the extracted columns because the model reads block runs with the front end extracted, in the same CI run; the counter's rows are logic and flow figures with no corner of their own.
 
 | Figure | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
