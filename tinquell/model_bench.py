@@ -9,11 +9,7 @@ import subprocess
 import sys
 
 from tinquell import model
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-# the kit's compiled device models, loaded in each run's own .spiceinit
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+from tinquell.kit import ROOT, spiceinit_text
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -80,21 +76,14 @@ def assemble(deck_path, header, netlist, params=None):
     return "%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body)
 
 
-def spiceinit():
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    lines = ["set num_threads=1"]
-    lines += ["osdi %s" % (kit / "libs.tech" / "ngspice" / "osdi" / name) for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
 def simulate(name, deck, folder, expected):
     """Run one deck in its own folder; return its figures or raise SimulationError."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True)
+                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
