@@ -37,7 +37,7 @@ xctl done det en rst pulse vddl vss control
 
 * loads: the reset block on RST with the cathode's 200 fF, and the counter bridge
 crst rst 0 5f
-xreset rst rst_h rstb_h cath vddh vddl vss reset
+xreset rst rst_h rstb_h cath vddh vddh vddl vss reset
 ccath cath 0 200f
 cpulse pulse 0 5f
 

@@ -60,17 +60,18 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 .save v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h) v(xrig.xchan.irep)
 + v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
-+ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.lcmid)
-+ v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate)
-+ v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb)
-+ v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb)
-+ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
-+ v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
-+ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
-+ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
-+ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
++ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
++ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
++ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
++ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
++ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
++ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
++ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
++ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
++ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
++ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
++ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
++ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
@@ -86,17 +87,18 @@ tran 20p 115n 90n
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
 + v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
-+ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.lcmid)
-+ v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate)
-+ v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb)
-+ v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb)
-+ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
-+ v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
-+ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
-+ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
-+ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
++ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
++ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
++ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
++ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
++ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
++ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
++ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
++ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
++ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
++ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
++ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
++ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 destroy all
 
 * Steps up to 100 ps between the edges: at fast on the extracted blocks every figure

@@ -255,7 +255,7 @@ class Capacitor:
 
 class Block:
     def __init__(self, name, ports, top, bottom, rails, tracks, capacitors=(), bars=(),
-                 jumpers=(), straps=(), upper=None):
+                 jumpers=(), straps=(), upper=None, wide=None):
         self.name = name
         self.ports = ports.split()
         self.top = top                # (x, PMOS)
@@ -267,6 +267,7 @@ class Block:
         self.jumpers = jumpers        # (net, x0, x1, row, depth, keep): strips joined on Metal1
         self.straps = straps          # (net, x0, x1, keep): NMOS strips joined on Metal2
         self.upper = upper or {}      # net: height of its Metal3 line over the PMOS row
+        self.wide = wide or {}        # net: width of its line over the PMOS row, vias doubled
 
     def jumped(self, net, x, row):
         """True for a strip that reaches its net through a jumper or strap, not a track."""
@@ -326,6 +327,16 @@ class Block:
                     box(cell, METAL1, strip_x - 0.1, 0.1, strip_x + 0.1, rail_y + 0.5)
                     continue
                 if self.jumped(net, strip_x, "top"):
+                    continue
+                if net in self.wide:
+                    y = exit_to(net, strip_x)
+                    box(cell, METAL1, strip_x - 0.105, -0.16, strip_x + 0.105, 0.7)
+                    via12(cell, strip_x, 0.145)
+                    via12(cell, strip_x, 0.555)
+                    box(cell, METAL2, strip_x - 0.2, -0.16, strip_x + 0.2, y - 0.2)
+                    box(cell, METAL2, strip_x - 0.36, y - 0.2, strip_x + 0.36, y + 0.2)
+                    via23(cell, strip_x - 0.205, y)
+                    via23(cell, strip_x + 0.205, y)
                     continue
                 if net in self.upper:
                     y = exit_to(net, strip_x)
@@ -432,7 +443,8 @@ class Block:
                         raise SystemExit("%s: %s and %s overlap on one track" % (self.name, net, other))
                 spans.append((net, (x0, x1)))
                 y = track_y[net]
-                box(cell, METAL3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+                half = self.wide.get(net, TRACK_WIDTH) / 2
+                box(cell, METAL3, x0 - half + TRACK_WIDTH / 2, y - half, x1 + half - TRACK_WIDTH / 2, y + half)
                 if net in self.ports and net not in [rail.net for rail in self.rails] + ["VSS"]:
                     label(cell, METAL3, net, x0, y - TRACK_WIDTH / 2, x0 + 0.6, y + TRACK_WIDTH / 2)
         unlabelled = [port for port in self.ports
@@ -497,7 +509,7 @@ QUENCH = Block(
 # Reset
 
 RESET = Block(
-    "reset", "RST RST_H RSTB_H CATH VDDH VDDL VSS",
+    "reset", "RST RST_H RSTB_H CATH DETB_H VDDH VDDL VSS",
     top=[
         # lv, VDDL well
         (0.0, Device("XMI1P", "pmos", 1.2, 0.13, 1, "RSTN1 RST VDDL")),
@@ -509,23 +521,29 @@ RESET = Block(
         (15.0, Device("XMRPA", "pmos", 3, 0.13, 1, "RESMID RST VDDL")),
         (17.5, Device("XMRPB", "pmos", 3, 0.13, 1, "RESP RSTN3 RESMID")),
 
-        # hv, VDDH well
+        # hv, VDDH well: set keeper, latch, reset keeper, supply clear, drivers
         (24.0, Device("XMPS", "pmos_hv", 0.3, 1.5, 1, "SETB VSS VDDH")),
-        (27.5, Device("XMPR", "pmos_hv", 0.3, 1.5, 1, "RESB VSS VDDH")),
-        (31.0, Device("XMQP1", "pmos_hv", 1, 0.5, 1, "Q SETB VDDH")),
-        (33.5, Device("XMQP2", "pmos_hv", 0.6, 0.5, 1, "Q QB VDDH")),
-        (36.0, Device("XMQBP1", "pmos_hv", 1, 0.5, 1, "QB RESB VDDH")),
-        (38.5, Device("XMQBP2", "pmos_hv", 0.6, 0.5, 1, "QB Q VDDH")),
-        (41.0, Device("XMOBP", "pmos_hv", 2, 0.5, 1, "RSTB_H Q VDDH")),
-        (43.5, Device("XMOP", "pmos_hv", 6, 0.5, 1, "RST_H RSTB_H VDDH")),
-        (46.0, Device("XMD1P", "pmos_hv", 1, 0.5, 1, "PD1 RST_H VDDH")),
-        (48.5, Device("XMD2P", "pmos_hv", 3, 0.5, 1, "PD2 PD1 VDDH")),
-        (51.0, Device("XMD3P", "pmos_hv", 10, 0.5, 2, "PGATE PD2 VDDH")),
-        (54.5, Device("XMH1P", "pmos_hv", 0.3, 1, 1, "HD1 PD2 VDDH")),
-        (57.5, Device("XMH2P", "pmos_hv", 0.3, 1, 1, "HD2 HD1 VDDH")),
-        (60.5, Device("XMH3P", "pmos_hv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
-        (64.0, Device("XMRST", "pmos_hv", 40, 0.5, 8, "CATH PGATE VDDH")),
-        (72.8, Device("XMHOLD", "pmos_hv", 3, 0.5, 1, "CATH PHOLD VDDH")),
+        (27.55, Device("XMKS", "pmos_hv", 0.6, 1, 1, "SETB SETK VDDH")),
+        (30.6, Device("XMKSP", "pmos_hv", 0.6, 0.5, 1, "SETK SETB VDDH")),
+        (33.15, Device("XMQP1", "pmos_hv", 1, 0.5, 1, "Q SETB VDDH")),
+        (35.7, Device("XMQP2", "pmos_hv", 0.6, 0.5, 1, "Q QB VDDH")),
+        (38.25, Device("XMOBP", "pmos_hv", 2, 0.5, 1, "RSTB_H Q VDDH")),
+        (40.8, Device("XMQBP2", "pmos_hv", 0.6, 0.5, 1, "QB Q VDDH")),
+        (43.35, Device("XMQBP1", "pmos_hv", 1, 0.5, 1, "QB RESB VDDH")),
+        (45.9, Device("XMKRP", "pmos_hv", 0.6, 0.5, 1, "RESK RESB VDDH")),
+        (48.45, Device("XMKR", "pmos_hv", 0.6, 1, 1, "RESB RESK VDDH")),
+        (51.5, Device("XMPR", "pmos_hv", 0.3, 1.5, 1, "RESB VSS VDDH")),
+        (55.05, Device("XMVP", "pmos_hv", 0.3, 4, 1, "VLOW VDDL VDDH")),
+        (61.1, Device("XMOP", "pmos_hv", 6, 0.5, 1, "RST_H RSTB_H VDDH")),
+        (63.65, Device("XMD1P", "pmos_hv", 1, 0.5, 1, "PD1 RST_H VDDH")),
+        (66.2, Device("XMD2P", "pmos_hv", 3, 0.5, 1, "PD2 PD1 VDDH")),
+        (68.75, Device("XMD3P", "pmos_hv", 10, 0.5, 2, "PGATE PD2 VDDH")),
+        (72.2, Device("XMH1P", "pmos_hv", 0.3, 1, 1, "HD1 PD2 VDDH")),
+        (75.25, Device("XMH2P", "pmos_hv", 0.3, 1, 1, "HD2 HD1 VDDH")),
+        (78.3, Device("XMH3P", "pmos_hv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
+        (81.85, Device("XMH4P", "pmos_hv", 1, 0.5, 1, "PHOLD DETB_H VDDH")),
+        (84.4, Device("XMRST", "pmos_hv", 40, 0.5, 8, "CATH PGATE VDDH")),
+        (93.1, Device("XMHOLD", "pmos_hv", 3, 0.5, 1, "CATH PHOLD VDDH")),
     ],
     bottom=[
         # lv, under their PMOS
@@ -539,28 +557,37 @@ RESET = Block(
         (17.5, Device("XMRNB", "nmos", 0.5, 0.13, 1, "RESP RSTN3 VSS")),
 
         # hv
-        (24.0, Device("XMSET", "nmos_hv", 4, 0.6, 2, "SETB SETP VSS")),
-        (27.5, Device("XMRES", "nmos_hv", 4, 0.6, 2, "RESB RESP VSS")),
-        (31.0, Device("XMLCA", "nmos_hv", 2, 0.6, 1, "RESB RSTN1 LCMID")),
-        (33.5, Device("XMLCB", "nmos_hv", 1, 0.6, 1, "LCMID Q VSS")),
-        (36.0, Device("XMQN1", "nmos_hv", 0.6, 0.6, 1, "QMID SETB VSS")),
-        (38.5, Device("XMQN2", "nmos_hv", 0.6, 0.6, 1, "Q QB QMID")),
-        (41.0, Device("XMQBN1", "nmos_hv", 0.6, 0.6, 1, "QBMID RESB VSS")),
-        (43.5, Device("XMQBN2", "nmos_hv", 0.6, 0.6, 1, "QB Q QBMID")),
-        (46.0, Device("XMOBN", "nmos_hv", 1, 0.6, 1, "RSTB_H Q VSS")),
-        (48.5, Device("XMON", "nmos_hv", 3, 0.6, 1, "RST_H RSTB_H VSS")),
-        (51.0, Device("XMD1N", "nmos_hv", 0.5, 0.6, 1, "PD1 RST_H VSS")),
-        (53.5, Device("XMD2N", "nmos_hv", 1.5, 0.6, 1, "PD2 PD1 VSS")),
-        (56.0, Device("XMD3N", "nmos_hv", 5, 0.6, 2, "PGATE PD2 VSS")),
-        (59.5, Device("XMH1N", "nmos_hv", 0.3, 1, 1, "HD1 PD2 VSS")),
-        (62.5, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
-        (65.5, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "PHOLD HD2 VSS")),
+        (24.0, Device("XMSET", "nmos_hv", 8, 0.6, 4, "SETB SETP VSS")),
+        (29.6, Device("XMKSN", "nmos_hv", 0.6, 0.6, 1, "SETK SETB VSS")),
+        (32.25, Device("XMQN1", "nmos_hv", 0.6, 0.6, 1, "QMID SETB VSS")),
+        (34.9, Device("XMQN2", "nmos_hv", 0.6, 0.6, 1, "Q QB QMID")),
+        (37.55, Device("XMOBN", "nmos_hv", 1, 0.6, 1, "RSTB_H Q VSS")),
+        (40.2, Device("XMQBN2", "nmos_hv", 0.6, 0.6, 1, "QB Q QBMID")),
+        (42.85, Device("XMQBN1", "nmos_hv", 0.6, 0.6, 1, "QBMID RESB VSS")),
+        (45.5, Device("XMLCB", "nmos_hv", 1, 0.6, 1, "LCMID Q VSS")),
+        (48.15, Device("XMLCA", "nmos_hv", 4, 0.6, 2, "RESB RSTN1 LCMID")),
+        (51.8, Device("XMKRN", "nmos_hv", 0.6, 0.6, 1, "RESK RESB VSS")),
+        (54.45, Device("XMRES", "nmos_hv", 8, 0.6, 4, "RESB RESP VSS")),
+        (60.05, Device("XMVC", "nmos_hv", 1, 0.6, 1, "RESB VLOW VSS")),
+        (62.7, Device("XMVN", "nmos_hv", 1, 0.6, 1, "VLOW VDDL VSS")),
+        (65.35, Device("XMON", "nmos_hv", 3, 0.6, 1, "RST_H RSTB_H VSS")),
+        (68.0, Device("XMD1N", "nmos_hv", 0.5, 0.6, 1, "PD1 RST_H VSS")),
+        (70.65, Device("XMD2N", "nmos_hv", 1.5, 0.6, 1, "PD2 PD1 VSS")),
+        (73.3, Device("XMD3N", "nmos_hv", 5, 0.6, 2, "PGATE PD2 VSS")),
+        (76.95, Device("XMH1N", "nmos_hv", 0.3, 1, 1, "HD1 PD2 VSS")),
+        (80.0, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
+        (83.05, Device("XMH3N", "nmos_hv", 1.2, 0.6, 1, "HMID HD2 VSS")),
+        (85.7, Device("XMH4N", "nmos_hv", 1.2, 0.6, 1, "PHOLD DETB_H HMID")),
     ],
-    rails=[Rail("VDDL", -0.9, 18.9), Rail("VDDH", 23.1, 74.6)],
-    tracks="RSTN2|SETMID|SETB|CATH RST|RESB|PGATE RSTN4|RESMID|Q|PHOLD RSTN3|QB|HD1 "
-           "RESP|LCMID|RSTB_H|HD2 SETP|QMID|PD2 RSTN1|QBMID|PD1 VSS RST_H",
-    capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 68.5),
-                Capacitor("XCH2", 2.6, "HD2", "VSS", 73.0)],
+    rails=[Rail("VDDL", -0.9, 18.9), Rail("VDDH", 23.1, 94.9)],
+    # SETB and RESB run between the VSS and VDDL tracks, which shield them from Q and
+    # the other latch nets.
+    tracks="RSTN2|SETMID|SETK|Q|RESK|RST_H|HD2 RSTN3|VSS SETP|SETB|RESB|PD1|HD1 VDDL|PGATE "
+           "RST|RESMID|QB|LCMID|PHOLD RSTN4|QMID|RSTB_H|DETB_H RSTN1 RESP QBMID|VLOW|PD2|HMID",
+    upper={"CATH": 1.4},
+    wide={"CATH": 0.6},
+    capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 88.5),
+                Capacitor("XCH2", 2.6, "HD2", "VSS", 93.0)],
     bars=[20.5],
 )
 

@@ -7,7 +7,7 @@
 * front end
 Xquench CATH DETB_H RST_H VDDL VDDH_QUENCH VSS quench
 Xsense CATH RST RST_H RSTB_H IREP DET_H DETB_H DET VDDH_SENSE VDDL VSS sense
-Xreset RST RST_H RSTB_H CATH VDDH_RESET VDDL VSS reset
+Xreset RST RST_H RSTB_H CATH DETB_H VDDH_RESET VDDL VSS reset
 
 * hold-off
 Xramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE IREF VDDL VSS ramp
@@ -23,7 +23,7 @@ Xcontrol DONE DET EN RST PULSE VDDL VSS control
 * reset comes from their extracted layouts, and no drawn cell joins the blocks yet.
 Cw_cath CATH VSS 8f
 Cw_deth DET_H VSS 3f
-Cw_detbh DETB_H VSS 3f
+Cw_detbh DETB_H VSS 6f
 Cw_rsth RST_H VSS 6f
 Cw_rstbh RSTB_H VSS 4f
 Cw_det DET VSS 6f

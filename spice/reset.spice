@@ -1,82 +1,107 @@
 * Tinquell reset
-.subckt reset RST RST_H RSTB_H CATH VDDH VDDL VSS
+.subckt reset RST RST_H RSTB_H CATH DETB_H VDDH VDDL VSS
 
 * edge delay line
-XMI1P RSTN1 RST VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the set NOR
-XMI1N RSTN1 RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drives the set NOR
-XMI2P RSTN2 RSTN1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
-XMI2N RSTN2 RSTN1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
-XMI3P RSTN3 RSTN2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
-XMI3N RSTN3 RSTN2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
-XMI4P RSTN4 RSTN3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
-XMI4N RSTN4 RSTN3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel, about 0.12 ns a stage
+* Long-channel stages of about 0.12 ns each set the width of the set and reset pulses.
+XMI1P RSTN1 RST VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMI1N RSTN1 RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMI2P RSTN2 RSTN1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1
+XMI2N RSTN2 RSTN1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XMI3P RSTN3 RSTN2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1
+XMI3N RSTN3 RSTN2 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
+XMI4P RSTN4 RSTN3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1
+XMI4N RSTN4 RSTN3 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
 
 * set pulse on the rising edge
-XMSPA SETMID RSTN1 VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
-XMSPB SETP RSTN4 SETMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
-XMSNA SETP RSTN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
-XMSNB SETP RSTN4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
+* The series pair drives the 30 fF gate of the set pull-down in about 0.1 ns
+* (tables/inverter_lv_tt.csv).
+XMSPA SETMID RSTN1 VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+XMSPB SETP RSTN4 SETMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+XMSNA SETP RSTN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSNB SETP RSTN4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reset pulse on the falling edge
-XMRPA RESMID RST VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
-XMRPB RESP RSTN3 RESMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, 15 fF hv gate in 0.1 ns, 73 ps rise into 20 fF for the 0.6/1.2 row at tt (tables/inverter_lv_tt.csv)
-XMRNA RESP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
-XMRNB RESP RSTN3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum NOR
+XMRPA RESMID RST VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+XMRPB RESP RSTN3 RESMID VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+XMRNA RESP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRNB RESP RSTN3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * hv pull-downs
-XMSET SETB SETP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
-XMRES RESB RESP VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 $ 100 uA at a 1.08 V gate, 5x the pull-up, 99 uA and gm/ID 4.0 /V at tt (tables/gmid_hv_nmos_tt.csv)
+* 170 uA at a 1.08 V gate at slow, three times the keeper and pull-up that they
+* overcome (tables/gmid_hv_nmos_slow.csv).
+XMSET SETB SETP VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
+XMRES RESB RESP VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
+
+* input keepers
+* Each input is held at VDDH by a keeper that its own inverter turns off once a pulse
+* has pulled the input under the threshold, and the weak pull-up brings it back after
+* the pulse. With the weak pull-up alone an input sat 0.1 V above VDDH for about 4 ns,
+* kicked there by Q through its neighbouring track.
+XMPS SETB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMKSP SETK SETB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMKSN SETK SETB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMKS SETB SETK VDDH VDDH sg13_hv_pmos w=0.6u l=1u ng=1
+XMPR RESB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMKRP RESK RESB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMKRN RESK RESB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMKR RESB RESK VDDH VDDH sg13_hv_pmos w=0.6u l=1u ng=1
 
 * level clear
-* The edge pulses leave the latch in whatever state it powered up in. While RST is low
-* and the latch is still set, this stack pulls RESB down until Q falls, so a latch that
-* powers up set cannot hold the reset PMOS on (and an avalanche with it) until the first
-* RST edge. It draws nothing once the latch is clear.
-XMLCA RESB RSTN1 LCMID VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ RST low, about 2x the 20 uA pull-up through the stack
-XMLCB LCMID Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ only while Q is high, full hv gate drive
+* While RST is low and the latch is still set, this stack pulls RESB down until Q falls,
+* so a latch that powers up set cannot hold the reset PMOS on until the first RST edge.
+XMLCA RESB RSTN1 LCMID VSS sg13_hv_nmos w=4u l=0.6u ng=2
+XMLCB LCMID Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
-* current-limited pull-ups
-XMPS SETB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ about 20 uA, only during a pulse
-XMPR RESB VSS VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ about 20 uA, only during a pulse
+* supply clear
+* With VDDH up and VDDL under about 0.7 V the lv gates are dead, so the level clear
+* cannot act. VLOW then pulls RESB down from VDDH alone and the reset PMOS stays off.
+XMVP VLOW VDDL VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1 $ about 2 uA while VDDL is up, more once it falls
+XMVN VLOW VDDL VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMVC RESB VLOW VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * set-reset latch
-XMQP1 Q SETB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 $ set edge
-XMQP2 Q QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ minimum NAND
-XMQN1 QMID SETB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
-XMQN2 Q QB QMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
-XMQBP1 QB RESB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 $ reset edge
-XMQBP2 QB Q VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ minimum NAND
-XMQBN1 QBMID RESB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
-XMQBN2 QB Q QBMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum NAND
+XMQP1 Q SETB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMQP2 Q QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMQN1 QMID SETB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMQN2 Q QB QMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMQBP1 QB RESB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMQBP2 QB Q VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMQBN1 QBMID RESB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMQBN2 QB Q QBMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
-* output buffers
-XMOBP RSTB_H Q VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 $ taper of 3 to RST_H
-XMOBN RSTB_H Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ taper of 3 to RST_H
-XMOP RST_H RSTB_H VDDH VDDH sg13_hv_pmos w=6u l=0.5u ng=1 $ quench NOR, sense gates, driver
-XMON RST_H RSTB_H VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1 $ quench NOR, sense gates, driver
+* output buffers, taper of 3
+XMOBP RSTB_H Q VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
+XMOBN RSTB_H Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMOP RST_H RSTB_H VDDH VDDH sg13_hv_pmos w=6u l=0.5u ng=1
+XMON RST_H RSTB_H VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1
 
 * reset PMOS driver
-XMD1P PD1 RST_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 $ first of three, adds the break before make
-XMD1N PD1 RST_H VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 $ first of three, adds the break before make
-XMD2P PD2 PD1 VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ taper of 3
-XMD2N PD2 PD1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 $ taper of 3
-XMD3P PGATE PD2 VDDH VDDH sg13_hv_pmos w=10u l=0.5u ng=2 $ turns the reset PMOS off
-XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2 $ 130 fF gate in about 0.14 ns (tables/inverter_hv_tt.csv)
+* The small first stage adds the break before make against the quench.
+XMD1P PD1 RST_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMD1N PD1 RST_H VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XMD2P PD2 PD1 VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1
+XMD2N PD2 PD1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1
+XMD3P PGATE PD2 VDDH VDDH sg13_hv_pmos w=10u l=0.5u ng=2
+XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2
 
 * hold PMOS driver
-XMH1P HD1 PD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ delay stage into 10 fF
-XMH1N HD1 PD2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ delay stage into 10 fF
-XCH1 HD1 VSS cap_cmim w=2.6u l=2.6u $ sets the delay, keeps HD1 inside the rails
-XMH2P HD2 HD1 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ delay stage into 10 fF
-XMH2N HD2 HD1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ delay stage into 10 fF
-XCH2 HD2 VSS cap_cmim w=2.6u l=2.6u $ sets the delay, keeps HD2 inside the rails
-XMH3P PHOLD HD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1 $ weak, slow hold turn-off
-XMH3N PHOLD HD2 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 $ minimum inverter
+* Two slow stages into 10 fF MIMs hold the hold PMOS on for about 2 ns after RST_H falls,
+* and the weak last PMOS turns it off over about 2 ns. The sense output overrides both:
+* once DETB_H falls the hold lets go at once, so it never fights the quench.
+XMH1P HD1 PD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1
+XMH1N HD1 PD2 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XCH1 HD1 VSS cap_cmim w=2.6u l=2.6u
+XMH2P HD2 HD1 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1
+XMH2N HD2 HD1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XCH2 HD2 VSS cap_cmim w=2.6u l=2.6u
+XMH3P PHOLD HD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMH4P PHOLD DETB_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMH4N PHOLD DETB_H HMID VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
+XMH3N HMID HD2 VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
 
 * reset and hold PMOS
-* The hold PMOS follows RST_H about 2 ns late and turns off slowly. It takes up the channel
-* charge that the reset PMOS pushes into CATH as it turns off, which would otherwise lift
-* CATH above VDDH for tens of ns after the sense has taken its zero.
+* The hold PMOS takes up the channel charge that the reset PMOS pushes into CATH as it
+* turns off, which would otherwise lift CATH above VDDH for tens of ns after the zero.
 XMRST CATH PGATE VDDH VDDH sg13_hv_pmos w=40u l=0.5u ng=8 $ 170 Ohm at slow, under R_S / 5
 XMHOLD CATH PHOLD VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ 2.2 kOhm, settles CATH in 0.5 ns
 

@@ -155,3 +155,43 @@ def test_bad_inputs_fail(capsys, monkeypatch, deck, waves, message):
     assert status == 1
     assert figures == {}
     assert message in captured.err
+
+
+# level above the rail
+
+@pytest.mark.parametrize("waves, expected", [("stress_rail.txt", 100.0), ("stress_rail_step.txt", 50.0)])
+def test_level_above_the_rail(capsys, monkeypatch, waves, expected):
+    status, figures, captured = run(capsys, monkeypatch, "stress_deck.spice", waves, extra=["--rail", "top"])
+    assert status == 0
+    assert figures["stress_rail_mv"] == pytest.approx(expected, abs=0.1)
+    assert figures["stress_v"] == pytest.approx(3.7, abs=1e-3)
+    assert f"above top by {expected:.2f} mV on xtop.xmup between d and " in captured.out
+
+
+def test_level_under_the_rail_is_negative():
+    time = np.array([0, 2, 4]) * 1e-9
+    data = {"time": time, "a": np.array([3.0, 3.0, 3.0]), "top": np.array([3.3, 3.3, 3.3])}
+    level = stress.above_rail([make_device("xone", "a", "a")], data, "top")
+    assert level.volts == pytest.approx(-0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_above_the_rail_in_both_orders(order):
+    time = np.array([0, 1, 3, 4, 10]) * 1e-9
+    data = {
+        "time": time,
+        "a": np.array([3.3, 3.32, 3.32, 3.3, 3.3]),
+        "b": np.array([3.3, 3.38, 3.38, 3.3, 3.3]),
+        "top": np.full(5, 3.3),
+    }
+    devices = [make_device("xone", "a", "0"), make_device("xtwo", "b", "0")][::order]
+    level = stress.above_rail(devices, data, "top")
+    assert (level.volts, level.device) == (pytest.approx(0.08, abs=1e-4), "xtwo")
+
+
+def test_missing_rail_fails(capsys, monkeypatch):
+    status, figures, captured = run(capsys, monkeypatch, "stress_deck.spice", "stress_plateau.txt",
+                                    extra=["--rail", "top"])
+    assert status == 1
+    assert figures == {}
+    assert "rail top" in captured.err

@@ -245,11 +245,11 @@ def longest_run(time, values, level):
 
 def sustained(time, values, hold=SUSTAIN):
     """The largest level that values stay at or above for longer than hold."""
-    low, high = 0.0, float(np.max(values))
+    low, high = min(0.0, float(np.min(values))), float(np.max(values))
     if longest_run(time, values, high) > hold:
         return high
     if longest_run(time, values, low) <= hold:
-        return 0.0
+        return low
     while high - low > RESOLUTION:
         middle = (low + high) / 2
         if longest_run(time, values, middle) > hold:
@@ -309,6 +309,29 @@ def worst(devices, data, listed=None):
     return level, peak
 
 
+def above_rail(devices, data, rail):
+    """The worst level above the rail, sustained for longer than SUSTAIN, over every device
+    and terminal pair, as a Level whose volts may be negative."""
+    if rail not in data:
+        raise StressError(f"no vector for the rail {rail}")
+    time = data["time"]
+    missing = sorted({node for node in vectors(devices) if node not in data})
+    if missing:
+        raise StressError(f"no vector for {', '.join(missing)}")
+    zero = np.zeros_like(time)
+    known = {}
+    level = None
+    for device in devices:
+        for first, second in PAIRS:
+            nodes = tuple(sorted((device.nodes[first], device.nodes[second])))
+            if nodes not in known:
+                across = np.abs(data.get(nodes[0], zero) - data.get(nodes[1], zero))
+                known[nodes] = sustained(time, across - data[rail])
+            if level is None or known[nodes] > level.volts:
+                level = Level(known[nodes], device.path, (first, second))
+    return level
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the worst voltage stress on the hv devices of a deck.")
     parser.add_argument("--deck", required=True, help="the deck, from the project root")
@@ -316,6 +339,7 @@ def main(argv=None):
     parser.add_argument("--cells", default="spice/{cell}.spice",
                         help="where a subcircuit that the deck does not define is found, from the project root")
     parser.add_argument("--nodes", action="store_true", help="print the vectors that the deck must write")
+    parser.add_argument("--rail", help="the supply node that stress_rail_mv is taken against")
     args = parser.parse_args(argv)
     root = project_root()
     try:
@@ -327,14 +351,20 @@ def main(argv=None):
         data = waves.read(folder / args.file, full_names=True)
         listed = []
         level, peak = worst(devices, data, listed)
+        rail = above_rail(devices, data, args.rail.lower()) if args.rail else None
     except (StressError, waves.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"stress_v = {level.volts:.4f}")
     print(f"overshoot_v = {peak.volts:.4f}")
     print(f"overshoot_ns = {peak.lasting * 1e9:.4f}")
+    if rail is not None:
+        print(f"stress_rail_mv = {rail.volts * 1e3:.2f}")
     print(f"sustained {level.volts:.4f} V on {level.device} between {level.pair[0]} and {level.pair[1]}")
     print(f"peak {peak.volts:.4f} V on {peak.device} between {peak.pair[0]} and {peak.pair[1]}")
+    if rail is not None:
+        print(f"above {args.rail} by {rail.volts * 1e3:.2f} mV on {rail.device} "
+              f"between {rail.pair[0]} and {rail.pair[1]}")
     for path, pair, held, highest, lasting in listed:
         print(f"above {KIT_RATING} V: {path} {pair[0]}-{pair[1]} sustained {held:.3f} V, "
               f"peak {highest:.3f} V, {lasting * 1e9:.3f} ns above {RATED} V")
