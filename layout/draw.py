@@ -541,7 +541,7 @@ RESET = Block(
         (72.2, Device("XMH1P", "pmos_hv", 0.3, 1, 1, "HD1 PD2 VDDH")),
         (75.25, Device("XMH2P", "pmos_hv", 0.3, 1, 1, "HD2 HD1 VDDH")),
         (78.3, Device("XMH3P", "pmos_hv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
-        (81.85, Device("XMH4P", "pmos_hv", 1, 0.5, 1, "PHOLD DETB_H VDDH")),
+        (81.85, Device("XMH4P", "pmos_hv", 0.6, 0.5, 1, "PHOLD DETB_H VDDH")),
         (84.4, Device("XMRST", "pmos_hv", 40, 0.5, 8, "CATH PGATE VDDH")),
         (93.1, Device("XMHOLD", "pmos_hv", 3, 0.5, 1, "CATH PHOLD VDDH")),
     ],
@@ -576,10 +576,10 @@ RESET = Block(
         (73.3, Device("XMD3N", "nmos_hv", 5, 0.6, 2, "PGATE PD2 VSS")),
         (76.95, Device("XMH1N", "nmos_hv", 0.3, 1, 1, "HD1 PD2 VSS")),
         (80.0, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
-        (83.05, Device("XMH3N", "nmos_hv", 1.2, 0.6, 1, "HMID HD2 VSS")),
-        (85.7, Device("XMH4N", "nmos_hv", 1.2, 0.6, 1, "PHOLD DETB_H HMID")),
+        (83.05, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "HMID HD2 VSS")),
+        (85.7, Device("XMH4N", "nmos_hv", 0.6, 0.6, 1, "PHOLD DETB_H HMID")),
     ],
-    rails=[Rail("VDDL", -0.9, 18.9), Rail("VDDH", 23.1, 94.9)],
+    rails=[Rail("VDDL", -1.9, 18.9), Rail("VDDH", 23.1, 94.9)],
     # SETB and RESB run between the VSS and VDDL tracks, which shield them from Q and
     # the other latch nets.
     tracks="RSTN2|SETMID|SETK|Q|RESK|RST_H|HD2 RSTN3|VSS SETP|SETB|RESB|PD1|HD1 VDDL|PGATE "

@@ -23,7 +23,7 @@ Xcontrol DONE DET EN RST PULSE VDDL VSS control
 * reset comes from their extracted layouts, and no drawn cell joins the blocks yet.
 Cw_cath CATH VSS 8f
 Cw_deth DET_H VSS 3f
-Cw_detbh DETB_H VSS 6f
+Cw_detbh DETB_H VSS 4f
 Cw_rsth RST_H VSS 6f
 Cw_rstbh RSTB_H VSS 4f
 Cw_det DET VSS 6f

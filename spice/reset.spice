@@ -95,9 +95,9 @@ XMH2P HD2 HD1 VDDH VDDH sg13_hv_pmos w=0.3u l=1u ng=1
 XMH2N HD2 HD1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XCH2 HD2 VSS cap_cmim w=2.6u l=2.6u
 XMH3P PHOLD HD2 VDDH VDDH sg13_hv_pmos w=0.3u l=1.5u ng=1
-XMH4P PHOLD DETB_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
-XMH4N PHOLD DETB_H HMID VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
-XMH3N HMID HD2 VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
+XMH4P PHOLD DETB_H VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMH4N PHOLD DETB_H HMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
+XMH3N HMID HD2 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * reset and hold PMOS
 * The hold PMOS takes up the channel charge that the reset PMOS pushes into CATH as it

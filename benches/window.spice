@@ -1,0 +1,176 @@
+* Reset window: a second photon swept across the reset and the 5 ns after it, code 0
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/rig.spice
+
+.param first=110n
+.param stop=140n
+
+* supplies and pins
+Vh vddh 0 pwl(0 0 5n {vddh})
+Vl vddl 0 pwl(0 0 5n {vdd})
+Ven en 0 pwl(0 0 15n 0 15.1n {vdd})
+Vcode code 0 0
+
+* Pairs of photons, one pair every pair_period. The second photon of the first pair
+* comes window_start after the first photon and 0.25 ns later in each next pair. With
+* sweep at 0 only the first photon of the first pair is left.
+.param sweep=0 window_start=0 pair_period=30n
+Vtrain1 trig trig_first pulse(0 {vdd} {first} 0.05n 0.05n 0.05n {pair_period})
+Vtrain2 trig_first 0 pulse(0 {vdd*sweep} {first+window_start} 0.05n 0.05n 0.05n
++ {pair_period+0.25n})
+Vonly_first trig_gate 0 pwl(0 1 {first+1n} 1 {first+1.1n} {sweep})
+
+Xrig vddh vddh vddh vddl trig_photon en code code code code pulse fired cath rig
+Bphoton trig_photon 0 V = v(trig) * v(trig_gate)
+
+* levels for the control section
+Vlevel_quench level_quench 0 {vddh - vex - 0.1}
+Vlevel_h level_h 0 {vddh / 2}
+Vlevel_l level_l 0 {vdd / 2}
+
+.save v(fired) v(pulse) v(cath) v(xrig.xchan.rst) v(xrig.xchan.rst_h)
++ v(xrig.xchan.xcontrol.armed) v(level_quench) v(level_h) v(level_l) @r.xrig.xspad.rs[i]
+.tran 100p {stop}
+
+.control
+set first = 110e-9
+alterparam first = $first
+
+* single photon: where the reset begins and where RST_H falls
+reset
+run
+let half_h = v(level_h)[0]
+let half_l = v(level_l)[0]
+let quench = v(level_quench)[0]
+set half_l = "$&half_l"
+set half_h = "$&half_h"
+set quench = "$&quench"
+let rstrise = -1
+let rsthfall = -1
+meas tran rstrise when v(xrig.xchan.rst)=$half_l rise=1 td=$first
+meas tran rsthfall when v(xrig.xchan.rst_h)=$half_h fall=1 td=$first
+let needed = 0
+let window_start = 0
+if (rstrise gt $first) & (rsthfall gt rstrise)
+  let window_start = floor((rstrise - $first) / 0.25e-9) * 0.25e-9
+  let window_stop = rsthfall + 5e-9 - $first
+  let needed = floor((window_stop - window_start) / 0.25e-9 + 1e-3) + 1
+else
+  echo "error: the first photon gives no reset"
+end
+set window_start = "$&window_start"
+set needed = "$&needed"
+destroy all
+
+* second photon across the window
+* Every pair must end armed and with one pulse for each firing before the next starts,
+* and each firing must take the cathode 0.1 V under breakdown within 2.5 ns. A firing
+* held by the reset is timed from RST_H falling, since the reset PMOS holds the cathode
+* up until then.
+set pairs = 48
+set period = 30e-9
+if $needed gt $pairs
+  echo "error: the window sweep needs $needed points and the run holds $pairs pairs"
+  set needed = 0
+end
+let stop = $first + $needed * $period + 2e-9
+set stop = "$&stop"
+alterparam sweep = 1
+alterparam pair_period = $period
+alterparam window_start = $window_start
+alterparam stop = $stop
+reset
+run
+let fired_hi = v(fired) gt 0.5
+let pulse_hi = v(pulse) gt $half_l
+let n = length(fired_hi)
+let later = time[1,n-1]
+let fire_up = (fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5
+let pulse_up = (pulse_hi[1,n-1] - pulse_hi[0,n-2]) gt 0.5
+let points = 0
+let fired_points = 0
+let failures = 0
+let slow_quenches = 0
+let worst_quench = 0
+let worst_charge = 0
+let k = 0
+while k < $needed
+  let from = $first + k * $period - 2e-9
+  let to = from + $period
+  let fires = floor(mean(fire_up and (later gt from) and (later le to)) * (n - 1) + 0.5)
+  let pulses = floor(mean(pulse_up and (later gt from) and (later le to)) * (n - 1) + 0.5)
+  let armed_end = -1
+  meas tran armed_end find v(xrig.xchan.xcontrol.armed) at=$&to
+  let failed = (fires ne pulses) | (fires lt 1) | (armed_end lt $half_l)
+  let trial = ($window_start + k * 0.25e-9) * 1e9
+
+  * the second firing of the pair, when there is one
+  if fires gt 1.5
+    let fired_points = fired_points + 1
+    let t_first_open = -1
+    let t_fire = -1
+    let t_open = -1
+    let t_quench = -1
+    let rsth_at_fire = -1
+    let t_release = -1
+    let charge = -1
+    meas tran t_first_open when v(fired)=0.5 fall=1 td=$&from
+    if t_first_open gt from
+      meas tran t_fire when v(fired)=0.5 rise=1 td=$&t_first_open
+    end
+    if t_fire gt from
+      meas tran t_open when v(fired)=0.5 fall=1 td=$&t_fire
+      meas tran rsth_at_fire find v(xrig.xchan.rst_h) at=$&t_fire
+    end
+    let t_start = t_fire
+    if rsth_at_fire gt $half_h
+      meas tran t_release when v(xrig.xchan.rst_h)=$half_h fall=1 td=$&t_fire
+      let t_start = t_release
+    end
+    if (t_start gt from) & (t_open gt t_fire)
+      meas tran t_quench when v(cath)=$quench fall=1 td=$&t_start
+      meas tran charge integ @r.xrig.xspad.rs[i] from=$&t_fire to=$&t_open
+    end
+    if (t_quench gt t_start) & (t_start gt from)
+      let quench_ns = (t_quench - t_start) * 1e9
+    else
+      let quench_ns = 1e3
+    end
+    if quench_ns gt 2.5
+      let slow_quenches = slow_quenches + 1
+      echo "window point $&trial ns: cathode under breakdown $&quench_ns ns after the firing"
+    end
+    if quench_ns gt worst_quench
+      let worst_quench = quench_ns
+    end
+    if charge lt 0
+      let charge = 1
+    end
+    if charge gt worst_charge
+      let worst_charge = charge
+    end
+  end
+
+  let points = points + 1
+  let failures = failures + failed
+  if failed eq 1
+    echo "window point $&trial ns: $&fires firings, $&pulses pulses, armed at the end $&armed_end"
+  end
+  let k = k + 1
+end
+if $needed gt 0
+  let span = ($window_start + ($needed - 1) * 0.25e-9) * 1e9
+  echo "window from $window_start s to $&span ns after the first photon"
+  echo "window_points = $&points"
+  echo "window_fired = $&fired_points"
+  echo "window_failures = $&failures"
+  echo "window_slow_quenches = $&slow_quenches"
+  let worst_pc = worst_charge * 1e12
+  if fired_points gt 0
+    echo "window_quench_ns = $&worst_quench"
+    echo "held_charge_pc = $&worst_pc"
+  end
+end
+.endc
+.end
