@@ -38,6 +38,7 @@ picture: layout
 # channel at typical
 run: build
 	$(SIGNOFF) sim signoff/tinquell.toml channel --corner tt
+	$(SIGNOFF) sim signoff/tinquell.toml window --corner tt
 
 # sizing tables from the kit models
 tables:
@@ -111,6 +112,7 @@ datasheet-runs: build
 	for corner in tt slow fast; do \
 		$(SIGNOFF) sim signoff/tinquell.toml frontend --corner $$corner --out $(DATASHEET_RUNS)/frontend_$$corner || exit 1; done
 	$(SIGNOFF) sim signoff/tinquell.toml channel --corner tt --out $(DATASHEET_RUNS)/channel_tt
+	$(SIGNOFF) sim signoff/tinquell.toml window --corner tt --out $(DATASHEET_RUNS)/window_tt
 	$(SIGNOFF) sim signoff/tinquell.toml model_blocks --corner tt --out $(DATASHEET_RUNS)/model_tt
 	$(SIGNOFF) sim signoff/tinquell.toml count --corner tt --out $(DATASHEET_RUNS)/count_tt
 	$(SIGNOFF) sim signoff/tinquell.toml link --corner tt --out $(DATASHEET_RUNS)/link_tt

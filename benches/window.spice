@@ -160,8 +160,9 @@ while k < $needed
   let k = k + 1
 end
 if $needed gt 0
-  let span = ($window_start + ($needed - 1) * 0.25e-9) * 1e9
-  echo "window from $window_start s to $&span ns after the first photon"
+  let span_from = $window_start * 1e9
+  let span_to = ($window_start + ($needed - 1) * 0.25e-9) * 1e9
+  echo "window from $&span_from ns to $&span_to ns after the first photon"
   echo "window_points = $&points"
   echo "window_fired = $&fired_points"
   echo "window_failures = $&failures"

@@ -42,6 +42,19 @@ nothing else needs (KEEP, SXC, the zero sink's source), they are joined on Metal
 beside the devices, and the drains of the zero sink are joined on Metal2 before one
 line goes up to the zero node.
 
+In the reset, the lv delay line and pulse gates sit left of the tie bar, and the hv part
+runs from the latch inputs through the latch, the supply clear and the drivers to the
+reset and hold PMOS at the right end, with the two hold-delay MIMs under them. The latch
+inputs SETB and RESB share one track, which runs between the VSS and VDDL tracks, so no
+switching net runs beside them. In the first drawing RESB ran between SETB and Q, and Q
+kicked it above VDDH on every set edge (doc/failures/reset-latch-input-slip.rst). The
+reset PMOS recharges the cathode with peaks of about 5.9 mA, so its drains do not enter
+the channel. Each drain strip goes up on a 0.4 um Metal2 line with two Via1 and two Via2
+to a 0.6 um Metal3 line over the PMOS row, which also takes the hold PMOS drain and
+carries the CATH label. The process specification allows about 0.6 mA a line of 0.2 to
+0.3 um and 0.4 mA a via (section 2.15), and the average current at the highest count
+rate is about 0.5 mA over four strips.
+
 Ports are labelled in upper case on their Metal3 track or line, the supplies on their
 rail and VSS on the ring.
 
@@ -57,9 +70,9 @@ Check or figure (run)                                quench      sense      rese
 KLayout DRC, kit deck (``signoff run --only drc``)   0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)               match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)       match       match      match      match
-Wiring capacitance (``--only pex``)                  14.7 fF     132.5 fF   95.1 fF
-Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.7 fF
-Area (``--only lvs``)                                376 um2     2523 um2   1819 um2
+Wiring capacitance (``--only pex``)                  14.7 fF     132.5 fF   137.8 fF
+Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.8 fF
+Area (``--only lvs``)                                376 um2     2523 um2   2289 um2
 LU.b and wide-line spacing (``make rules``)          0           0          0          0
 ===================================================  ==========  =========  =========  =====
 
@@ -83,18 +96,23 @@ each), with the rows that it holds, and the trip point of the ``armed`` bench:
 ===============================  ======  ======  ======  ===========
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  ===========
-quench_time (ns)                 0.915   1.167   0.837   2.5
-reset_time (ns)                  1.673   2.093   1.488   3.0
-RST to RST_H rise (ns)           1.002   1.339   0.851
-RST to RST_H fall (ns)           1.160   1.417   1.053
-trip_point (mV)                  468.6   458.8   498.2   300 to 500
-release_point (mV)               108.7   106.8   105.1   100 to 200
-zero_error (mV)                  17.7    20.2    19.4    30
-hv_stress (V)                    3.398   3.090   3.708   3.6
+quench_time (ns)                 0.921   1.169   0.845   2.5
+reset_time (ns)                  1.720   2.195   1.514   3.0
+RST to RST_H rise (ns)           1.054   1.446   0.881
+RST to RST_H fall (ns)           1.170   1.468   1.045
+trip_point (mV)                  468.1   456.4   498.4   300 to 500
+release_point (mV)               106.8   105.1   103.0   100 to 200
+zero_error (mV)                  15.9    19.1    15.6    30
+hv_stress (V)                    3.336   3.038   3.637   3.6
+hv_stress_rail (mV)              36.2    37.7    36.8    50
 supply_step (pulses)             0       0       0       0
 supply_step_photon (pulses)      1       1       1       1
 trip_point_armed (mV)            451.1   431.7   466.4   300 to 500
 ===============================  ======  ======  ======  ===========
+
+The armed bench was not rerun after the reset's latch got its keepers, so its row is
+from the run before. The other figures are from the reset as now drawn, with its keepers,
+the hold released by DETB_H and the supply clear.
 
 On the schematic the same bench gave a trip point of 441.4, 430.9 and 463.2 mV and a
 release point of 125.6, 121.6 and 123.2 mV at tt, slow and fast, 0.824 ns of quench and
@@ -106,8 +124,10 @@ wiring on SG lowers the coupled share of the cathode step. With the sense as fir
 drawn (70 fF coupling MIM, one keeper unit) the trip point was 473.2, 459.4 and
 504.7 mV and the release point 98.1, 97.2 and 94.6 mV at tt, slow and fast. The
 stacked keeper, the 121 fF coupling MIM and the wider XMI1N bring both into their
-bands, with little margin at fast. At fast the worst sustained stress is on the reset's
-XMQBP1 (QB to RESB, 3.708 V), over 3.6 V as it is on the schematic. The figures of the
+bands, with little margin at fast. At fast the worst sustained stress was on the reset's
+XMQBP1 (QB to RESB, 3.708 V) before the latch inputs got keepers and shielded tracks,
+and it is now on the sense's clear node (XMZCLR, 3.637 V), still over 3.6 V. The
+coupling between Q and RESB in the extracted reset fell from 3.65 to 0.28 fF. The figures of the
 channel and power benches below come from the sense as first drawn. The channel bench
 at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
 time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
