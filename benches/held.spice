@@ -14,8 +14,8 @@ Vcode code 0 0
 * The latch starts set, as it can power up, with RST_H high and the reset PMOS on.
 .ic v(xrig.xchan.xreset.q)={vddh} v(xrig.xchan.xreset.qb)=0
 
-* VDDL is down, so the trigger is a fixed 1.2 V
-Vtrig trig 0 pwl(0 0 {photon} 0 {photon+0.05n} 1.2 {photon+0.1n} 1.2 {photon+0.15n} 0)
+* The trigger takes the corner's VDDL level, although the channel's VDDL is at 0 V.
+Vtrig trig 0 pwl(0 0 {photon} 0 {photon+0.05n} {vdd} {photon+0.1n} {vdd} {photon+0.15n} 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 

@@ -68,7 +68,7 @@ destroy all
 * and each firing must take the cathode 0.1 V under breakdown within 2.5 ns. A firing
 * held by the reset is timed from RST_H falling, since the reset PMOS holds the cathode
 * up until then.
-set pairs = 48
+set pairs = 64
 set period = 30e-9
 if $needed gt $pairs
   echo "error: the window sweep needs $needed points and the run holds $pairs pairs"
