@@ -1,5 +1,5 @@
-Window: a photon held early in the reset quenched late at ss and -20 C
-======================================================================
+Window: photons in and just after the reset quenched late at 1.0 V of excess bias
+===================================================================================
 
 The window bench at the crossings ss, -20 C, 1.32 V and ss, -20 C, 1.08 V (VDDH 3.0 V,
 1.0 V of excess bias) found five and seven points, a second photon 4 to 6.5 ns after the
@@ -11,7 +11,15 @@ turns off through three driver stages, the hold PMOS is still on, and the avalan
 trips and the NAND of DETB_H lets the hold go. Photons held later in the reset, and every
 photon after it, stay under 2.4 ns there.
 
-Not fixed yet. The first stage of the reset PMOS driver (XMD1P, 1 um) sets the turn-off
-edge and could be widened without touching the break before make, which XMD1N sets on
-the other edge. The hold could also be released by RST_H falling with a held avalanche
-(the cathode below CATHOK) instead of waiting for the trip.
+At ff, 85 C, 1.08 V (VDDH 3.0 V, 1.0 V of excess bias) 21 points failed, with up to
+2.84 ns: the photons held by the reset and those in the 3.5 ns after RST_H falls, while
+the hold PMOS is still on. The hold's 2.2 kOhm against R_S leaves an equilibrium fall of
+about 0.69 V at 1.0 V of excess bias, and the trip point there is 0.49 V, so the cathode
+creeps up to the trip. Releasing the hold on DETB_H removes the stall of the 2.0 V case
+but not this approach to the trip.
+
+Not fixed yet. The hold must let go before the sense trips, for example on a cathode
+detector of its own in the reset block that sees the first 0.1 to 0.2 V of fall, or it
+must be weaker, which costs the cathode settling after the reset. The first stage of the
+reset PMOS driver (XMD1P, 1 um) sets the turn-off edge for a held photon and could be
+widened without touching the break before make, which XMD1N sets on the other edge.
