@@ -11,8 +11,11 @@ Vl vddl 0 0
 Ven en 0 0
 Vcode code 0 0
 
-* The latch starts set, as it can power up, with RST_H high and the reset PMOS on.
+* Worst power-up state: the latch set, so that RST_H is high and the reset PMOS on, the
+* sense not tripped and the cathode up. The bench checks that the run starts there,
+* since a failed operating point would drop these values.
 .ic v(xrig.xchan.xreset.q)={vddh} v(xrig.xchan.xreset.qb)=0
++ v(xrig.xchan.det_h)=0 v(xrig.xchan.detb_h)={vddh} v(cath)={vddh}
 
 * The trigger takes the corner's VDDL level, although the channel's VDDL is at 0 V.
 Vtrig trig 0 pwl(0 0 {photon} 0 {photon+0.05n} {vdd} {photon+0.1n} {vdd} {photon+0.15n} 0)
@@ -21,14 +24,19 @@ Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
 Vphoton photon_ns 0 {photon * 1e9}
 
-.save v(fired) v(cath) v(xrig.xchan.rst_h) v(photon_ns) @r.xrig.xspad.rs[i]
+.save v(fired) v(cath) v(vddh) v(xrig.xchan.rst_h) v(photon_ns) @r.xrig.xspad.rs[i]
 .tran 10p 60n
 
 .control
 run
 let t0 = v(photon_ns)[0] * 1e-9
 let rsth_start = v(xrig.xchan.rst_h)[0]
-echo "RST_H at the start $&rsth_start V"
+let cath_start = v(cath)[0]
+echo "RST_H at the start $&rsth_start V, cathode $&cath_start V"
+let supply_start = v(vddh)[0]
+if (rsth_start lt supply_start / 2) | (cath_start lt supply_start - 0.2)
+  echo "error: the run does not start with the latch set and the cathode up"
+end
 let fired_hi = v(fired) gt 0.5
 let n = length(fired_hi)
 let fires = floor(mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1) + 0.5)
