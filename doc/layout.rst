@@ -110,8 +110,9 @@ supply_step_photon (pulses)      1       1       1       1
 trip_point_armed (mV)            451.1   431.7   466.4   300 to 500
 ===============================  ======  ======  ======  ===========
 
-The armed bench was not rerun after the reset's latch got its keepers, so its row is
-from the run before. The other figures are from the reset as now drawn, with its keepers,
+The armed row is from the run before the reset was redrawn. Rerun on the present
+drawing it gives 448.6, 433.8 and 518.8 mV, over its band at fast
+(doc/failures/reset-armed-trip.rst). The other figures are from the reset as now drawn, with its keepers,
 the hold released by DETB_H and the supply clear.
 
 On the schematic the same bench gave a trip point of 441.4, 430.9 and 463.2 mV and a
