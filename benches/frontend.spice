@@ -51,8 +51,10 @@ Vpar_t1 par_t1 0 {t_photon1*1e9}
 Vpar_t2 par_t2 0 {t_photon2*1e9}
 Vpar_en2 par_en2 0 {t_en2*1e9}
 Vpar_pull par_pull 0 {t_pull*1e9}
+Vpar_on par_on 0 {t_probe_on*1e9}
 Vpar_probe par_probe 0 {t_probe_fall*1e9}
 Vpar_rise par_rise 0 {t_probe_rise*1e9}
+Vpar_off par_off 0 {t_probe_off*1e9}
 Vpar_step par_step 0 {t_step*1e9}
 Vpar_t3 par_t3 0 {t_photon3*1e9}
 
@@ -75,7 +77,7 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
 + v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_en2) v(par_pull)
-+ v(par_probe) v(par_rise) v(par_step) v(par_t3)
++ v(par_on) v(par_probe) v(par_rise) v(par_off) v(par_step) v(par_t3)
 
 .control
 set wr_singlescale
@@ -194,13 +196,35 @@ if t_pull_trip > tpull
 end
 
 * release probe, EN low, cathode walked down and back
+* The source would hold a latched SPAD or fight a reset, so the probe counts only with
+* RST_H and FIRED low throughout and each edge inside its own part of the walk.
+let ton = v(par_on)[0] * 1e-9
+let toff = v(par_off)[0] * 1e-9
+let n = length(time)
+let probing = (time ge ton) & (time le toff)
+let probe_rsth = vecmax(v(xrig.xchan.rst_h) * probing)
+let probe_fired = vecmax(v(fired) * probing)
+let probe_clean = (probe_rsth lt hh) & (probe_fired lt 0.5)
+if probe_clean eq 0
+  echo "release probe failed: RST_H reached $&probe_rsth V or FIRED $&probe_fired V while it was connected"
+end
 let v_probe_rest = -1
 meas tran v_probe_rest find v(cath) at=$&tprobe
 let t_open_trip = -1
 meas tran t_open_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&tprobe
 let t_release = -1
 meas tran t_release when v(xrig.xchan.det_h)=$&hh fall=1 td=$&trise
-if t_open_trip > tprobe
+let open_inside = (t_open_trip gt tprobe) & (t_open_trip lt trise)
+let release_inside = (t_release gt trise) & (t_release lt toff)
+if open_inside eq 0
+  echo "release probe failed: DET_H did not rise on its walk down"
+end
+if release_inside eq 0
+  echo "release probe failed: DET_H did not fall on its walk back"
+end
+let open_ok = probe_clean & open_inside
+let release_ok = probe_clean & release_inside
+if open_ok eq 1
   let v_open_trip = -1
   meas tran v_open_trip find v(cath) at=$&t_open_trip
   if v_open_trip > 0
@@ -208,7 +232,7 @@ if t_open_trip > tprobe
     echo "trip_open_mv = $&trip_open_mv"
   end
 end
-if t_release > trise
+if release_ok eq 1
   let v_release = -1
   meas tran v_release find v(cath) at=$&t_release
   let v_supply = -1
@@ -221,7 +245,6 @@ end
 
 * zero error at the end of every reset, with the switch still closed
 let ten1 = v(par_en1)[0] * 1e-9
-let n = length(time)
 let rsth_hi = v(xrig.xchan.rst_h) gt hh
 let after_en = time[1,n-1] gt ten1
 let resets = mean(((rsth_hi[0,n-2] - rsth_hi[1,n-1]) gt 0.5) * after_en) * (n - 1)

@@ -55,14 +55,20 @@ def region(layout, cell, number):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def lu_b(layout, cell, layers):
-    """Parts of N+ Activ outside every well that lie further than 20 um from a substrate tie."""
+def substrate(layout, cell, layers):
+    """N+ Activ outside every well, and the substrate ties."""
     activ = region(layout, cell, layers["Activ"])
     psd = region(layout, cell, layers["pSD"])
     nwell = region(layout, cell, layers["NWell"])
     gates = region(layout, cell, layers["GatPoly"])
     nplus = (activ - psd) - nwell
     ties = ((activ & psd) - nwell) - gates
+    return nplus, ties
+
+
+def lu_b(layout, cell, layers):
+    """Parts of N+ Activ outside every well that lie further than 20 um from a substrate tie."""
+    nplus, ties = substrate(layout, cell, layers)
     if nplus.is_empty():
         return db.Region()
     if ties.is_empty():
@@ -103,6 +109,17 @@ def check(path, layers=None):
     layers = layers or layer_numbers()
     layout, cell = load(path)
     found = []
+
+    # A block with nothing on a layer that a rule reads has not been checked by it.
+    nplus, ties = substrate(layout, cell, layers)
+    if nplus.is_empty():
+        found.append(("empty", "no N+ area outside a well"))
+    if ties.is_empty():
+        found.append(("empty", "no substrate tie"))
+    metals = sorted({rule[0] for rule in WIDE_SPACING})
+    if all(region(layout, cell, layers[metal]).is_empty() for metal in metals):
+        found.append(("empty", "no shape on %s" % ", ".join(metals)))
+
     for polygon in lu_b(layout, cell, layers).each():
         box = polygon.bbox().to_dtype(layout.dbu)
         found.append(("LU.b", "N+ at %s beyond %g um of a tie" % (box, TIE_REACH)))

@@ -23,8 +23,8 @@ XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 2
 
 * coupling and zero
 XCC CATH SG cap_cmim w=9u l=9u $ 121 fF, so that the wiring on SG takes little of the cathode step
-XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1u l=0.5u ng=1
-XMAZD SG CLR SG VDDH sg13_hv_pmos w=0.7u l=0.5u ng=1 $ dummy, takes back the switch's charge
+XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ SG settles in about 0.6 ns at slow
+XMAZD SG CLR SG VDDH sg13_hv_pmos w=2.1u l=0.5u ng=1 $ dummy, takes back the switch's charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
 
 * sense stage
@@ -34,13 +34,13 @@ XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges
 XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, about 6 uA
 
 * hysteresis
-* Once tripped, a stacked pair of sense units joins through XMKON. The stack carries
-* about half a unit, so the stage releases where the sense current is four fifths of
-* its trip current. A keeper that outweighs the starved side would make the stage a
-* latch with no release point.
-XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
-XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
-XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+* Once tripped, a stacked pair of half-width sense devices joins through XMKON. The
+* stack carries about a quarter of a unit, so the stage releases where the sense
+* current is about eight ninths of its trip current. A keeper that outweighs the starved side would make
+* the stage a latch with no release point.
+XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
+XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
+XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
 XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs

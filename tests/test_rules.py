@@ -142,7 +142,39 @@ def test_layer_file_without_metal_fails(tmp_path):
 
 
 def test_violations_fail_the_command(tmp_path):
-    path = write(tmp_path, "untied", [("Activ", (0, 0, 1, 1))])
+    path = write(tmp_path, "untied", [("Activ", (0, 0, 1, 1)), ("Metal1", (0, 0, 1, 1))])
     assert rules.main([str(path)]) == 1
-    clean = write(tmp_path, "clean", tie(0, 0) + [("Activ", (3, 0, 5, 0.5))])
+    clean = write(tmp_path, "clean", tie(0, 0) + [("Activ", (3, 0, 5, 0.5)), ("Metal1", (3, 0, 5, 0.5))])
     assert rules.main([str(clean)]) == 0
+
+
+# a block that gives a rule nothing to read
+
+def test_empty_gds_fails(tmp_path):
+    path = write(tmp_path, "empty", [])
+    kinds = [where for rule, where in rules.check(path, LAYERS) if rule == "empty"]
+    assert len(kinds) == 3
+    assert rules.main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("left_out,message", [
+    ("nplus", "no N+ area outside a well"),
+    ("tie", "no substrate tie"),
+    ("metal", "no shape on"),
+])
+def test_block_without_a_layer_fails(tmp_path, left_out, message):
+    shapes = {"nplus": [("Activ", (3, 0, 5, 0.5))], "tie": tie(0, 0),
+              "metal": [("Metal2", (3, 0, 5, 0.5))]}
+    kept = [shape for name, group in shapes.items() if name != left_out for shape in group]
+    path = write(tmp_path, "partial", kept)
+    empty = [where for rule, where in rules.check(path, LAYERS) if rule == "empty"]
+    assert len(empty) == 1 and empty[0].startswith(message)
+    assert rules.main([str(path)]) == 1
+
+
+def test_n_plus_inside_a_well_is_no_n_plus_area(tmp_path):
+    shapes = tie(0, 0) + [("NWell", (2, -1, 8, 2)), ("Activ", (3, 0, 5, 0.5)),
+                          ("Metal1", (3, 0, 5, 0.5))]
+    path = write(tmp_path, "well_only", shapes)
+    assert [where for rule, where in rules.check(path, LAYERS) if rule == "empty"] == \
+        ["no N+ area outside a well"]
