@@ -11,8 +11,6 @@ import draw  # noqa: E402
 
 ROOT = draw.ROOT
 OUT = ROOT / "build" / "klayout_lvs"
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
-          "nmos_hv": "sg13_hv_nmos", "pmos_hv": "sg13_hv_pmos"}
 DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs"
 
 
@@ -22,8 +20,8 @@ def comparison_netlist(block):
     The deck takes each ntap1 as a device between its supply and the well, and reads
     neither inline '$' comments nor devices written as subcircuit calls. So the copy
     drops the comments, writes the transistors as M lines and the MIMs as C lines,
-    moves the PMOS bulks onto their well, and adds one ntap1 for each drawn rail and
-    the dummies of the layout, which this deck keeps where netgen drops them.
+    moves the PMOS bulks onto their well, and adds one ntap1 for each drawn rail. The
+    dummies are in the schematic, since this deck keeps them where netgen drops them.
     """
     rails = {rail.net: rail for rail in block.rails}
     lines = []
@@ -38,12 +36,6 @@ def comparison_netlist(block):
         if len(words) > 3 and words[3] == "cap_cmim":
             line = " ".join(["C" + words[0][1:]] + words[1:])
         if line.lower().startswith(".ends"):
-            for _, device in block.top + block.bottom:
-                if device.drain == device.gate == device.source:
-                    bulk = "WELL_" + device.source if device.source in rails else "VSS"
-                    lines.append("M%s %s %s %s %s %s w=%gu l=%gu ng=%d" % (
-                        device.name, device.drain, device.gate, device.source, bulk,
-                        MODELS[device.kind], device.width, device.length, device.fingers))
             for rail in block.rails:
                 length = rail.x1 - rail.x0
                 lines.append("RTAP_%s %s WELL_%s ntap1 A=%gp P=%gu"

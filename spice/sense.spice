@@ -21,6 +21,10 @@ XMZRST ZSRC RST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ drops under 10 mV, or t
 XMZCLR ZSRC CLR VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 XMZT ZERO VBN VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1 $ trickle, about IREP / 2
 
+* dummies at both ends of the replica row, drawn as in the layout
+XMDUM1 VDDH VDDH VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+XMDUM2 VDDH VDDH VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
+
 * coupling and zero
 XCC CATH SG cap_cmim w=9u l=9u $ 121 fF, so that the wiring on SG takes little of the cathode step
 XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ SG settles in about 0.6 ns at slow
