@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs picture
+.PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs antenna picture
 .PHONY: crossings crossings-record sense-mismatch
 
 all: build
@@ -31,6 +31,10 @@ rules: layout
 klayout-lvs: layout
 	$(PYTHON) layout/klayout_lvs.py $(DRAWN)
 
+# the kit's antenna deck on each drawn block (a record, since signoff's DRC leaves it out)
+antenna: layout
+	$(PYTHON) layout/antenna.py $(DRAWN)
+
 # doc/frontend_layout.png from the built GDS
 picture: layout
 	$(PYTHON) layout/picture.py $(DRAWN)
@@ -43,10 +47,13 @@ run: build
 tables:
 	$(PYTHON) -m tinquell.sweep --out tables
 
-# 30 mismatch samples of the front end at slow, outside CI (about 20 minutes on 3 cores)
-sense-mismatch:
-	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 3 --out build/sense-mismatch
-	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/frontend trip_mv release_mv zero_mv
+# 30 mismatch samples of the sense at slow, outside CI (about 40 minutes on 2 cores):
+# the static thresholds, and the front end for the 77 mV/ns trip, the release and the zero
+sense-mismatch: build
+	$(SIGNOFF) sim signoff/tinquell.toml static --corner slow --samples 30 -j 2 --out build/sense-mismatch-static
+	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 2 --out build/sense-mismatch
+	$(PYTHON) -m tinquell.spread build/sense-mismatch-static/spec/static trip_mv release_mv
+	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/frontend trip_mv release_mv zero_mv quench_ns
 
 pytest:
 	$(PYTHON) -m pytest -q tests

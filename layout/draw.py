@@ -204,7 +204,8 @@ class Rail:
 class Capacitor:
     """A cap_cmim in the NMOS row, top plate first as in the schematic."""
 
-    def __init__(self, name, side, top, bottom, x, bottom_right=False, gate_join=None):
+    def __init__(self, name, side, top, bottom, x, bottom_right=False, gate_join=None,
+                 shielded=False):
         self.name = name
         self.side = side
         self.top = top
@@ -212,6 +213,7 @@ class Capacitor:
         self.x = x
         self.bottom_right = bottom_right
         self.gate_join = gate_join    # x of an NMOS gate on the top plate, joined below the tracks
+        self.shielded = shielded      # bottom plate up on Metal5 over a VSS strip on Metal4
 
     @property
     def cell_name(self):
@@ -229,9 +231,24 @@ class Capacitor:
 
         # bottom plate up to its track on Metal4
         bottom_x = x + side + 0.4 if self.bottom_right else x - 0.4
-        square(cell, VIA4, bottom_x, base - 0.4, 0.095)
-        box(cell, METAL4, bottom_x - 0.1, base - 0.545, bottom_x + 0.1, track_y[self.bottom] + 0.145)
-        via34(cell, bottom_x, track_y[self.bottom])
+        landings = [(bottom_x, self.bottom)]
+        if self.shielded:
+            # The plate's own Metal5 rises over the tracks, and a VSS strip on Metal4
+            # lies between it and every track that it crosses.
+            line_y = track_y[self.bottom]
+            box(cell, METAL5, bottom_x - 0.15, base - 0.545, bottom_x + 0.15, line_y + 0.3)
+            square(cell, VIA4, bottom_x, line_y, 0.095)
+            box(cell, METAL4, bottom_x - 0.15, line_y - 0.25, bottom_x + 0.15, line_y + 0.25)
+            via34(cell, bottom_x, line_y)
+            lowest = min(track_y.values())
+            highest = max(y for net, y in track_y.items() if y < 0)
+            box(cell, METAL4, bottom_x - 0.45, lowest - 0.4, bottom_x + 0.45, highest + 0.4)
+            via34(cell, bottom_x, track_y["VSS"])
+            landings.append((bottom_x, "VSS"))
+        else:
+            square(cell, VIA4, bottom_x, base - 0.4, 0.095)
+            box(cell, METAL4, bottom_x - 0.1, base - 0.545, bottom_x + 0.1, track_y[self.bottom] + 0.145)
+            via34(cell, bottom_x, track_y[self.bottom])
 
         # top plate out past the Metal5 plate, then up
         top_x = x + side / 2
@@ -250,7 +267,7 @@ class Capacitor:
             box(cell, METAL4, top_x - 0.1, join_y - 0.145, top_x + 0.1, pad_y)
             via34(cell, top_x, join_y)
             box(cell, METAL3, self.gate_join, join_y - 0.1, top_x + 0.15, join_y + 0.1)
-        return [(bottom_x, self.bottom), (top_x, self.top)]
+        return landings + [(top_x, self.top)]
 
 
 class Block:
@@ -613,18 +630,18 @@ SENSE = Block(
         (2.5, Device("XMZN2", "nmos_hv", 0.6, 0.6, 1, "AZB CATHOK AZMID")),
         (5.0, Device("XMCLN", "nmos_hv", 0.3, 0.6, 1, "CLR AZB VSS")),
         (7.5, Device("XMOKN", "nmos_hv", 0.3, 0.6, 1, "CATHOK CATHB VSS")),
-        (10.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
         (12.5, Device("XMZT", "nmos_hv", 0.3, 1.2, 1, "ZERO VBN VSS")),
         (23.5, Device("XMCN", "nmos_hv", 0.3, 1, 1, "CATHB CATH VSS")),
         (36.0, Device("XMI1N", "nmos_hv", 4.8, 0.6, 1, "DETB_H SX VSS")),
         (38.5, Device("XMCLR", "nmos_hv", 0.6, 0.6, 1, "SX CLR VSS")),
         (41.0, Device("XMNC", "nmos_hv", 2, 0.6, 1, "SXC VDDL SX")),
         (43.5, Device("XMN", "nmos_hv", 3.9, 0.6, 1, "VSS VBN SXC")),
-        (47.0, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
-        (64.0, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "VSS CLR ZSRC")),
-        (67.0, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
-        (69.5, Device("XMLN1", "nmos_hv", 0.6, 0.6, 1, "LVB DET_H VSS")),
-        (72.0, Device("XMLN2", "nmos_hv", 0.6, 0.6, 1, "LVT DETB_H VSS")),
+        (46.0, Device("XMBN", "nmos_hv", 0.3, 0.6, 1, "VBN VBN VSS")),
+        (48.5, Device("XMZS", "nmos_hv", 4.8, 0.6, 16, "ZERO VBN ZSRC")),
+        (65.5, Device("XMZCLR", "nmos_hv", 4, 0.6, 1, "VSS CLR ZSRC")),
+        (68.5, Device("XMI2N", "nmos_hv", 0.6, 0.6, 1, "DET_H DETB_H VSS")),
+        (71.0, Device("XMLN1", "nmos_hv", 0.6, 0.6, 1, "LVB DET_H VSS")),
+        (73.5, Device("XMLN2", "nmos_hv", 0.6, 0.6, 1, "LVT DETB_H VSS")),
 
         # lv, beyond the bar
         (88.0, Device("XMDN", "nmos", 0.5, 0.13, 1, "DET LVB VSS")),
@@ -635,11 +652,12 @@ SENSE = Block(
            "VSS|KEEP|LVT AZB|RST DETB_H CLR VDDL VDDH VBN",
     upper={"SG": 0.5, "IREP": 2.2},
     capacitors=[Capacitor("XCBN", 4.5, "VBN", "VSS", 17.5),
-                Capacitor("XCC", 9.0, "CATH", "SG", 25.3, bottom_right=True, gate_join=23.05)],
+                Capacitor("XCC", 9.0, "CATH", "SG", 25.3, bottom_right=True, gate_join=23.05,
+                          shielded=True)],
     bars=[83.5],
     jumpers=[("SXC", 42.13, 43.65, "bottom", 1.5, None),
-             ("ZSRC", 47.15, 64.15, "bottom", 0.75, 64.15)],
-    straps=[("ZERO", 48.13, 61.85, 48.13)],
+             ("ZSRC", 48.65, 65.65, "bottom", 0.75, 65.65)],
+    straps=[("ZERO", 49.63, 63.35, 49.63)],
 )
 
 
