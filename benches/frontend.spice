@@ -54,6 +54,7 @@ Vpar_pull par_pull 0 {t_pull*1e9}
 Vpar_on par_on 0 {t_probe_on*1e9}
 Vpar_probe par_probe 0 {t_probe_fall*1e9}
 Vpar_rise par_rise 0 {t_probe_rise*1e9}
+Vpar_slow par_slow 0 {(t_probe_rise+7.8n)*1e9}
 Vpar_off par_off 0 {t_probe_off*1e9}
 Vpar_step par_step 0 {t_step*1e9}
 Vpar_t3 par_t3 0 {t_photon3*1e9}
@@ -77,7 +78,7 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
 + v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_en2) v(par_pull)
-+ v(par_on) v(par_probe) v(par_rise) v(par_off) v(par_step) v(par_t3)
++ v(par_on) v(par_probe) v(par_rise) v(par_slow) v(par_off) v(par_step) v(par_t3)
 
 .control
 set wr_singlescale
@@ -200,6 +201,7 @@ end
 * RST_H and FIRED low throughout and each edge inside its own part of the walk.
 let ton = v(par_on)[0] * 1e-9
 let toff = v(par_off)[0] * 1e-9
+let tslow = v(par_slow)[0] * 1e-9
 let n = length(time)
 let probing = (time ge ton) & (time le toff)
 let probe_rsth = vecmax(v(xrig.xchan.rst_h) * probing)
@@ -215,12 +217,12 @@ meas tran t_open_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&tprobe
 let t_release = -1
 meas tran t_release when v(xrig.xchan.det_h)=$&hh fall=1 td=$&trise
 let open_inside = (t_open_trip gt tprobe) & (t_open_trip lt trise)
-let release_inside = (t_release gt trise) & (t_release lt toff)
+let release_inside = (t_release gt tslow) & (t_release lt toff)
 if open_inside eq 0
   echo "release probe failed: DET_H did not rise on its walk down"
 end
 if release_inside eq 0
-  echo "release probe failed: DET_H did not fall on its walk back"
+  echo "release probe failed: DET_H did not fall on the slow part of its walk back"
 end
 let open_ok = probe_clean & open_inside
 let release_ok = probe_clean & release_inside

@@ -28,19 +28,32 @@ hv region, so the hv devices have a guarded region of their own. The ring and th
 are the substrate ties, and every N+ area lies within a few micrometres of them. The
 MIMs are placed in the NMOS row, with their plates taken to the tracks on Metal4.
 
-In the sense, the four sense units (XMS1, the stacked keeper XMKS1 and XMKS2, and
-XMS2), the two replica units, the zero switches and the first output inverter sit
-between the two halves of the zero replica (16 fingers each, which LVS merges into
-XMZERO), with a dummy PMOS at each end of the row. The replicas are placed nearly
-symmetric about the sense units. SG and the replica bias IREP do not enter the channel.
-Each runs on its own Metal3 line over the PMOS row, so the switching tracks (DET_H,
-DETB_H, RST_H, CLR and the rest) never run beside them. The SG line is 14 um long. The sink bias VBN runs
-between VDDH and the channel edge, away from CLR. The coupling MIM's SG plate is reached
-from the NMOS row, and its cathode plate is joined to XMCN's gate under the tracks, so
-the cathode crosses the channel once. Where two neighbouring strips share a net that
-nothing else needs (KEEP, SXC, the zero sink's source), they are joined on Metal1
-beside the devices, and the drains of the zero sink are joined on Metal2 before one
-line goes up to the zero node.
+In the sense, the sense units XMS1 and XMS2, the keeper stack (XMKS1, XMKS2 and XMKON,
+each half a unit wide), the two replica units, the zero switches and the first output
+inverter sit between the two halves of the zero replica (16 fingers each, which LVS
+merges into XMZERO). A dummy PMOS sits at each end of that row (XMDUM1 and XMDUM2, all
+terminals on VDDH), and the schematic contains both. Each device is its own PCell on
+its own diffusion. Every single-finger device has its source on its left, while the
+zero replica's fingers alternate, and the replicas are placed nearly symmetric about
+the sense units. This is not the matching that the sense needs: the sense units, the
+replica and the zero replica should be fingers of one diffusion, interdigitated, with
+dummy gates at both ends, and that pattern has not been drawn yet. The sink's bias
+diode XMBN sits beside the starved NMOS XMN that it mirrors, between it and the zero
+sink XMZS.
+
+SG runs on its own Metal3 line over the PMOS row, and the replica bias IREP on another
+one above it, so the switching tracks (DET_H, DETB_H, RST_H, CLR and the rest) never
+run beside them. The SG line is 14 um long. It does cross IREP once: the gate riser and the
+IREP strip of the pseudo-resistor XMPR pass under it on Metal2. The
+coupling MIM lies in the NMOS row, so SG must cross the whole channel to reach its
+line. The crossing is the plate's own Metal5, and a VSS strip on Metal4, 0.9 um wide
+and tied to the VSS track, lies under it wherever it crosses a track. SG therefore
+sees VSS, and not ZERO, CLR, VDDH or VBN, on its way across. The sink bias VBN runs
+between VDDH and the channel edge, away from CLR. The coupling MIM's cathode plate is
+joined to XMCN's gate under the tracks, so the cathode crosses the channel once. Where
+two neighbouring strips share a net that nothing else needs (KEEP, SXC, the zero
+sink's source), they are joined on Metal1 beside the devices, and the drains of the
+zero sink are joined on Metal2 before one line goes up to the zero node.
 
 Ports are labelled in upper case on their Metal3 track or line, the supplies on their
 rail and VSS on the ring.
@@ -55,17 +68,27 @@ Every figure in this section is from the extracted layout of quench, sense and r
 Check or figure (run)                                quench      sense      reset      limit
 ===================================================  ==========  =========  =========  =====
 KLayout DRC, kit deck (``signoff run --only drc``)   0 errors    0 errors   0 errors   0
+KLayout antenna deck (``make antenna``)              0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)               match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)       match       match      match      match
-Wiring capacitance (``--only pex``)                  14.7 fF     132.5 fF   95.1 fF
+Wiring capacitance (``--only pex``)                  14.7 fF     135.5 fF   95.1 fF
 Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.7 fF
-Area (``--only lvs``)                                376 um2     2523 um2   1819 um2
+Area (``--only lvs``)                                376 um2     2673 um2   1819 um2
 LU.b and wide-line spacing (``make rules``)          0           0          0          0
 ===================================================  ==========  =========  =========  =====
 
 The sense's cathode wiring is summed from the capacitors on CATH in the extracted
-netlist of the fast ``frontend`` run. The same sum gave 5.2 fF for the sense as first
-drawn.
+netlist of the fast ``frontend`` run, before the zero switch was widened and the SG
+crossing shielded, and was not summed again. The same sum gave 5.2 fF for the sense as
+first drawn.
+
+signoff's DRC runs the kit's main and maximal decks and leaves out the kit's antenna
+and density rules. ``make antenna`` runs the kit's antenna deck (``run_drc.py`` with
+``--antenna_only``) on each drawn block and fails on any violation, or when the deck
+writes no report or its report lists no rule. Density is not checked on the blocks and
+is left to the chip's fill. ``make rules`` fails a block whose drawing gives it no N+
+area outside a well, no substrate tie or no metal, since the two rules would then have
+checked nothing.
 
 The locked row of signoff/frontend.toml, from one ``signoff sim`` of its ``frontend``
 bench (the whole channel, first photon after EN) at each corner, with the sense as
@@ -126,9 +149,10 @@ as given it stopped with "Pin count mismatch between circuit definition and circ
 call: 13 expected, got 12", because it reads the inline ``$`` comments as nodes. With
 the comments removed it ran and printed "Comparison mode: FAIL (netlists do not match)",
 because it extracts each ntap1 as a device (``R$10 VDDH $13 ntap1``) between the supply
-and the well, which the schematic joins directly, and it keeps the sense's dummy PMOS,
-which netgen drops. ``layout/klayout_lvs.py`` therefore compares against a copy in
-``build/klayout_lvs/CELL.cdl`` that drops the comments, writes transistors as M lines
-and MIMs as C lines, puts each PMOS bulk on its well, and adds the ntap1 of each drawn
-rail and the drawn dummies. Against that copy all three blocks print "Comparison mode:
-PASS (netlists match)".
+and the well, which the schematic joins directly. It also keeps the sense's dummy
+PMOS, which netgen drops, so the dummies are in ``spice/sense.spice``. ``layout/klayout_lvs.py``
+therefore compares against a copy of the schematic in ``build/klayout_lvs/CELL.cdl`` that
+drops the comments, writes transistors as M lines and MIMs as C lines, puts each PMOS
+bulk on its well, and adds the ntap1 of each rail. The rails are the one thing that the
+copy still takes from the drawing script. Against that copy all three blocks print
+"Comparison mode: PASS (netlists match)".
