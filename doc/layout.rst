@@ -29,7 +29,7 @@ are the substrate ties, and every N+ area lies within a few micrometres of them.
 MIMs are placed in the NMOS row, with their plates taken to the tracks on Metal4.
 
 In the sense, the sense units XMS1 and XMS2, the keeper stack (XMKS1, XMKS2 and XMKON,
-each half a unit wide), the two replica units, the zero switches and the first output
+each 0.3 um wide), the two replica units, the zero switches and the first output
 inverter sit between the two halves of the zero replica (16 fingers each, which LVS
 merges into XMZERO). A dummy PMOS sits at each end of that row (XMDUM1 and XMDUM2, all
 terminals on VDDH), and the schematic contains both. Each device is its own PCell on

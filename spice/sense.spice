@@ -38,13 +38,14 @@ XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges
 XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, about 6 uA
 
 * hysteresis
-* Once tripped, a stacked pair of half-width sense devices joins through XMKON. The
-* stack carries about a quarter of a unit, so the stage releases where the sense
-* current is about eight ninths of its trip current. A keeper that outweighs the starved side would make
-* the stage a latch with no release point.
-XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
-XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
-XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=0.75u l=0.5u ng=1
+* Once tripped, a stack of three narrow devices joins SX through XMKON. It carries
+* about a fifteenth of a unit, since the 77 mV/ns trip at fast leaves no room to raise
+* the trip point and the release at 1.5 mV/ns reads 30 to 40 mV of lag. A keeper that
+* outweighs the starved side would make the stage a latch with no release point.
+XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
+XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
+XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
+
 XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs

@@ -18,4 +18,6 @@ static --corner slow`` on the extracted front end.
 Result: on the schematic the static trip moved from 176.4 to 173.0 mV, the static
 release from 123.0 to 134.6 mV and the 77 mV/ns trip from 413.0 to 405.0 mV. On the
 extracted blocks the static trip is 184.5 mV and the static release 142.8 mV. The
-release is centred in its band, and the trip is not moved. Adopted for the release.
+release is centred in its band, and the trip is not moved. Adopted for the release,
+and narrowed further to 0.3 um once the shielded SG crossing had lowered the release
+point at 1.5 mV/ns (see the failure note on the sense release and the SG shield).
