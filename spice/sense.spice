@@ -27,8 +27,8 @@ XMDUM2 VDDH VDDH VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 
 * coupling and zero
 XCC CATH SG cap_cmim w=9u l=9u $ 121 fF, so that the wiring on SG takes little of the cathode step
-XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ SG settles in about 0.6 ns at slow
-XMAZD SG CLR SG VDDH sg13_hv_pmos w=2.1u l=0.5u ng=1 $ dummy, takes back the switch's charge
+XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ SG settles in about 1.1 ns at slow, and a wider switch leaks SG up through 20 us armed at fast
+XMAZD SG CLR SG VDDH sg13_hv_pmos w=1.05u l=0.5u ng=1 $ dummy, takes back the switch's charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
 
 * sense stage
