@@ -78,8 +78,8 @@ LU.b and wide-line spacing (``make rules``)          0           0          0   
 ===================================================  ==========  =========  =========  =====
 
 The sense's cathode wiring is summed from the capacitors on CATH in the extracted
-netlist of the fast ``frontend`` run, before the zero switch was widened and the SG
-crossing shielded, and was not summed again. The same sum gave 5.2 fF for the sense as
+netlist of the fast ``frontend`` run, before the zero switch was widened, the keeper
+narrowed and the SG crossing shielded, and was not summed again. The same sum gave 5.2 fF for the sense as
 first drawn.
 
 signoff's DRC runs the kit's main and maximal decks and leaves out the kit's antenna
@@ -101,26 +101,62 @@ quench_time (ns)                 0.969   1.210   0.889   2.5
 ===============================  ======  ======  ======  =======
 
 The ``frontend`` bench of signoff/tinquell.toml at each corner (one ``signoff sim``
-each), with the rows that it holds, and the trip point of the ``armed`` bench:
+each), with the rows that it holds, the trip point of the ``armed`` bench and the static
+thresholds of the ``static`` bench, on commit 87c8713:
 
 ===============================  ======  ======  ======  ===========
 Figure                           tt      slow    fast    limit
 ===============================  ======  ======  ======  ===========
-quench_time (ns)                 0.915   1.167   0.837   2.5
-reset_time (ns)                  1.673   2.093   1.488   3.0
-RST to RST_H rise (ns)           1.002   1.339   0.851
-RST to RST_H fall (ns)           1.160   1.417   1.053
-trip_point (mV)                  468.6   458.8   498.2   300 to 500
-release_point (mV)               108.7   106.8   105.1   100 to 200
-zero_error (mV)                  17.7    20.2    19.4    30
+quench_time (ns)                 0.892   1.131   0.820   2.5
+reset_time (ns)                  1.675   2.093   1.488   3.0
+RST to RST_H rise (ns)           1.002   1.340   0.851
+RST to RST_H fall (ns)           1.163   1.421   1.056
+trip_point (mV)                  463.0   452.7   493.2   300 to 500
+release_point (mV)               117.8   116.6   113.5   100 to 200
+zero_error (mV)                  14.1    16.6    10.9    30
 hv_stress (V)                    3.398   3.090   3.708   3.6
 supply_step (pulses)             0       0       0       0
 supply_step_photon (pulses)      1       1       1       1
-trip_point_armed (mV)            451.1   431.7   466.4   300 to 500
+trip_point_armed (mV)            460.6   426.2   468.7   300 to 500
+static_trip (mV)                 184.7   180.7   182.6   300 to 500
+static_release (mV)              145.9   145.3   140.0   100 to 200
 ===============================  ======  ======  ======  ===========
 
-On the schematic the same bench gave a trip point of 441.4, 430.9 and 463.2 mV and a
-release point of 125.6, 121.6 and 123.2 mV at tt, slow and fast, 0.824 ns of quench and
+The static bench walks the cathode at 0.25 mV/ns with EN low after the arming reset,
+so these are the thresholds of the stage, with under 20 mV of lag. The static trip
+point is about 180 mV at every corner, well under its band, and the 77 mV/ns trip
+point of 450 to 495 mV is mostly the time that the stage takes to slew SX (the three
+attempts to move it are recorded in doc/attempts/static-trip-1.rst to -3.rst). The
+static release sits near the middle of its band. The release point at 1.5 mV/ns reads
+25 to 35 mV of lag below it.
+
+The same benches at the crossings of signoff/crossings.toml (one ``signoff sim
+signoff/crossings.toml BENCH --corner CROSSING`` each, same commit):
+
+==================  ======  ======  ======  =======  ======  ======  =======
+Crossing            quench  reset   trip    release  zero    static  static
+                    (ns)    (ns)    (mV)    (mV)     (mV)    trip    release
+==================  ======  ======  ======  =======  ======  ======  =======
+ss_cold_high        1.146   1.750   469.3   135.3    20.7    192.1   157.3
+ff_hot_high         0.816   1.489   492.5   116.2    16.9    185.0   142.6
+ss_cold_low         1.141   2.095   449.2   117.0    13.5    183.5   148.0
+ff_hot_low          1.199   1.896   485.6   117.0    17.1    187.9   146.2
+ss_cold_hv          0.800   1.955   438.8   100.3    15.4    169.1   132.0
+ff_hot_low_vex2     1.174   1.861   486.9   none     73.9    187.9   146.2
+ss_cold_low_vex2    1.501   2.052   452.8   127.2    27.7    180.7   145.3
+limit               2.5     3.0     300 to  100 to   30      300 to  100 to
+                                    500     200              500     200
+==================  ======  ======  ======  =======  ======  ======  =======
+
+At ff_hot_low_vex2 the held photon of the frontend bench is never quenched (see the
+failure note on the held photon at that crossing), so the release probe finds FIRED
+and RST_H high and prints no release point, and the zero error comes from a reset that
+the probe's source fights. At ss_cold_hv the release point keeps only 0.3 mV of
+margin and at ss_cold_low_vex2 the zero error 2.3 mV.
+
+With the sense before its keeper and zero switch were changed, the same bench on the
+schematic gave a trip point of 441.4, 430.9 and 463.2 mV and a release point of 125.6,
+121.6 and 123.2 mV at tt, slow and fast, 0.824 ns of quench and
 1.469 ns of reset at tt, and 3.644 V of stress (on XMHOLD) at fast. Its zero error is
 39.1, 37.3 and 38.7 mV, over the 30 mV of the row, which the extracted blocks meet. The
 wiring
@@ -128,10 +164,13 @@ of the sense node SX slows the stage at the 77 mV/ns of the trip-point pull, and
 wiring on SG lowers the coupled share of the cathode step. With the sense as first
 drawn (70 fF coupling MIM, one keeper unit) the trip point was 473.2, 459.4 and
 504.7 mV and the release point 98.1, 97.2 and 94.6 mV at tt, slow and fast. The
-stacked keeper, the 121 fF coupling MIM and the wider XMI1N bring both into their
-bands, with little margin at fast. At fast the worst sustained stress is on the reset's
+stacked keeper, the 121 fF coupling MIM and the wider XMI1N brought both into their
+bands, with little margin at fast. The keeper is now three 0.3 um devices and the zero
+switch 1.5 um with a 1.05 um dummy, for the reasons given in the failure notes on the
+sense release and the SG shield and on the zero after a held photon. At fast the worst sustained stress is on the reset's
 XMQBP1 (QB to RESB, 3.708 V), over 3.6 V as it is on the schematic. The figures of the
-channel and power benches below come from the sense as first drawn. The channel bench
+channel and power benches below come from the sense as first drawn, and the channel,
+power, count and yield benches were not run on the sense as it is now. The channel bench
 at tt and slow with quench and reset extracted (before the sense was drawn) gave a dead
 time of 3.36 and 4.77 ns, a quench margin of 2.11 and 3.18 ns, and no failure among 19
 and 20 reset-window points. With all three blocks extracted the channel bench

@@ -1,7 +1,7 @@
 Static trip, attempt 1: keeper stack at half width
 ==================================================
 
-Row: static_trip (static.trip_mv, 300 to 500 mV), missed at every corner.
+Row: static_trip (static.trip_mv, 300 to 500 mV) of signoff/tinquell.toml and signoff/crossings.toml, missed at every corner and crossing.
 
 Cause seen in the waveforms: with the cathode walked at 0.25 mV/ns the sense trips on
 a fall of about 185 mV at every corner, where the two sense units carry the current of

@@ -1,7 +1,7 @@
 Static trip, attempt 2: three times the starved current
 =======================================================
 
-Row: static_trip (static.trip_mv, 300 to 500 mV), missed at every corner.
+Row: static_trip (static.trip_mv, 300 to 500 mV) of signoff/tinquell.toml and signoff/crossings.toml, missed at every corner and crossing.
 
 Change: on top of attempt 1, the starved NMOS XMN at 11.7 um instead of 3.9 um and its
 cascode XMNC at 6 um, so that the sense units must carry about 18 uA before the stage

@@ -1,7 +1,7 @@
 Static trip, attempt 3: less load on SX
 =======================================
 
-Row: static_trip (static.trip_mv, 300 to 500 mV), missed at every corner.
+Row: static_trip (static.trip_mv, 300 to 500 mV) of signoff/tinquell.toml and signoff/crossings.toml, missed at every corner and crossing.
 
 Change: attempt 2 with the first inverter's NMOS XMI1N at 1.2 um instead of 4.8 um,
 which takes about 10 fF off SX and should shorten the slew that makes up the lag.

@@ -14,7 +14,7 @@ release fell by about 6 mV as well.
 The 77 mV/ns trip point at fast sits at 494 mV, so nothing that raises both points
 can be used, and the keeper is the only part that moves the release alone. Scratch
 runs of the fast frontend deck on the extracted netlist with the keeper stack
-narrowed gave these figures.
+narrowed gave these figures (zero switch 3 um at the time).
 
 ==========================  ============  ==========
 Keeper XMKS1, XMKS2, XMKON  release (mV)  trip (mV)
