@@ -27,7 +27,7 @@ XMDUM2 VDDH VDDH VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1
 
 * coupling and zero
 XCC CATH SG cap_cmim w=9u l=9u $ 121 fF, so that the wiring on SG takes little of the cathode step
-XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ SG settles in about 1.1 ns at slow, and a wider switch leaks SG up through 20 us armed at fast
+XMAZ SG AZB ZERO VDDH sg13_hv_pmos w=1.5u l=0.5u ng=1 $ a wider switch leaks SG up over 20 us armed at fast
 XMAZD SG CLR SG VDDH sg13_hv_pmos w=1.05u l=0.5u ng=1 $ dummy, takes back the switch's charge
 XMPR SG IREP IREP VDDH sg13_hv_pmos w=0.3u l=1u ng=1 $ pseudo-resistor, off while SG is below IREP
 
@@ -38,14 +38,14 @@ XMNC SX VDDL SXC VSS sg13_hv_nmos w=2u l=0.6u ng=1 $ cascode, keeps the SX edges
 XMN SXC VBN VSS VSS sg13_hv_nmos w=3.9u l=0.6u ng=1 $ starved side, about 6 uA
 
 * hysteresis
-* Once tripped, a stack of three narrow devices joins SX through XMKON. It carries
-* about a fifteenth of a unit, since the 77 mV/ns trip at fast leaves no room to raise
-* the trip point and the release at 1.5 mV/ns reads 30 to 40 mV of lag. A keeper that
-* outweighs the starved side would make the stage a latch with no release point.
+* Once tripped, a stacked pair of narrow devices joins SX through XMKON. With XMKON
+* they carry about a fifteenth of a unit, since the 77 mV/ns trip at fast leaves no
+* room to raise the trip point and the release at 1.5 mV/ns reads 30 to 40 mV of lag.
+* A keeper that outweighs the starved side would make the stage a latch with no
+* release point.
 XMKS1 KEEPMID SG VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 XMKS2 KEEP SG KEEPMID VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 XMKON SX DETB_H KEEP VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
-
 XMCLR SX CLR VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
 * hv outputs
