@@ -22,11 +22,13 @@ bench.
 Results
 -------
 
-Slow corner (ss, 1.08 V, VDDH 3.0 V, -20 C, V_EX 1.0 V), extracted front end, run on
-commit e449d6b (``make sense-mismatch``: ``signoff sim signoff/tinquell.toml static
---corner slow --samples 30 -j 2 --out build/sense-mismatch-static``, the same for the
-frontend bench into ``build/sense-mismatch``, then ``python3 -m tinquell.spread``). The
-static bench took 567 s and the frontend bench 2081 s on 2 cores.
+Slow corner (ss, 1.08 V, VDDH 3.0 V, -20 C, V_EX 1.0 V), extracted front end, on the
+circuit and drawing of commit 87c8713. ``make sense-mismatch`` ran ``signoff sim
+signoff/tinquell.toml static --corner slow --samples 30 -j 2 --out
+build/sense-mismatch-static`` and then stopped on the missed static_trip row, so the
+frontend half (the same command for the frontend bench into ``build/sense-mismatch``)
+was run by hand. The target now goes on past a missed row. The static bench took 567 s
+and the frontend bench 2081 s on 2 cores.
 
 ===================  =======  =====  =====  ======  =======  ===========  =======
 Figure               Nominal  Mean   Sigma  Lowest  Highest  Band         Samples
