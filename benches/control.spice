@@ -8,7 +8,7 @@ vvddl vddl 0 pwl(0 0 1n {vdd})
 vvddh vddh 0 pwl(0 0 1n {vddh})
 vvss vss 0 0
 
-* EN through 1 kOhm, after the supply-good time
+* EN through 1 kOhm, once the supply detector reads good
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 1k
 
@@ -33,7 +33,8 @@ xrep irep irep vddh vddh sg13_hv_pmos w=2u l=0.5u ng=1
 xramp det code0 code1 code2 code3 codeq0 codeq1 codeq2 codeq3 ilsb done iref vddl vss ramp
 xmirror iref codeq0 codeq1 codeq2 codeq3 ilsb irep vddl vss mirror
 cdone done 0 4f
-xctl done det en rst pulse vddl vss control
+xctl done det en good rst pulse vddl vss control
+xsupply good vddh vddl vss supply
 
 * loads: the reset block on RST with the cathode's 200 fF, and the counter bridge
 crst rst 0 5f

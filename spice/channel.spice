@@ -14,7 +14,11 @@ Xramp DET CODE0 CODE1 CODE2 CODE3 CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB DONE IREF VDD
 Xmirror IREF CODEQ0 CODEQ1 CODEQ2 CODEQ3 ILSB IREP VDDL VSS mirror
 
 * control
-Xcontrol DONE DET EN RST PULSE VDDL VSS control
+Xcontrol DONE DET EN GOOD RST PULSE VDDL VSS control
+
+* supply detector
+* It shares the quench block's VDDH pin, since it draws only its static 0.2 uA from VDDH.
+Xsupply GOOD VDDH_QUENCH VDDL VSS supply
 
 * wire loads
 * Estimated at 0.15 fF/um of Metal2 over the planned block spacing; the
@@ -36,4 +40,5 @@ Cw_codeq1 CODEQ1 VSS 3f
 Cw_codeq2 CODEQ2 VSS 3f
 Cw_codeq3 CODEQ3 VSS 3f
 Cw_pulse PULSE VSS 5f
+Cw_good GOOD VSS 4f
 .ends channel

@@ -39,18 +39,13 @@ xmpa mid a vddl vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 xmpb y b mid vddl sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends control_nor2
 
-.subckt control DONE DET EN RST PULSE VDDL VSS
+.subckt control DONE DET EN GOOD RST PULSE VDDL VSS
 
 * supply good
-* EN is held low inside the block, and PULSE low at the output, until about 10 ns after
-* VDDL is up. With EN already high through the supply ramp, ARMED would otherwise keep
-* its power-up state and the first reset would be a short one. A supply ramp much slower
-* than the RC is not caught.
-xrpor VDDL porc VSS rhigh w=0.5u l=37u $ about 100 kOhm
-xcpor porc VSS cap_cmim w=8.2u l=8.2u $ 100 fF, 10 ns with the rhigh
-xpor porc por VDDL VSS control_inv wn=0.5u wp=1u
-xporb por porb VDDL VSS control_inv wn=0.5u wp=1u
-xenqb EN porb enqb VDDL VSS control_nand2 wn=1u wp=1u
+* GOOD comes from the supply detector. While it is low, EN is held low inside the block,
+* the RST latch is cleared and PULSE is held low, so the first reset is a long one.
+xpor GOOD por VDDL VSS control_inv wn=0.5u wp=1u
+xenqb EN GOOD enqb VDDL VSS control_nand2 wn=1u wp=1u
 xenq enqb ENQ VDDL VSS control_inv wn=1u wp=2u
 
 * done inverted for the end of reset
@@ -79,7 +74,7 @@ xlatchq setb qb q VDDL VSS control_nand2 wn=1u wp=1u $ drives the other half onl
 * The supply-good signal clears the latch as well. A latch that powers up set holds RST
 * high with DONE high and never gives the reset shifter its set edge, so the quench and
 * the reset would wait on each other for ever.
-xlatchqb clrb q porb qb VDDL VSS control_nand3 wn=1.5u wp=1.5u $ also drives the output inverter, about 5 fF
+xlatchqb clrb q GOOD qb VDDL VSS control_nand3 wn=1.5u wp=1.5u $ also drives the output inverter, about 5 fF
 xrst qb RST VDDL VSS control_inv wn=1.5u wp=3u $ drives the timer switches (10 fF) and the reset shifter input
 
 * W_RST timer
@@ -112,7 +107,7 @@ xarmed armb armedb armed VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch a
 xarmedb armed ENQ armedb VDDL VSS control_nand2 wn=1u wp=1u $ drives the latch and the request
 
 * PULSE gate
-* PULSE is held low by por, which rises with VDDL while the RC lags. ARMED and DET are
+* PULSE is held low by por until the supplies are good. ARMED and DET are
 * undefined under a threshold or two of VDDL and can come up high together, so the
 * gate alone would pass a PULSE with no photon on a ramp with EN high.
 xpulseb DET armed pulseb VDDL VSS control_nand2 wn=1u wp=1u $ two-high stack, 2x the unit width
