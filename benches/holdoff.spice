@@ -137,6 +137,34 @@ foreach final 0 15
 end
 alterparam tc = 1
 
+* code 0 latched by a first DET, then the pins go to code 15 and DET rises 50 ns later
+alterparam c0 = 0
+alterparam c1 = 0
+alterparam c2 = 0
+alterparam c3 = 0
+alterparam e0 = 1
+alterparam e1 = 1
+alterparam e2 = 1
+alterparam e3 = 1
+alterparam w1 = 30e-9
+alterparam tc = 1600e-9
+alterparam t2 = 1650e-9
+alterparam w2 = 150e-9
+reset
+tran 0.2n 1820e-9
+let hold = -1
+meas tran hold trig v(det) val=$&vh rise=2 targ v(done) val=$&vh rise=2
+if hold > 0
+  let hold_ns = hold*1e9
+  echo "change_zero_ns = $&hold_ns"
+end
+alterparam tc = 1
+alterparam t2 = 1
+alterparam e0 = 0
+alterparam e1 = 0
+alterparam e2 = 0
+alterparam e3 = 0
+
 * code 0, fixed delay
 alterparam c0 = 0
 alterparam e0 = 0

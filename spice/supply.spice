@@ -5,37 +5,39 @@
 * VDDL divider
 * The comparators are hv NMOS, so VDDL is judged against the threshold that the reset
 * shifter's hv NMOS must clear from VDDL. The levels follow that threshold over the corners.
-XLT VDDL tapl VSS rhigh w=0.5u l=390u $ 1.15 MOhm
-XLB tapl hl VSS rhigh w=0.5u l=1100u $ 3.2 MOhm, about 0.3 uA through the divider at 1.2 V
-XLH hl VSS VSS rhigh w=0.5u l=300u $ shorted while VDDL is low, 50 mV of hysteresis
+XLT VDDL tapl VSS rhigh w=0.5u l=585u $ 1.7 MOhm
+XLB tapl hl VSS rhigh w=0.5u l=1650u $ 4.8 MOhm, about 0.2 uA through the divider at 1.2 V
+XLH hl VSS VSS rhigh w=0.5u l=450u $ shorted while VDDL is low, 40 to 60 mV of hysteresis
 XLS hl alx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* The top MIM keeps the tap in ratio on a fast ramp, against the divider's own 40 fF to substrate.
+* The top MIM keeps the tap in ratio on a fast ramp, against the divider's own 60 fF to substrate.
 XLCT VDDL tapl cap_cmim w=10u l=10u $ 150 fF
 
 * VDDL comparator
 * A resistor load, not a PMOS, because a PMOS load is in weak inversion at low VDDL and
 * loses to the NMOS there, which reads as good.
 XLN al tapl VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-XLP VDDL al VSS rhigh w=0.5u l=3400u $ 10 MOhm
-XLC VDDL al cap_cmim w=2.6u l=2.6u $ holds al at VDDL, so low, through a fast ramp
-XLI1N gl al VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XLP VDDL al VSS rhigh w=0.5u l=5100u $ 15 MOhm
+* The MIM holds al up with VDDL on a ramp, against the 15 MOhm load's own 0.25 pF to
+* substrate, which would otherwise leave it low and read as good. The first inverter is
+* NMOS-heavy for the same reason.
+XLC VDDL al cap_cmim w=10u l=10u $ 150 fF
+XLI1N gl al VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XLI1P gl al VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
 XLI2N alx gl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XLI2P alx gl VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * VDDH divider
-XHT VDDH taph VSS rhigh w=0.5u l=3700u $ 10.9 MOhm, 0.2 uA at 3.3 V
-XHB taph hh VSS rhigh w=0.5u l=1500u
-XHH hh VSS VSS rhigh w=0.5u l=150u $ shorted while VDDH is low, 120 to 160 mV of hysteresis
+XHT VDDH taph VSS rhigh w=0.5u l=5550u $ 16 MOhm, 0.14 uA at 3.3 V
+XHB taph hh VSS rhigh w=0.5u l=2250u
+XHH hh VSS VSS rhigh w=0.5u l=225u $ shorted while VDDH is low, 110 to 170 mV of hysteresis
 XHS hh ahx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XHCT VDDH taph cap_cmim w=8.2u l=8.2u $ 100 fF
-XHCB taph VSS cap_cmim w=8.2u l=8.2u $ 100 fF, with the divider's 0.25 pF to substrate
+XHCT VDDH taph cap_cmim w=8.2u l=8.2u $ 100 fF, in ratio with the divider's 0.35 pF to substrate
 
 * VDDH comparator
 XHN ah taph VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-XHP VDDL ah VSS rhigh w=0.5u l=3400u $ 10 MOhm
-XHC VDDL ah cap_cmim w=2.6u l=2.6u
-XHI1N gh ah VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHP VDDL ah VSS rhigh w=0.5u l=5100u $ 15 MOhm
+XHC VDDL ah cap_cmim w=10u l=10u
+XHI1N gh ah VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XHI1P gh ah VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
 XHI2N ahx gh VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XHI2P ahx gh VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -50,16 +52,17 @@ XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 * GOOD rises about 10 ns after both levels are reached and falls at once. On a fast ramp
 * the levels are reached while ARMED and DET still hold their power-up states, and the
 * control needs a few ns with GOOD low to clear them. The RC hangs from VDDL, so that a
-* short supply dip drains it; it draws 2.4 uA only while a supply is low.
+* short supply dip drains it, and the NAND reads it with a high threshold, so that what
+* is left after a dip of 25 ns reads low. It draws 2.4 uA only while a supply is low.
 XDI1N okb ok VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XDI1P okb ok VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 XDR VDDL dly VSS rhigh w=0.5u l=185u $ about 500 kOhm
-XDC dly VSS cap_cmim w=3.2u l=3.2u $ 15 fF, with the rhigh's own, 10 ns
+XDC dly VSS cap_cmim w=2.6u l=2.6u $ 10 fF, with the rhigh's own about 10 ns
 XDN dly okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XAN1 goodb ok and1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XAN2 and1 dly VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XAN2 and1 dly VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ weak, so dly must pass about 0.6 VDDL
 XAP1 goodb ok VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-XAP2 goodb dly VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+XAP2 goodb dly VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1
 XGN GOOD goodb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGP GOOD goodb VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 
