@@ -2,10 +2,11 @@
 .csparam vdd_bench = {vdd}
 .param t_ramp=10u
 
-* supplies and reference, ramped together for the start-up run
-vvddl vddl 0 pwl(0 0 {t_ramp} {vdd})
-vvddh vddh 0 pwl(0 0 {t_ramp} {vddh})
-iref iref 0 pwl(0 0 {t_ramp} 1u)
+* supplies and reference at their DC values for the loop gain, ramped together for the
+* start-up run
+vvddl vddl 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+vvddh vddh 0 dc {vddh} pwl(0 0 {t_ramp} {vddh})
+iref iref 0 dc 1u pwl(0 0 {t_ramp} 1u)
 rref iref 0 100meg
 
 * replica load, as the sense block's diode-connected hv PMOS
@@ -66,17 +67,8 @@ tran 1n 25u 0 2n
 let n = length(time)
 let hg_final = v(xramp.hg)[n-1]
 let away = abs(v(xramp.hg) - hg_final) gt 3e-3
-let k = n - 1
-while k > 0
-  if away[k] > 0
-    break
-  end
-  let k = k - 1
-end
-let settle_us = (time[k] - 10e-6)*1e6
-if settle_us < 0
-  let settle_us = 0
-end
+* negative where HG is already within 3 mV before the ramp ends
+let settle_us = (vecmax(away*time) - 10e-6)*1e6
 let final_hg = hg_final
 echo "servo_hg_final_v = $&final_hg"
 echo "servo_settle_us = $&settle_us"
