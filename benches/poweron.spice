@@ -29,7 +29,7 @@ Xrig vddh vddh vddh vddl trig vddl code code code code pulse fired cath rig
 .control
 save v(pulse) v(fired) v(trig) v(vddh) v(vddl) v(xrig.xchan.good) v(xrig.xchan.rst_h)
 + v(xrig.xchan.xreset.q) v(xrig.xchan.xcontrol.q)
-+ v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) @r.xrig.xspad.rs[i]
++ v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(cath) v(xrig.xspad.aval)
 
 * Totals pass between the two runs as shell variables, since each run starts a new plot.
 set early_pulses = 0
@@ -110,7 +110,7 @@ foreach order 1 2
   let ready_mv = abs(sg_ready - irep_ready) * 1e3
   echo "poweron: order $order, SG - replica before the first photon $&ready_mv mV"
 
-  * charge of the photon while only VDDH is up, firing to switch open
+  * charge of the photon while only VDDH is up, through R_S from firing to switch open
   if $order = 2
     let t_fire = -1
     let t_open = -1
@@ -122,7 +122,8 @@ foreach order 1 2
         echo "poweron: the avalanche while only VDDH was up had not stopped at the end"
       end
       let held = -1
-      meas tran held integ @r.xrig.xspad.rs[i] from=$&t_fire to=$&t_open
+      let avalanche = (v(cath) - v(xrig.xspad.aval))/1e3
+      meas tran held integ avalanche from=$&t_fire to=$&t_open
       let held_nc = held * 1e9
       let held_us = (t_open - t_fire) * 1e6
       echo "held_charge_nc = $&held_nc"
