@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs picture
-.PHONY: crossings crossings-record sense-mismatch
+.PHONY: crossings crossings-record sense-mismatch poweron-slow
 
 all: build
 
@@ -47,6 +47,11 @@ tables:
 sense-mismatch:
 	$(SIGNOFF) sim signoff/tinquell.toml frontend --corner slow --samples 30 -j 3 --out build/sense-mismatch
 	$(PYTHON) -m tinquell.spread build/sense-mismatch/spec/frontend trip_mv release_mv zero_mv
+
+# power-on with 100 us ramps, both orders and both latch states, outside CI (doc/poweron_slow.rst);
+# about an hour of CPU for each corner and latch state
+poweron-slow: build
+	$(PYTHON) -m tinquell.poweron_slow --corners tt,slow,fast -j 2
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,30 +1,34 @@
-* Power-on: the whole channel from 10 us supply ramps in both orders, EN tied high
+* Power-on: the whole channel from supply ramps in both orders, EN tied high
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-* ramp starts, changed by the control section for the second order
-.param t_l=0.1u t_h=10.1u t_ramp=10u
+* ramp length and latch state, which make poweron-slow changes, and the ramp starts,
+* which the control section swaps for the second order
+.param t_ramp=10u q_on=0.3 q_off=0
+.param t_l=0.1u t_h={0.1u+t_ramp}
 .csparam vdd_bench = {vdd}
 .csparam vddh_bench = {vddh}
+.csparam ramp = {t_ramp}
 
 * supplies, one after the other
 Vh vddh 0 pwl(0 0 {t_h} 0 {t_h+t_ramp} {vddh})
 Vl vddl 0 pwl(0 0 {t_l} 0 {t_l+t_ramp} {vdd})
 Vcode code 0 0
 
-* photons: one at 10.4 us, while only VDDH is up in the VDDH-first order, and three
-* once both supplies have been up for 200 ns
-Vtrig trig 0 pwl(0 0 10.4u 0 10.40005u {vdd} 10.4001u {vdd} 10.40015u 0
-+ 20.3u 0 20.30005u {vdd} 20.3001u {vdd} 20.30015u 0
-+ 20.5u 0 20.50005u {vdd} 20.5001u {vdd} 20.50015u 0
-+ 20.7u 0 20.70005u {vdd} 20.7001u {vdd} 20.70015u 0)
+* photons: one 0.3 us after the first ramp, while only VDDH is up in the VDDH-first
+* order, and three once both supplies have been up for 200 ns
+.param t_p0={t_ramp+0.4u} t_p1={2*t_ramp+0.3u} t_p2={2*t_ramp+0.5u} t_p3={2*t_ramp+0.7u}
+Vtrig trig 0 pwl(0 0 {t_p0} 0 {t_p0+50p} {vdd} {t_p0+100p} {vdd} {t_p0+150p} 0
++ {t_p1} 0 {t_p1+50p} {vdd} {t_p1+100p} {vdd} {t_p1+150p} 0
++ {t_p2} 0 {t_p2+50p} {vdd} {t_p2+100p} {vdd} {t_p2+150p} 0
++ {t_p3} 0 {t_p3+50p} {vdd} {t_p3+100p} {vdd} {t_p3+150p} 0)
 
 Xrig vddh vddh vddh vddl trig vddl code code code code pulse fired cath rig
 
 * reset latches forced set at power-up
-.ic v(xrig.xchan.xcontrol.q)=0.3 v(xrig.xchan.xcontrol.qb)=0
-+ v(xrig.xchan.xreset.q)=0.3 v(xrig.xchan.xreset.qb)=0
+.ic v(xrig.xchan.xcontrol.q)={q_on} v(xrig.xchan.xcontrol.qb)={q_off}
++ v(xrig.xchan.xreset.q)={q_on} v(xrig.xchan.xreset.qb)={q_off}
 
 .control
 save v(pulse) v(fired) v(trig) v(vddh) v(vddl) v(xrig.xchan.good) v(xrig.xchan.rst_h)
@@ -38,27 +42,38 @@ set late_expected = 0
 set early_firings = 0
 set zero_mv = 0
 set zero_runs = 0
+let t_second = 0.1e-6 + ramp
+let t_ready = 2*ramp + 0.2e-6
+let t_probe = 2*ramp + 0.29e-6
+let t_early = ramp/2
+let t_stop = 2*ramp + 1e-6
+set t_second = $&t_second
+set t_ready = $&t_ready
+set t_probe = $&t_probe
+set t_early = $&t_early
+set t_stop = $&t_stop
 
 * order 1 ramps VDDL first, order 2 VDDH first
 foreach order 1 2
   if $order = 2
     alterparam t_h = 0.1e-6
-    alterparam t_l = 10.1e-6
+    alterparam t_l = $t_second
     reset
   end
 
   * Steps of at most 1 ns through the ramps; the photons force their own.
-  tran 0.1n 21u 0 1n
+  tran 0.1n $t_stop 0 1n
   let n = length(time)
   let tt = time[1,n-1]
   let pulse_up = (v(pulse)[1,n-1] ge vdd_bench/2) and (v(pulse)[0,n-2] lt vdd_bench/2)
   let trig_up = (v(trig)[1,n-1] ge vdd_bench/2) and (v(trig)[0,n-2] lt vdd_bench/2)
   let fired_up = (v(fired)[1,n-1] ge 0.5) and (v(fired)[0,n-2] lt 0.5)
-  let early = floor(mean(pulse_up and (tt lt 20.2e-6))*(n-1) + 0.5)
-  let late = floor(mean(pulse_up and (tt ge 20.2e-6))*(n-1) + 0.5)
-  let expected = floor(mean(trig_up and (tt ge 20.2e-6))*(n-1) + 0.5)
-  let early_fired = floor(mean(fired_up and (tt lt 20.2e-6))*(n-1) + 0.5)
-  echo "poweron: order $order, $&early pulses before 20.2 us, $&late after it for $&expected photons"
+  let ready = $t_ready
+  let early = floor(mean(pulse_up and (tt lt ready))*(n-1) + 0.5)
+  let late = floor(mean(pulse_up and (tt ge ready))*(n-1) + 0.5)
+  let expected = floor(mean(trig_up and (tt ge ready))*(n-1) + 0.5)
+  let early_fired = floor(mean(fired_up and (tt lt ready))*(n-1) + 0.5)
+  echo "poweron: order $order, $&early pulses before both supplies have been up 100 ns, $&late after for $&expected photons"
   let total = $early_pulses + early
   set early_pulses = $&total
   let total = $late_pulses + late
@@ -72,9 +87,9 @@ foreach order 1 2
   * latch states early in the first ramp, to show that the forcing held
   let q_reset = -1
   let q_control = -1
-  meas tran q_reset find v(xrig.xchan.xreset.q) at=5e-6
-  meas tran q_control find v(xrig.xchan.xcontrol.q) at=5e-6
-  echo "poweron: order $order, at 5 us the reset latch Q is $&q_reset V and the control's q $&q_control V"
+  meas tran q_reset find v(xrig.xchan.xreset.q) at=$t_early
+  meas tran q_control find v(xrig.xchan.xcontrol.q) at=$t_early
+  echo "poweron: order $order, half-way up the first ramp the reset latch Q is $&q_reset V and the control's q $&q_control V"
 
   * zero at the end of the arming reset, the first reset after GOOD rises
   let t_good = -1
@@ -105,8 +120,8 @@ foreach order 1 2
   * SG against the replica just before the first photon after arming
   let sg_ready = -1
   let irep_ready = -1
-  meas tran sg_ready find v(xrig.xchan.xsense.sg) at=20.29e-6
-  meas tran irep_ready find v(xrig.xchan.irep) at=20.29e-6
+  meas tran sg_ready find v(xrig.xchan.xsense.sg) at=$t_probe
+  meas tran irep_ready find v(xrig.xchan.irep) at=$t_probe
   let ready_mv = abs(sg_ready - irep_ready) * 1e3
   echo "poweron: order $order, SG - replica before the first photon $&ready_mv mV"
 
