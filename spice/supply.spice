@@ -63,6 +63,8 @@ XAN1 goodb ok and1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XAN2 and1 dly VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ weak, so dly must pass about 0.6 VDDL
 XAP1 goodb ok VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XAP2 goodb dly VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1
+* The MIM holds goodb up with VDDL, so GOOD low, while a fast ramp is still under way.
+XGC VDDL goodb cap_cmim w=5.8u l=5.8u $ 50 fF
 XGN GOOD goodb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGP GOOD goodb VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 
