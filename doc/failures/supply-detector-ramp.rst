@@ -16,9 +16,13 @@ from before the dip.
 Each comparator output now has a 150 fF MIM to VDDL, which holds it up with VDDL on a
 ramp, and the first inverter after it is NMOS-heavy. The delay capacitor is 10 fF, so
 that a dip of 25 ns drains it, and the AND reads the delay node through a weak NMOS, so
-it must pass about 0.6 VDDL. In the scratch runs of the detector alone (10 us ramps in
+it must pass about 0.6 VDDL. The AND's output goodb also has a 50 fF MIM to VDDL, since
+in the whole channel at slow it still lagged VDDL through the 5 ns ramp and let GOOD
+reach half of VDDL for about 1 ns. In the scratch runs of the detector alone (10 us ramps in
 both orders and the count bench's supply dip, at tt, slow, fast and two crossings) GOOD
-no longer rises before both levels are reached and shows no glitch after the dip. The
+no longer rises before both levels are reached and shows no glitch after the dip, and
+the count bench has no miscount at tt and slow (``signoff sim signoff/tinquell.toml count``,
+front end extracted). The
 price is a lag on slow ramps: on a 10 us ramp GOOD rises at VDDL 0.92 V (tt) and
 1.05 V (slow) in the VDDH-first order, against static levels of 0.81 and 0.95 V, because
 the comparator outputs now move more charge near the trip.
