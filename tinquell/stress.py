@@ -279,6 +279,13 @@ def time_above(time, values, index, level=RATED):
     return float(end - begin)
 
 
+def require_vectors(devices, data):
+    """Fail unless the data holds a vector for every node of the devices."""
+    missing = sorted({node for node in vectors(devices) if node not in data})
+    if missing:
+        raise StressError(f"no vector for {', '.join(missing)}")
+
+
 def worst(devices, data, listed=None):
     """The worst sustained level and the worst peak, over every device and terminal pair.
 
@@ -286,9 +293,7 @@ def worst(devices, data, listed=None):
     to it as (device, pair, sustained, peak, time above RATED).
     """
     time = data["time"]
-    missing = sorted({node for node in vectors(devices) if node not in data})
-    if missing:
-        raise StressError(f"no vector for {', '.join(missing)}")
+    require_vectors(devices, data)
     zero = np.zeros_like(time)
     known = {}
     level = peak = None
@@ -315,9 +320,7 @@ def above_rail(devices, data, rail):
     if rail not in data:
         raise StressError(f"no vector for the rail {rail}")
     time = data["time"]
-    missing = sorted({node for node in vectors(devices) if node not in data})
-    if missing:
-        raise StressError(f"no vector for {', '.join(missing)}")
+    require_vectors(devices, data)
     zero = np.zeros_like(time)
     known = {}
     level = None
