@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through the plan by hand, without simulation, and reported only faults they could show (cases 1 to 13). The first transistor-level channel was then read and simulated by three more reviewers, and the revised plan was read once more (cases 14 to 31). Cases 32 to 34 were found in our own runs. The table keeps each case with its fix and the run that now covers it.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through the plan by hand, without simulation, and reported only faults they could show (cases 1 to 13). The first transistor-level channel was then read and simulated by three more reviewers, and the revised plan was read once more (cases 14 to 31). Cases 32 to 34 were found in our own runs. The channel with quench, sense and reset drawn, the model and the counter were then read and simulated by four more reviewers, and the plan revised for their findings was read once more (cases 35 to 60). The table keeps each case with its fix and the run that now covers it, or the open item in signoff/pending that carries it.
 
 In the last column a figure is named only where a row of signoff/tinquell.toml or signoff/crossings.toml holds it (row name first). A figure that no row holds is marked as printed only.
 
@@ -28,7 +28,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - A reset fired on the DONE edge misses a second photon that trips the sense while the one-shot recovers, and the channel stays quenched.
      - serious
      - Level-sensitive request (DONE and EN and one-shot idle). The one-shot recovers within 0.3 ns.
-     - reset_window (channel.window_failures) with window_points (channel.window_points), oneshot_recovery (control.recovery_ns)
+     - reset_window (window.window_failures) with window_points (window.window_points), oneshot_recovery (control.recovery_ns)
    * - 4
      - A model of quench plus reset reads about half the code-0 dead time, and a model that reads the channel's own dead time only compares it with itself.
      - serious
@@ -73,7 +73,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - An avalanche during the reset is zeroed in if the reset PMOS lets the cathode sag, and is then never quenched.
      - serious
      - Reset PMOS on-resistance under R_S / 5.
-     - reset_window (channel.window_failures) with window_points (channel.window_points)
+     - reset_window (window.window_failures) with window_points (window.window_points)
    * - 13
      - A level-sensitive reset at code 0 can release the quench before the cathode is below breakdown.
      - serious
@@ -118,7 +118,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - Rows that pass when their event did not happen: the reset-window sweep with no points, the power window with fewer counts, disarmed_pulse with a dead PULSE gate, second_reset without a late DONE.
      - serious
      - A companion row for each.
-     - window_points (channel.window_points), power_counts (power.counts), pulse_armed (control.pulse_armed), late_done (control.late_done_ns)
+     - window_points (window.window_points), power_counts (power.counts), pulse_armed (control.pulse_armed), late_done (control.late_done_ns)
    * - 22
      - 36 of 74 mutations of the measurement code survived its tests, a truncated waveform file was accepted, and an unknown counter output read as 0.
      - moderate
@@ -162,7 +162,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
    * - 30
      - With EN high through the supply ramp, ARMED keeps its power-up state (a pulse with no photon if it comes up set) and the first reset is a short one.
      - moderate
-     - A supply-good pulse clears ARMED and forces the long reset.
+     - A supply-good signal clears ARMED and forces the long reset. It is now the level detector of case 41.
      - counting (count.miscounts), with a second supply ramp under EN high
    * - 31
      - A photon held by the long arming reset gives one correct pulse when the reset ends, which a tally that waits for the end of arming would flag.
@@ -184,3 +184,133 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - serious
      - RST ends only when W_RST has elapsed and DONE is low.
      - second_reset (control.second_rst) with late_done (control.late_done_ns)
+   * - 35
+     - The hold PMOS (2.2 kOhm, on for 3.5 to 4.2 ns after RST_H falls) fights the quench when an avalanche lands in that window. At ff, 85 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V the cathode stalls at 1.21 V, above the 1.0 V breakdown, and at code 0 the next reset comes before the hold lets go, so the SPAD is never quenched.
+     - serious
+     - The hold driver's last stage is a NAND of its delay line and DETB_H, so the hold lets go as soon as the sense trips. The reset block has a DETB_H port.
+     - window_quench (window.window_slow_quenches) with window_fired (window.window_fired) at every corner and crossing; reset_window (window.window_failures) with window_points. Open at three crossings with 1.0 V of excess bias: crossings:spec:window_quench in signoff/pending.
+   * - 36
+     - A photon held by the reset avalanches through the reset PMOS for the whole pulse, about 1.7 mA: about 7 pC in a normal reset and 35 to 130 pC in the arming reset.
+     - moderate
+     - The held charge is printed and held to 10 pC for a normal reset. The arming reset's blind and recharge phases are not built.
+     - held_charge_reset (window.held_charge_pc) at every corner and crossing. Open: held-charge-arming, and crossings:spec:held_charge_reset at three low-VDDH crossings, in signoff/pending.
+   * - 37
+     - The 3.708 V hv stress at fast was a latch slip, not a limit: SETB and RESB were held only by weak PMOS, and the RESB track between SETB and Q let Q kick RESB to 3.73 V for about 4 ns.
+     - serious
+     - Each latch input has a keeper PMOS that its own inverter turns off once a pulse pulls the input low. SETB and RESB share a track between the VSS and VDDL tracks, and the coupling from Q to RESB fell from 3.65 to 0.28 fF. The out-of-reach record was withdrawn.
+     - hv_stress (frontend.stress_v) and hv_stress_rail (frontend.stress_rail_mv) at every corner and crossing. The latch now holds at most 3.605 V, and hv_stress stays open at 3.637 V on the sense's clear node (tinquell:spec:hv_stress in signoff/pending).
+   * - 38
+     - The trip and release rows read mostly lag: the release point is 138, 105 and 91 mV at returns of 0.5, 1.5 and 2 mV/ns at fast.
+     - moderate
+     - A static bench walks the cathode at 0.25 mV/ns with EN low. The keeper stack is 0.3 um wide, which centres the static release at about 145 mV.
+     - static_release (static.release_mv) at every corner and crossing. static_trip (static.trip_mv) is about 180 mV against 300 to 500 mV, open after three recorded attempts (doc/attempts/static-trip-1.rst to -3.rst).
+   * - 39
+     - The frontend bench's EN-low release probe held a latched SPAD at ff, 85 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V and printed its figures anyway.
+     - moderate
+     - The probe prints an error and no figure unless RST_H and FIRED stay low through it and each edge falls in its own part of the walk.
+     - release_point (frontend.release_mv), which fails when the probe prints no figure
+   * - 40
+     - The crossings that threaten the front end most were missing, and the zero error was 34.6 mV at ss, -20 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V.
+     - serious
+     - Both low-VDDH crossings with 2.0 V of excess bias are corners of signoff/crossings.toml. The zero after a held photon relaxed through a 12 kOhm switch, now 1.5 um wide with a dummy of 1.05 um.
+     - release_point, zero_error, static_trip, static_release, the window and held-charge rows in signoff/crossings.toml; zero_error 27.7 mV at ss_cold_low_vex2 (sense runs before the merge)
+   * - 41
+     - The supply-good RC (about 10 ns) never fires on a real supply ramp.
+     - serious
+     - A level detector on VDDL and VDDH with hysteresis (spice/supply.spice) holds EN and PULSE low and clears the RST latch until both supplies are good, and then lets the long arming reset start.
+     - supply_vddl_rise, supply_vddh_rise and their hysteresis rows (supply bench), poweron_early_pulses, poweron_armed_pulses and poweron_zero (poweron bench, 10 us ramps in both orders). The 100 us ramps are make poweron-slow, not run yet (signoff/pending).
+   * - 42
+     - The threshold servo is a feedback amplifier whose stability and start-up were shown only in a scratch run.
+     - serious
+     - A loop-gain bench breaks the loop at the OTA input with a 0 V source and injects in .ac.
+     - servo_phase_margin (servo_loop.servo_pm_deg) and servo_gain_margin (servo_loop.servo_gm_db) at three corners and seven crossings, servo_startup (servo_loop.servo_settle_us)
+   * - 43
+     - The hold-off margin at the crossings is smaller than mismatch. Code 15 at ss, -20 C, 1.32 V with the MIM high is 130.12 ns against 133.33 ns (2.4%), with a sigma of 1.5% over 10 samples, because the hold-off is VDDL times the MIM within 0.6%.
+     - serious
+     - The threshold comes from a fixed reference instead of VDDL, so that the MIM alone spreads the hold-off.
+     - open: reference in signoff/pending
+   * - 44
+     - The model's cycle uses the one-shot alone, while in the channel the reset lasts until DET falls (RST 4.90 ns against W_RST 2.94 ns at tt), so its maximum rate is 29% high at tt.
+     - serious
+     - The reset end comes from a front-end block run, and a row compares the model's cycle with the channel's.
+     - open: model-cycle in signoff/pending
+   * - 45
+     - model_agreement mostly compares the channel with itself, since 2.46 of the 3.53 ns of the block sum come from a deck that is the whole-channel rig.
+     - serious
+     - A front-end block bench with RST from a pin through a source impedance, with no control or ramp.
+     - open: model-block-bench in signoff/pending
+   * - 46
+     - The 0-symbol error is not a worst case. A seeded Monte Carlo of the model's own rules gives 1.25e-3 to 2.0e-2 at 10 to 40 photons in the preceding 1, against the model's 1.7e-4.
+     - serious
+     - Long symbol streams that carry held photons, traps and the hold-off across every window boundary.
+     - open: model-symbol-stream in signoff/pending
+   * - 47
+     - Six of eight slips planted in the model pass its tests, a doubled held window among them. The threshold spread and trip point are typed in from a slow run, and codes 1 to 15 are never modelled.
+     - moderate
+     - Known answers with a held window and afterpulsing together, spread and trip read from the corner's runs, the codes modelled, a mutation pass over the model.
+     - open: model-tests in signoff/pending
+   * - 48
+     - The sense matching of the plan was not drawn: zero-replica blocks 14 to 30 um from the sense units, dummies as islands, the VBN mirror split over 33 um, and SG's riser unshielded across four tracks.
+     - serious
+     - XMBN is drawn beside XMN and SG crosses on Metal5 over a Metal4 VSS shield. The dummies are in the schematic. The interdigitated diffusion is not drawn.
+     - doc/layout.rst; the 30-sample record doc/sense_mismatch.rst. Open: sense-interdigitation in signoff/pending.
+   * - 49
+     - The wires between blocks are capacitors to ground only, while 3.1 fF from DETB_H to IREP gave 344 mV of zero error in the drawn sense. No drawn cell joins the blocks.
+     - serious
+     - A top cell with IREP and ILSB shielded, extracted with the blocks.
+     - open: layout-top in signoff/pending
+   * - 50
+     - The reset's recharge current left XMRST through four 0.2 um Metal2 exits onto a 0.3 um cathode track: 5.9 mA peaks against 0.6 mA a line and 0.4 mA a via.
+     - moderate
+     - The drains rise on 0.4 um Metal2 with doubled Via1 and Via2 to a 0.6 um Metal3 cathode line over the PMOS row.
+     - doc/layout.rst, DRC and LVS of signoff/frontend.toml
+   * - 51
+     - layout/rules.py passed an empty GDS, the planted layout fault removed every gate contact at once, and the KLayout LVS reference took the dummies from the drawing script.
+     - moderate
+     - The rule checks fail a block with no N+ area, no tie or no metal. The fault removes one gate contact of the quench. The dummies are in the schematic. make antenna runs the kit's antenna deck.
+     - tests/test_rules.py, the layout [[fault]] of signoff/frontend.toml (lvs), make antenna recorded in doc/layout.rst
+   * - 52
+     - The channel draws 115 uW at typical, of which the reset takes 61 uW (1.19 pC a count in its own gates, driver and latch), the sense 31 and the ramp 10.
+     - moderate
+     - A smaller reset PMOS and driver, no crowbar in the hold delay, pulsed pull-ups, the ramp's replica current cut, the sense crowbar trimmed, with an aim of 80 uW.
+     - open: power-80uw in signoff/pending
+   * - 53
+     - With the quench kept working early in the arming reset, a photon 10 ns after EN rises is quenched while ARMED is low and gives no PULSE, while the tally expects one.
+     - serious
+     - The arming reset gets a blind phase and a recharge phase, and the tally expects no pulse in the first and one in the second. Not built.
+     - open: count-blind-window in signoff/pending
+   * - 54
+     - With VDDH up and VDDL still ramping, the level clear of the reset latch is gated by an lv signal at 0 V, so with the latch set the reset PMOS holds an avalanche at 1.71 mA for most of a slow VDDL ramp.
+     - serious
+     - A supply clear in the reset pulls RESB low from VDDH alone while VDDL is under about 0.7 V, so RST_H stays low and the load quenches.
+     - held_charge_supply (held.held_supply_pc) with held_firings at every corner and crossing; poweron_early_pulses with VDDH first
+   * - 55
+     - CI was already 23.8 minutes, and 100 us ramps and 30-sample runs would add about 150 CPU-minutes.
+     - serious
+     - 100 us ramps and 30-sample runs are make targets with recorded results, one 10 us ramp a supply order runs in CI, and the reset-window sweep left the channel bench for a bench of its own.
+     - the CI time given in the README. Open: ci-time in signoff/pending.
+   * - 56
+     - At ss, -20 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V a photon held by a normal reset carries about 10.9 pC.
+     - moderate
+     - The reset PMOS on for at most about 5.8 ns, with W_RST narrowed at slow. Not built.
+     - held_charge_reset (window.held_charge_pc) at the crossings, 10.68 pC there. Open: wrst-slow and crossings:spec:held_charge_reset in signoff/pending.
+   * - 57
+     - A threshold servo switched off at code 0 would take about 1 us to settle after a change to code 15.
+     - moderate
+     - The servo's tail mirrors IREF whatever the code, so it stays on at code 0.
+     - code_change_from_zero (holdoff.change_zero_ns), a change from code 0 to 15 with a DET rise 50 ns later
+   * - 58
+     - A symbol error over pairs of symbols misses hold-offs longer than a window (code 1 is 1600 ns, the longest window 1275 ns).
+     - moderate
+     - Long symbol streams carrying the channel's state.
+     - open: model-symbol-stream in signoff/pending
+   * - 59
+     - A 15% hold-off aim does not close with a 2% reference and a 6 mV offset, since the terms compound to 1.166 before the fixed delay.
+     - minor
+     - Reference within 1%, comparator offset under 3 mV.
+     - open: reference in signoff/pending
+   * - 60
+     - The npn13G2 models stall in self-heating at zero current and when cold, which are exactly the reference's start-up and -20 C cases.
+     - minor
+     - The reference uses pnpMPA only.
+     - open: reference in signoff/pending

@@ -16,8 +16,8 @@ Every circuit is a hand-written ngspice subcircuit on the kit's models (one bloc
           | load PMOS,  |   RST_H    | MIM-coupled hv Schmitt, |        | request,  |
           | quench NMOS,|<-----+-----+ replica and zero       |  DONE  | one-shot, |<-- EN
           | diode stop  |      |     | replica, hv-to-lv      |  +---->| ARMED,    |
-          +------+------+      |     | shifter                |<-+-RST-| supply    |
-                 |             |     +-----------^------------+  |     | good      |
+          +------+------+      |     | shifter                |<-+-RST-| GOOD gate |
+                 |             |     +-----------^------------+  |     |           |<-- GOOD from the supply detector (VDDL, VDDH)
                  |             |                 | IREP          |     +-----+-----+
           +------+------+      |     +-----------+------------+  |           | RST
           | reset       |<-----+     | mirror bank            |  |           |
@@ -35,7 +35,7 @@ Every circuit is a hand-written ngspice subcircuit on the kit's models (one bloc
                                 +--------------------------------------------+
 ```
 
-An avalanche pulls the cathode down. The sense stage sees the fall through a coupling MIM on its PMOS gate SG, which is zeroed in every reset to a wide replica of the 1 uA bias diode, so it trips on a 0.3 to 0.5 V fall whatever the hv threshold is at that corner. It turns on the quench NMOS, which takes the cathode down to a diode-connected NMOS about a threshold above VSS, and starts the hold-off ramp through DET. When the ramp ends (or after the fixed code-0 delay) the control fires a reset pulse, which releases the quench, recharges the cathode through the reset PMOS, takes a fresh zero of SG and clears the sense. The sense is a Schmitt trigger: once tripped, a stacked pair of sense units joins, so it releases by itself when the cathode is back near VDDH. The ramp charges a MIM from the mirror branches that the code selects and ends where it crosses 3/8 of VDDL, so the hold-off follows the supply in the same way at every process and temperature. The mirror switches its branches from the code that the ramp latched when DET rose, so a change of the pins inside a hold-off has no effect until the next one. PULSE is DET gated by ARMED, which is set at the end of a reset with EN high. A reset with ARMED low lasts 20 ns or more, so that the zero is taken from whatever state SG powered up in, and a supply-good signal holds EN and PULSE low inside the control for about 10 ns after VDDL comes up.
+An avalanche pulls the cathode down. The sense stage sees the fall through a coupling MIM on its PMOS gate SG, which is zeroed in every reset to a wide replica of the 1 uA bias diode, so it trips on a 0.3 to 0.5 V fall whatever the hv threshold is at that corner. It turns on the quench NMOS, which takes the cathode down to a diode-connected NMOS about a threshold above VSS, and starts the hold-off ramp through DET. When the ramp ends (or after the fixed code-0 delay) the control fires a reset pulse, which releases the quench, recharges the cathode through the reset PMOS, takes a fresh zero of SG and clears the sense. The sense is a Schmitt trigger: once tripped, a stacked pair of sense units joins, so it releases by itself when the cathode is back near VDDH. The ramp charges a MIM from the mirror branches that the code selects and ends where it crosses 3/8 of VDDL, so the hold-off follows the supply in the same way at every process and temperature. The mirror switches its branches from the code that the ramp latched when DET rose, so a change of the pins inside a hold-off has no effect until the next one. PULSE is DET gated by ARMED, which is set at the end of a reset with EN high. A reset with ARMED low lasts 20 ns or more, so that the zero is taken from whatever state SG powered up in. A supply detector on VDDL and VDDH with hysteresis (`spice/supply.spice`) holds EN and PULSE low inside the control and clears its RST latch until both supplies are good, and then lets that long arming reset start. While VDDL is under about 0.7 V a supply clear in the reset block, which needs only VDDH, keeps RST_H low, so a photon with only VDDH up is quenched by the load. After each reset a hold PMOS takes up the charge that the reset PMOS pushes into the cathode as it turns off. It is released by DETB_H, so an avalanche in that window meets no pull-up once the sense has tripped.
 
 ## Pins
 
@@ -103,7 +103,7 @@ Two commands do all set-up on a fresh machine of this kind, from the project's r
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the co-simulated counter and the drawn front end and simulates the whole channel at the typical corner (`signoff sim signoff/tinquell.toml channel --corner tt`), printing the dead time, the quench margin and the reset-window sweep |
+| `make run` | builds the co-simulated counter and the drawn front end and simulates the whole channel at the typical corner (`signoff sim signoff/tinquell.toml channel --corner tt`, then `window`), printing the dead time, the quench margin and the sweep of a second photon across the reset and the hold after it |
 | `make test` | CI's check: pytest, our own LU.b and wide-line checks on the drawn blocks, the open items, then `signoff run` on each configuration in `signoff/`, side by side |
 
 `.ci/run` installs what the checks use (Debian's make and patch after `apt-get update`; numpy, scipy, matplotlib, pytest, gdstk and klayout from PyPI) and calls `make test`. ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, KLayout, Magic, Netgen, Yosys, OpenROAD with OpenSTA and its flow scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come with the machine.
@@ -117,7 +117,9 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | `make klayout-lvs` | the kit's KLayout LVS deck on each drawn block (doc/layout.rst) |
 | `make picture` | the layout picture doc/frontend_layout.png |
 | `make crossings` | frontend, holdoff and control at eight crossings (doc/crossings.md) |
-| `make sense-mismatch` | the frontend bench over 30 mismatch samples at slow (doc/sense_mismatch.rst) |
+| `make sense-mismatch` | the static and frontend benches over 30 mismatch samples at slow (doc/sense_mismatch.rst) |
+| `make antenna` | the kit's antenna deck on each drawn block (doc/layout.rst) |
+| `make poweron-slow` | power-on with 100 us supply ramps in both orders and both latch states at three corners (doc/poweron_slow.rst) |
 | `make tables` | the gm/ID and inverter-delay tables in tables/ from the kit's models, which the sizing comments cite |
 | `make counter-tb`, `make counter-flow` | the counter's testbench and its flow on their own (doc/counter.rst) |
 | `make rate` | the whole channel at tt under seeded Poisson photons at four incident rates (doc/rate_points.csv) |
@@ -128,8 +130,8 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 
 | Folder | Contents |
 |---|---|
-| spice/ | quench, sense, reset, ramp, mirror and control, one block a file, and channel.spice, which joins them with estimated wire loads between the blocks |
-| benches/ | ngspice decks: frontend, armed, holdoff, control, channel, yield, power, count, link, frontend_drawn for the drawn front end, the model's short block decks and the rate points; the SPAD model, the channel rig and the counter's co-simulation hook-up |
+| spice/ | quench, sense, reset, ramp, mirror, control and the supply detector, one block a file, and channel.spice, which joins them with estimated wire loads between the blocks |
+| benches/ | ngspice decks: frontend, armed, static, holdoff, control, channel, window, held, supply, poweron, servo_loop, yield, power, count, link, frontend_drawn for the drawn front end, the model's short block decks and the rate points; the SPAD model, the channel rig and the counter's co-simulation hook-up |
 | layout/ | the gdstk script that draws the front end from the kit's PCells, our own rule checks, the KLayout LVS run and the picture |
 | rtl/ | the symbol-window counter |
 | tb/ | the counter's self-checking testbench and its reference model |
