@@ -84,11 +84,14 @@ KLayout DRC, kit deck (``signoff run --only drc``)   0 errors    0 errors   0 er
 KLayout antenna deck (``make antenna``)              0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)               match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)       match       match      match      match
-Wiring capacitance (``--only pex``)                  14.7 fF     135.5 fF   137.8 fF
+Wiring capacitance (``--only pex``)                  14.7 fF     135.0 fF   137.8 fF
 Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.8 fF
-Area (``--only lvs``)                                376 um2     2673 um2   2289 um2
+Area (``--only lvs``)                                376 um2     2523 um2   2289 um2
 LU.b and wide-line spacing (``make rules``)          0           0          0          0
 ===================================================  ==========  =========  =========  =====
+
+The wiring and area are from the whole CI run named in the README. ``make antenna`` and
+``make klayout-lvs`` were run on the same commit's drawing, outside CI.
 
 The sense's cathode wiring is summed from the capacitors on CATH in the extracted
 netlist of the fast ``frontend`` run, before the zero switch was widened, the keeper

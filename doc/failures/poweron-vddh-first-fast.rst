@@ -1,0 +1,18 @@
+Power-on: no arming reset with VDDH first at fast
+================================================
+
+In the whole CI run on commit c2bae61 the power-on bench at fast ran its second order
+(VDDH ramped first, then VDDL, over 10 us each, EN tied high, both latches forced set)
+and found no falling RST_H after GOOD rose at 15.79 us. The photon placed while only
+VDDH was up did not fire, SG sat 2.28 V away from the replica before the first photon
+after arming, and none of the three photons after arming gave a PULSE, so the channel
+never armed. Half-way up the first ramp the reset latch was already clear (Q at 50 uV),
+so the supply clear had acted. At tt and slow the same order armed, with a zero error
+of 6.0 and 8.9 mV, and at fast the first order (VDDL first) armed with 24.8 mV.
+
+The run was the first one with the reset's supply clear and the supply detector
+together: each was built and run on its own before. The cause has not been found. The
+bench saves too few nodes to tell whether the control never raised RST after GOOD or
+RST_H never followed it, so the next step is a rerun of this order at fast with RST,
+the detector's output and the reset latch saved. The rows poweron_early_pulses to
+poweron_zero_resets stand in signoff/pending.

@@ -56,46 +56,51 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). The extracted columns come from the last whole run of `make test` in a fresh clone of commit 761af0c (`.ci/run` with an empty HOME, 950 s on 8 cores, verdicts SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings, open only on the hv stress row, which is recorded as out of reach), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror and control from their schematics. The schematic columns come from `signoff sim signoff/tinquell.toml frontend --schematic` and the same for channel, run at the three corners on the same netlists before the frontend and control benches were given longer steps between edges (a change that moved the extracted figures by at most 1 mV and 10 ps). The hold-off bench simulates only ramp and mirror, which stay schematic, so its figures (from the CI run) stand in the schematic columns. Power and link are rows at typical only. The model's rows stand in the extracted columns because the model reads block runs with the front end extracted, in the same CI run; the counter's rows are logic and flow figures with no corner of their own.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit c2bae61 (`.ci/run` with an empty HOME, 52 minutes on 8 cores), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF FAIL for tinquell and crossings, on items that were not yet in signoff/pending then and stand there now (see below). Power, link, the model's rate rows and the counter are at typical only. The model's rows come from the model on block runs of the same run.
 
-| Figure | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
-|---|---|---|---|---|---|---|---|---|
-| Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.82 | 1.01 | 0.77 | 0.91 | 1.16 | 0.84 | frontend |
-| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.47 | 1.78 | 1.34 | 1.67 | 2.10 | 1.49 | frontend |
-| Dead time at code 0 | at most 16 ns | 3.12 | 4.38 | 2.58 | 3.52 | 4.92 | 2.89 | channel |
-| Quench margin at code 0 | at least 0.5 ns | 1.90 | 2.88 | 1.43 | 2.20 | 3.28 | 1.68 | channel |
-| Reset-window sweep, failing points | 0 | 0 | 0 | 0 | 0 | 0 | 0 | channel |
-| Reset-window sweep, points run | at least 15 | 21 | 23 | 21 | 26 | 29 | 25 | channel |
-| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 441 | 431 | 463 | 468 | 458 | 498 | frontend |
-| Trip point after 20 us armed | 300 to 500 mV |  |  |  | 455 | 432 | 469 | armed |
-| Release point, VDDH minus the cathode | 100 to 200 mV | 125 | 121 | 123 | 108 | 107 | 105 | frontend |
-| Zero error at the end of every reset | at most 30 mV | 39.1 | 37.3 | 38.7 | 17.8 | 20.3 | 18.7 | frontend |
-| Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.340 | 3.058 | 3.644 | 3.398 | 3.090 | 3.708 | frontend |
-| Pulses from a 165 mV VDDH step in 1 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | frontend |
-| RST to RST_H, rising edge |  | 0.79 | 1.01 | 0.68 | 1.00 | 1.34 | 0.85 | frontend |
-| RST to RST_H, falling edge |  | 0.83 | 0.99 | 0.76 | 1.16 | 1.42 | 1.06 | frontend |
-| Hold-off at code 1 | 1200 to 2000 ns | 1583 | 1568 | 1569 |  |  |  | holdoff |
-| Hold-off at code 2 | 600 to 1000 ns | 793.3 | 788.5 | 786.6 |  |  |  | holdoff |
-| Hold-off at code 15 | 80 to 133.3 ns | 107.9 | 111.6 | 107.6 |  |  |  | holdoff |
-| Counting from supply ramps, miscounts | 0 |  |  |  | 0 | 0 | 0 | count |
-| Average power, code 0, 10 Mcps | at most 150 uW |  |  |  | 115.1 |  |  | power |
-| Link, eight OOK symbols, errors | 0 |  |  |  | 0 |  |  | link |
-| Low-voltage yield, miscounts over 30 mismatch samples at slow | 0 |  |  |  |  | 0 in every sample |  | yield |
-| Model dead time against the channel's bisection | at most 10% |  |  |  | 2.17 | 2.70 | 1.64 | model |
-| Maximum count rate, model on block runs | at least 70 Mcps |  |  |  | 143.4 |  |  | model, model_blocks |
-| Count loss at 20 Mcps, model on block runs | below 20% |  |  |  | 6.89 |  |  | model, model_blocks |
-| Counter testbench failures, unknown outputs after reset (checks run) | 0, 0 |  |  |  | 0, 0 (6983) |  |  | counter_tb |
-| Counter routed: violations, period | 0, at most 5 ns |  |  |  | 0, 5.0 |  |  | counter_flow |
-| Counter setup slack at slow, fast, 5% derate | not negative |  |  |  | 1.19, 1.67 ns |  |  | counter_flow |
-| Counter hold slack at slow, fast, 5% derate | not negative |  |  |  | 0.28, 0.12 ns |  |  | counter_flow |
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.90 | 1.19 | 0.83 | frontend |
+| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.72 | 2.19 | 1.51 | frontend |
+| Dead time at code 0 | at most 16 ns | 3.59 | 5.00 | 2.97 | channel |
+| Quench margin at code 0 | at least 0.5 ns | 2.25 | 3.39 | 1.72 | channel |
+| Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (46) | 0 (51) | 0 (43) | window |
+| The same, firings later than 2.5 ns to 0.1 V below breakdown (firings) | 0 | 0 (39) | 0 (43) | 0 (37) | window |
+| Charge of a photon held by a normal reset | at most 10 pC | 6.99 | 5.57 | 8.78 | window |
+| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 462.8 | 451.0 | 494.4 | frontend |
+| Trip point after 20 us armed | 300 to 500 mV | 446.0 | 430.7 | 507.2 (missed) | armed |
+| Static trip point, cathode walked at 0.25 mV/ns | 300 to 500 mV | 185.2 (missed) | 181.0 (missed) | 183.6 (missed) | static |
+| Release point at 1.5 mV/ns, VDDH minus the cathode | 100 to 200 mV | 116.3 | 115.4 | 111.7 | frontend |
+| Static release point | 100 to 200 mV | 146.3 | 145.5 | 140.9 | static |
+| Zero error at the end of every reset | at most 30 mV | 12.4 | 15.6 | 8.2 | frontend |
+| Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.334 | 3.036 | 3.635 (missed) | frontend |
+| Sustained level above VDDH | at most 50 mV | 34.4 | 36.1 | 35.2 | frontend |
+| Pulses from a 165 mV VDDH step in 1 ns | 0 | 0 | 0 | 0 | frontend |
+| Hold-off at code 1 | 1200 to 2000 ns | 1582.8 | 1568.4 | 1569.1 | holdoff |
+| Hold-off at code 2 | 600 to 1000 ns | 793.3 | 788.5 | 786.6 | holdoff |
+| Hold-off at code 15 | 80 to 133.3 ns | 107.9 | 111.6 | 107.6 | holdoff |
+| Hold-off after a change from code 0 to 15, DET 50 ns later | 80 to 133.3 ns | 88.2 | 95.1 | 84.8 | holdoff |
+| Servo phase margin, gain margin | at least 60 degrees, 10 dB | 90.6, 34.1 | 85.2, 25.5 | 99.3, 42.7 | servo_loop |
+| Supply detector, VDDL and VDDH rising levels | at most 1.0 V, 2.8 V | 0.81, 2.12 | 0.95, 2.44 | 0.65, 1.78 | supply |
+| Supply detector power | at most 2 uW | 0.76 | 0.45 | 1.43 | supply |
+| Power-on from 10 us ramps, both orders | one pulse a photon after arming | met | met | no arming with VDDH first | poweron |
+| Counting from supply ramps, miscounts | 0 | 0 | 0 | 0 | count |
+| Average power, code 0, 10 Mcps | at most 150 uW | 131.6 |  |  | power |
+| Link, eight OOK symbols, errors | 0 | 0 |  |  | link |
+| Low-voltage yield, miscounts over 30 mismatch samples at slow | 0 |  | 0 in every sample |  | yield |
+| Model dead time against the channel's bisection | at most 10% | 2.17 | 2.70 | 1.64 | model |
+| Maximum count rate and count loss at 20 Mcps, model on block runs | at least 70 Mcps, below 20% | 142.2, 6.97 |  |  | model_blocks |
+| Counter testbench failures, unknown outputs after reset (checks run) | 0, 0 | 0, 0 (6983) |  |  | counter_tb |
+| Counter routed: violations, period | 0, at most 5 ns | 0, 5.0 |  |  | counter_flow |
+| Counter setup and hold slack at slow, fast, 5% derate | not negative | 1.19, 1.67 and 0.28, 0.12 ns |  |  | counter_flow |
 
-Every code from 1 to 15 meets its 25% band at the three corners (table in `build/signoff/tinquell/spec/table.md` after a run), and at the four passive crossings of `signoff/crossings.toml`. The drawn front end (`signoff/frontend.toml`) is clean in the kit's KLayout DRC deck, matches its schematics in LVS and meets its quench-time row extracted at three corners (doc/layout.rst). The crossings of the specification's ranges are recorded in doc/crossings.md and the 30-sample sense run in doc/sense_mismatch.rst, both rerun on the extracted front end after the last CI run. The release point misses 100 mV at the crossings with VDDL 1.08 V and VDDH 3.6 V and in 8 of the 30 samples, the zero error passes 30 mV in 5 samples, and one crossing (ff, 85 C, 1.08 V, 2.0 V of excess bias) misbehaves in its EN-low release probe; these stand in `signoff/pending`.
+Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all seven crossings (at least 84.8 degrees and 24.1 dB), and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (98.3 mV), the static trip point everywhere (169 to 192 mV), the hv stress at the two crossings with VDDH 3.6 V (3.638 V), the held charge at the two low-VDDH crossings with 2.0 V of excess bias (10.4 and 10.6 pC) and the window's quench time at ff_hot_low (2.85 ns). The held bench lost its forced start at the cold corners, and the window bench was stopped by the time-out at three cold crossings, since the three configurations shared the cores. Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
 
-The hv stress row is not met at fast, where VDDH is 3.6 V and equals the limit: the cathode sits about 25 mV above VDDH after the reset, and the reset latch's nodes overshoot for more than 1 ns. Its three recorded attempts are in doc/attempts/ (hv-stress-1.rst to hv-stress-3.rst, named by the row's out_of_reach) and in doc/failures/reset-cathode-above-vddh.rst, so it stays printed as unmet with its best figure. On the schematic the zero error is 37 to 39 mV, over its 30 mV budget, because the coupling MIM (121 fF) was sized for the drawn sense with its SG wiring; the rows judge the extracted figures (18 to 20 mV). The hv stress row stands in `signoff/pending` with every part and budget of the plan that is not met or not shown yet.
+The hv stress at fast is no longer the reset latch, which now holds at most 3.605 V with keepers on its inputs and shielded tracks, but the sense's clear node and DETB_H at 3.635 V, about 35 mV above VDDH. The trip point after 20 us armed moved over its band at fast with the reset's new drawing, and the cause is not found yet (doc/failures/reset-armed-trip.rst).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. The `model` bench runs short frontend, control and holdoff decks at its corner, sums the dead time from their block figures and compares it with a bisection of the whole channel run in the same bench; `model_blocks` runs the same block decks and the model alone, at tt, for the count-rate and count-loss rows. `counter_tb` runs the counter's self-checking testbench and reset test in Icarus, and `counter_flow` takes the counter through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate. Two faults are planted there: the one-shot's timing resistor drawn ten times too long, which the model's maximum count rate must catch, and a decision that compares with > instead of >=, which the counter's testbench must catch. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (a missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes and the front-end rows at five crossings of the specification's ranges. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. The `model` bench runs short frontend, control and holdoff decks at its corner, sums the dead time from their block figures and compares it with a bisection of the whole channel run in the same bench; `model_blocks` runs the same block decks and the model alone, at tt, for the count-rate and count-loss rows. `counter_tb` runs the counter's self-checking testbench and reset test in Icarus, and `counter_flow` takes the counter through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate. Two faults are planted there: the one-shot's timing resistor drawn ten times too long, which the model's maximum count rate must catch, and a decision that compares with > instead of >=, which the counter's testbench must catch. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (one missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes at the four passive crossings, and the front-end, static-threshold, window, held-charge and servo rows at seven crossings of the specification's ranges. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
 
 ## Set-up and commands
 
