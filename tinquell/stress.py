@@ -286,6 +286,21 @@ def require_vectors(devices, data):
         raise StressError(f"no vector for {', '.join(missing)}")
 
 
+def pair_voltages(devices, data):
+    """(device, pair, nodes, voltage across) for every device and terminal pair, with each
+    node pair's voltage computed once; nodes is the sorted node pair, the key to share."""
+    time = data["time"]
+    require_vectors(devices, data)
+    zero = np.zeros_like(time)
+    across = {}
+    for device in devices:
+        for first, second in PAIRS:
+            nodes = tuple(sorted((device.nodes[first], device.nodes[second])))
+            if nodes not in across:
+                across[nodes] = np.abs(data.get(nodes[0], zero) - data.get(nodes[1], zero))
+            yield device, (first, second), nodes, across[nodes]
+
+
 def worst(devices, data, listed=None):
     """The worst sustained level and the worst peak, over every device and terminal pair.
 
@@ -293,24 +308,19 @@ def worst(devices, data, listed=None):
     to it as (device, pair, sustained, peak, time above RATED).
     """
     time = data["time"]
-    require_vectors(devices, data)
-    zero = np.zeros_like(time)
     known = {}
     level = peak = None
-    for device in devices:
-        for first, second in PAIRS:
-            nodes = tuple(sorted((device.nodes[first], device.nodes[second])))
-            if nodes not in known:
-                across = np.abs(data.get(nodes[0], zero) - data.get(nodes[1], zero))
-                top = int(np.argmax(across))
-                known[nodes] = (sustained(time, across), float(across[top]), time_above(time, across, top))
-            held, highest, lasting = known[nodes]
-            if listed is not None and highest > KIT_RATING:
-                listed.append((device.path, (first, second), held, highest, lasting))
-            if level is None or held > level.volts:
-                level = Level(held, device.path, (first, second))
-            if peak is None or highest > peak.volts:
-                peak = Level(highest, device.path, (first, second), lasting)
+    for device, pair, nodes, across in pair_voltages(devices, data):
+        if nodes not in known:
+            top = int(np.argmax(across))
+            known[nodes] = (sustained(time, across), float(across[top]), time_above(time, across, top))
+        held, highest, lasting = known[nodes]
+        if listed is not None and highest > KIT_RATING:
+            listed.append((device.path, pair, held, highest, lasting))
+        if level is None or held > level.volts:
+            level = Level(held, device.path, pair)
+        if peak is None or highest > peak.volts:
+            peak = Level(highest, device.path, pair, lasting)
     return level, peak
 
 
@@ -320,18 +330,13 @@ def above_rail(devices, data, rail):
     if rail not in data:
         raise StressError(f"no vector for the rail {rail}")
     time = data["time"]
-    require_vectors(devices, data)
-    zero = np.zeros_like(time)
     known = {}
     level = None
-    for device in devices:
-        for first, second in PAIRS:
-            nodes = tuple(sorted((device.nodes[first], device.nodes[second])))
-            if nodes not in known:
-                across = np.abs(data.get(nodes[0], zero) - data.get(nodes[1], zero))
-                known[nodes] = sustained(time, across - data[rail])
-            if level is None or known[nodes] > level.volts:
-                level = Level(known[nodes], device.path, (first, second))
+    for device, pair, nodes, across in pair_voltages(devices, data):
+        if nodes not in known:
+            known[nodes] = sustained(time, across - data[rail])
+        if level is None or known[nodes] > level.volts:
+            level = Level(known[nodes], device.path, pair)
     return level
 
 
