@@ -43,6 +43,7 @@ cdone done 0 5f
 save det done vrep#branch
 
 * codes 1 to 15, one run each
+let code15_ns = -1
 * DET first rises at 1.5 us because the reference node of the mirror takes about 1 us after the
 * supply ramp to settle within 0.1%.
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -70,6 +71,9 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if hold > 0 and before < vh
     let hold_ns = hold*1e9
     echo "code{$n}_ns = $&hold_ns"
+    if $n = 15
+      let code15_ns = hold_ns
+    end
   end
   if $n = 1
     let irep = -1
@@ -157,6 +161,10 @@ meas tran hold trig v(det) val=$&vh rise=2 targ v(done) val=$&vh rise=2
 if hold > 0
   let hold_ns = hold*1e9
   echo "change_zero_ns = $&hold_ns"
+  if code15_ns > 0
+    let change_zero_pct = 100 * abs(hold_ns / code15_ns - 1)
+    echo "change_zero_pct = $&change_zero_pct"
+  end
 end
 alterparam tc = 1
 alterparam t2 = 1
