@@ -86,8 +86,11 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 set wr_singlescale
 set wr_vecnames
 
-* stress over the first photon and its reset, in a run of its own that keeps only that part
-tran 20p 115n 90n
+* Steps up to 100 ps between the edges: at fast on the extracted blocks every figure
+* came out within 0.7 mV and 3 ps of a run capped at 20 ps, in 55% of its time.
+tran 20p 535n 0 100p
+
+* every hv node for the stress post, which judges only the first photon and its reset
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
 + v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
@@ -104,11 +107,6 @@ wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_
 + v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
 + v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 + v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
-destroy all
-
-* Steps up to 100 ps between the edges: at fast on the extracted blocks every figure
-* came out within 0.7 mV and 3 ps of a run capped at 20 ps, in 55% of its time.
-tran 20p 535n 0 100p
 
 let vh = v(par_h)[0]
 let vl = v(par_l)[0]

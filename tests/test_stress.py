@@ -195,3 +195,32 @@ def test_missing_rail_fails(capsys, monkeypatch):
     assert status == 1
     assert figures == {}
     assert "rail top" in captured.err
+
+
+# a span of the run
+
+def test_span_leaves_out_the_plateau(capsys, monkeypatch):
+    # the 3.7 V plateau lies from 1.1 to 3.1 ns, the 4.4 V spike from 4.75 to 5 ns
+    status, figures, _ = run(capsys, monkeypatch, "stress_deck.spice", "stress_plateau.txt",
+                             extra=["--start", "4e-9", "--stop", "10e-9"])
+    assert status == 0
+    assert figures["stress_v"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["overshoot_v"] == pytest.approx(4.4, abs=1e-3)
+
+
+def test_span_keeps_the_plateau(capsys, monkeypatch):
+    status, figures, _ = run(capsys, monkeypatch, "stress_deck.spice", "stress_plateau.txt",
+                             extra=["--start", "0", "--stop", "4e-9"])
+    assert status == 0
+    assert figures["stress_v"] == pytest.approx(3.7, abs=1e-3)
+    assert figures["overshoot_v"] == pytest.approx(3.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("span, message", [(["--stop", "12e-9"], "before 12.000 ns"),
+                                           (["--start", "6e-9", "--stop", "6.1e-9"], "fewer than two")])
+def test_span_outside_the_run_fails(capsys, monkeypatch, span, message):
+    status, figures, captured = run(capsys, monkeypatch, "stress_deck.spice", "stress_plateau.txt",
+                                    extra=span)
+    assert status == 1
+    assert figures == {}
+    assert message in captured.err

@@ -340,6 +340,23 @@ def above_rail(devices, data, rail):
     return level
 
 
+def crop(data, start=None, stop=None):
+    """The samples from start to stop (s); the file must cover the whole span."""
+    time = data["time"]
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise StressError(f"the waveforms end at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    if start is not None and time[0] > start:
+        raise StressError(f"the waveforms start at {time[0] * 1e9:.3f} ns, after {start * 1e9:.3f} ns")
+    keep = np.ones(len(time), dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    if np.count_nonzero(keep) < 2:
+        raise StressError("fewer than two samples between the start and the stop")
+    return {name: values[keep] for name, values in data.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the worst voltage stress on the hv devices of a deck.")
     parser.add_argument("--deck", required=True, help="the deck, from the project root")
@@ -348,6 +365,8 @@ def main(argv=None):
                         help="where a subcircuit that the deck does not define is found, from the project root")
     parser.add_argument("--nodes", action="store_true", help="print the vectors that the deck must write")
     parser.add_argument("--rail", help="the supply node that stress_rail_mv is taken against")
+    parser.add_argument("--start", type=float, help="first time judged, s")
+    parser.add_argument("--stop", type=float, help="last time judged, s")
     args = parser.parse_args(argv)
     root = project_root()
     try:
@@ -356,7 +375,7 @@ def main(argv=None):
             print(" ".join(f"v({node})" for node in vectors(devices)))
             return 0
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-        data = waves.read(folder / args.file, full_names=True)
+        data = crop(waves.read(folder / args.file, full_names=True), args.start, args.stop)
         listed = []
         level, peak = worst(devices, data, listed)
         rail = above_rail(devices, data, args.rail.lower()) if args.rail else None
