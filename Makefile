@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build run test pytest pending signoff tables clean layout rules klayout-lvs antenna picture
-.PHONY: crossings crossings-record sense-mismatch poweron-slow
+.PHONY: crossings crossings-record sense-mismatch poweron-slow ci-budget
 
 all: build
 
@@ -73,6 +73,11 @@ signoff: build
 	status=0; for entry in $$pids; do pid=$${entry%%:*}; name=$${entry#*:}; \
 		wait $$pid || status=1; echo "== signoff run signoff/$$name.toml"; cat build/logs/$$name.log; done; \
 	exit $$status
+
+# doc/ci_budget.rst from the run folders that a whole `make test` left in build/signoff
+CI_RUN ?= whole CI run (make test) on commit $(shell git rev-parse --short HEAD)
+ci-budget:
+	$(PYTHON) -m tinquell.ci_budget build/signoff --out doc/ci_budget.rst --run "$(CI_RUN)"
 
 # open items first, so that they show whatever signoff says
 pending:

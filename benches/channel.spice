@@ -100,5 +100,8 @@ if $hi gt 0
   echo "dead_time_ns = $&dead"
 end
 
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

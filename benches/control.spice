@@ -139,4 +139,7 @@ if $failed = 0
   echo "pulse_while_disarmed = $pulse_while_disarmed"
   echo "pulse_armed = $pulse_armed"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc

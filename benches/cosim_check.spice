@@ -76,5 +76,8 @@ if $failed = 0
   echo "bit_window3 = $bit_window3"
   echo "cosim_errors = $&errors"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

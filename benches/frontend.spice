@@ -315,6 +315,9 @@ if step_photon_firings eq 1
 else
   echo "error: $&step_photon_firings firings after the supply step, expected 1"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 
 .end

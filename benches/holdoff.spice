@@ -177,4 +177,7 @@ if hold > 0
   let hold_ns = hold*1e9
   echo "code0_ns = $&hold_ns"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc

@@ -35,5 +35,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(trig) v(fired) v(pulse) v(en) v(rst_n)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(bit) v(valid)
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

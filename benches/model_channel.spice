@@ -34,5 +34,8 @@ echo "firings = $&fires"
 echo "pulses = $&pulses"
 let end_ns = time[n-1] * 1e9
 echo "end_ns = $&end_ns"
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

@@ -137,5 +137,8 @@ if failed eq 0
   echo "charge_quenched_pc = $&charge_quenched_pc"
   echo "charge_held_pc = $&charge_held_pc"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

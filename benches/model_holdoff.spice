@@ -40,5 +40,8 @@ if (delay gt 0) & (before lt half) & (before gt -0.5)
 else
   echo "error: DONE was high before DET, or did not follow it"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

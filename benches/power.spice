@@ -46,5 +46,8 @@ echo "vddh_quench_pc = $&quench_pc"
 echo "vddh_sense_pc = $&sense_pc"
 echo "vddh_reset_pc = $&reset_pc"
 echo "vddl_pc = $&vddl_pc"
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

@@ -23,5 +23,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(trig) v(fired) v(pulse) v(en)
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

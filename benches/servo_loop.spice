@@ -72,5 +72,8 @@ let settle_us = (vecmax(away*time) - 10e-6)*1e6
 let final_hg = hg_final
 echo "servo_hg_final_v = $&final_hg"
 echo "servo_settle_us = $&settle_us"
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

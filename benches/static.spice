@@ -115,6 +115,9 @@ if release_ok eq 1
     echo "release_mv = $&release_mv"
   end
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 
 .end

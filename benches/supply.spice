@@ -98,5 +98,8 @@ if mean(rises + falls)*(n-1) = 1
 else
   echo "supply: GOOD changes more than once on the VDDH sweep down"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

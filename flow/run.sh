@@ -67,3 +67,8 @@ sed -n 's/^period = /period_ns = /p' timing_slow.log
 for corner in slow fast; do
     sed -n "s/^setup_slack = /setup_slack_${corner}_ns = /p; s/^hold_slack = /hold_slack_${corner}_ns = /p" "timing_$corner.log"
 done
+
+# CPU of this bench and of everything it ran, for the CI budget
+times > times.txt
+awk '{ for (k = 1; k <= 2; k++) { sub(/s$/, "", $k); split($k, part, "m"); total += part[1] * 60 + part[2] } }
+    END { printf "command_cpu_s %.2f\n", total }' times.txt > cpu.txt

@@ -25,3 +25,8 @@ grep '^counter_tb: ' sim.log | grep -v 'plan complete' >&2 || true
 for name in failures unknown_outputs checks windows; do
     grep -E "^$name = [0-9]+$" sim.log || { echo "counter_tb: no $name in sim.log" >&2; exit 1; }
 done
+
+# CPU of this bench and of everything it ran, for the CI budget
+times > times.txt
+awk '{ for (k = 1; k <= 2; k++) { sub(/s$/, "", $k); split($k, part, "m"); total += part[1] * 60 + part[2] } }
+    END { printf "command_cpu_s %.2f\n", total }' times.txt > cpu.txt

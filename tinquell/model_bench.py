@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 from tinquell import model
+from tinquell.cpu_stamp import write_command_stamp
 from tinquell.kit import ROOT, spiceinit_text
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -186,6 +187,13 @@ def main(argv=None):
         print("error: %s is not set" % missing, file=sys.stderr)
         return 2
 
+    try:
+        return run(args, header, netlist, folder, vdd, vex)
+    finally:
+        write_command_stamp(folder)
+
+
+def run(args, header, netlist, folder, vdd, vex):
     try:
         blocks = run_blocks(header, netlist, folder, args.jobs)
     except SimulationError as error:

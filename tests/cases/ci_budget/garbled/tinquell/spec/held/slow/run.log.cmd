@@ -1,0 +1,1 @@
+cd garbled/tinquell/spec/held/slow && ngspice -b run.sp

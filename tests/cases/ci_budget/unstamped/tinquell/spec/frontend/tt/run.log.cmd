@@ -1,0 +1,1 @@
+cd unstamped/tinquell/spec/frontend/tt && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd unstamped/tinquell/spec/held/slow && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd whole/tinquell/cells/sense && ngspice -b run.sp

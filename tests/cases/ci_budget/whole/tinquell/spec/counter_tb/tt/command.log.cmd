@@ -1,0 +1,1 @@
+cd whole/tinquell/spec/counter_tb/tt && ngspice -b run.sp

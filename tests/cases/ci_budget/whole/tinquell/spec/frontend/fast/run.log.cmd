@@ -1,0 +1,1 @@
+cd whole/tinquell/spec/frontend/fast && ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd whole/tinquell/spec/frontend/tt && ngspice -b run.sp

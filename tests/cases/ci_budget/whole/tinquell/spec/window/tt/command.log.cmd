@@ -1,0 +1,1 @@
+cd whole/tinquell/spec/window/tt && ngspice -b run.sp
