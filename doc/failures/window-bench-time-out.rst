@@ -1,10 +1,17 @@
 Window bench: time-outs with the three configurations side by side
 =================================================================
 
-The window bench runs 9 to 14 minutes a corner alone. In the whole CI run on commit
-c2bae61 the three configurations ran side by side on 8 cores with a load of 16 to 18,
-the crossing runs took 27 to 29 minutes, and at ss_cold_high, ss_cold_hv and
-ss_cold_low ngspice was stopped at signoff's default 30-minute time-out, so the window
-rows gave no value there and the crossings configuration failed. Both configurations
-that run the window bench now set patience = 3. The bench itself was not shortened, so
-the whole CI run took 52 minutes against its 30-minute aim (ci-time in signoff/pending).
+The window bench ran 9 to 14 minutes a corner alone, one serial transient of 44 to 52
+photon pairs. In the whole CI run on commit c2bae61 the three configurations ran side by
+side on 8 cores with a load of 16 to 18, the crossing runs took 27 to 29 minutes, and at
+ss_cold_high, ss_cold_hv and ss_cold_low ngspice was stopped at signoff's default
+30-minute time-out, so the window rows gave no value there. Both configurations then set
+patience = 3, and the whole CI run took 52 minutes against its 30-minute aim.
+
+The sweep is now a command bench (tinquell/window_bench.py). A short run of the first
+photon alone finds where the reset window lies and how many 0.25 ns points it needs,
+then pieces of at most 12 points run side by side (window_jobs in [vars]) and their
+counts are added. Every point is still run at 0.25 ns steps, and a piece that runs fewer
+points than it was given fails the bench. At tt the reference run took 15 s of CPU and
+the four pieces 87 to 112 s each, so the critical path of the bench is about two
+minutes, and patience = 3 is gone.
