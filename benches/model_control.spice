@@ -40,7 +40,9 @@ ccath cath 0 200f
 cpulse pulse 0 5f
 
 .save v(rst) v(done) v(det)
-.tran 10p {t_stop}
+
+* 100 ps steps at most: a 10 ps ceiling moved W_RST by 4 ps at 6.5 times the CPU
+.tran 10p {t_stop} 0 100p
 
 .control
 run
@@ -62,5 +64,8 @@ else
     echo "error: RST did not follow DONE, or did not fall"
   end
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end
