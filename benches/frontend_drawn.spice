@@ -22,7 +22,8 @@ Vlevel_l level_l 0 {vdd / 2}
 Vphoton photon_ns 0 {photon * 1e9}
 
 .save v(trig) v(fired) v(cath) v(level_quench) v(level_l) v(photon_ns)
-.tran 10p 110n
+* 100 ps steps at most; the edges of the photon and the quench set their own
+.tran 10p 110n 0 100p
 
 .control
 run
@@ -41,5 +42,8 @@ if t_trig > 0
     echo "quench_ns = $&quench_ns"
   end
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end
