@@ -18,6 +18,14 @@ Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 20u {t_pull+10n} 20u {t_pull+10.1n} 0)
 Rpull cath 0 100meg
 
+* Breakpoints every 1 ns through power-up and the arming reset, and every 0.1 ns
+* through the pull and the trip. The start failed on 'timestep too small' at slow with
+* 10 ns steps allowed there.
+Vsettle settle 0 pulse(0 1 0 1n 1n 0 2n 150)
+Rsettle settle 0 1meg
+Vgrid grid 0 pwl(0 0 0.1n 1 0.2n 0) r=0 td={t_pull-20n}
+Rgrid grid 0 1meg
+
 Vpar_h par_h 0 {vddh}
 Vpar_pull par_pull 0 {t_pull*1e9}
 
@@ -25,9 +33,10 @@ Vpar_pull par_pull 0 {t_pull*1e9}
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(par_h) v(par_pull)
 
 .control
-* A 1 ns ceiling through the wait, since a 20 ps step over 20 us would take hours.
-* The pull and the trip still set their own steps.
-tran 20p 20.13u 0 1n
+* Steps of up to 10 ns through the quiet wait. The cathode is read where DET_H trips,
+* after the quench has started to pull it, so a 1 ns step there read the trip 33 mV
+* high at fast.
+tran 20p 20.13u 0 10n
 
 let hh = v(par_h)[0] / 2
 let tpull = v(par_pull)[0] * 1e-9
@@ -63,6 +72,9 @@ else
   echo "error: the channel was not armed, or was reset, through the wait"
 end
 echo "steps = $&n"
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 
 .end
