@@ -1,72 +1,95 @@
-* Held charge with only VDDH up: reset latch set at power-up, VDDL at 0 V, one photon
+* Held charge with only VDDH up: VDDH ramped with VDDL and EN at 0 V, one photon
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
-.param photon=20n
+.param t_ramp=2u photon={t_ramp+0.5u} window=40n t_stop={photon+window+10n}
 
-* VDDH up from the start, VDDL and EN held at 0 V
-Vh vddh 0 {vddh}
+* VDDH ramped from 0 V, VDDL and EN held at 0 V
+Vh vddh 0 pwl(0 0 0.1u 0 {0.1u+t_ramp} {vddh})
 Vl vddl 0 0
 Ven en 0 0
 Vcode code 0 0
 
-* Worst power-up state: the latch set, so that RST_H is high and the reset PMOS on, the
-* sense not tripped and the cathode up. The bench checks that the run starts there,
-* since a failed operating point would drop these values.
-.ic v(xrig.xchan.xreset.q)={vddh} v(xrig.xchan.xreset.qb)=0
-+ v(xrig.xchan.det_h)=0 v(xrig.xchan.detb_h)={vddh} v(cath)={vddh}
+* Both reset latches lean set at power-up, as in the power-on bench. The values are set
+* while every supply is at 0 V, so they do not fight the reset's supply clear.
+.ic v(xrig.xchan.xcontrol.q)=0.3 v(xrig.xchan.xcontrol.qb)=0
++ v(xrig.xchan.xreset.q)=0.3 v(xrig.xchan.xreset.qb)=0
 
 * The trigger takes the corner's VDDL level, although the channel's VDDL is at 0 V.
 Vtrig trig 0 pwl(0 0 {photon} 0 {photon+0.05n} {vdd} {photon+0.1n} {vdd} {photon+0.15n} 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-Vphoton photon_ns 0 {photon * 1e9}
+Vpar_photon par_photon 0 {photon * 1e9}
+Vpar_window par_window 0 {window * 1e9}
+Vpar_bd par_bd 0 {vddh - vex}
 
-.save v(fired) v(cath) v(vddh) v(xrig.xchan.rst_h) v(photon_ns) @r.xrig.xspad.rs[i]
-.tran 10p 60n
+* steps of at most 1 ns through the ramp; the photon sets its own
+.tran 0.1n {t_stop} 0 1n
+
+.save v(fired) v(cath) v(vddh) v(xrig.xchan.rst_h) v(xrig.xchan.det_h) v(par_photon)
++ v(par_window) v(par_bd) @r.xrig.xspad.rs[i]
 
 .control
 run
-let t0 = v(photon_ns)[0] * 1e-9
-let rsth_start = v(xrig.xchan.rst_h)[0]
-let cath_start = v(cath)[0]
-echo "RST_H at the start $&rsth_start V, cathode $&cath_start V"
-let supply_start = v(vddh)[0]
-if (rsth_start lt supply_start / 2) | (cath_start lt supply_start - 0.2)
-  echo "error: the run does not start with the latch set and the cathode up"
+let photon = v(par_photon)[0] * 1e-9
+let window = v(par_window)[0] * 1e-9
+let breakdown = v(par_bd)[0]
+let from = photon - 1n
+let to = photon + window
+
+* The supply clear keeps RST_H low, so the reset PMOS is off. At most corners the sense
+* has tripped during the ramp and the quench holds the cathode at 0.6 to 0.8 V, under
+* breakdown, so the photon cannot fire. Where it has not (ff, 85 C, VDDH 3.0 V) the
+* cathode is at VDDH and the load quenches the photon. Both are sound, and the bench
+* expects one firing or none from the cathode just before the photon.
+let cath_at_photon = -1
+let rsth_at_photon = -1
+let deth_at_photon = -1
+let vddh_at_photon = -1
+meas tran cath_at_photon find v(cath) at=$&from
+meas tran rsth_at_photon find v(xrig.xchan.rst_h) at=$&from
+meas tran deth_at_photon find v(xrig.xchan.det_h) at=$&from
+meas tran vddh_at_photon find v(vddh) at=$&from
+echo "at the photon: VDDH $&vddh_at_photon V, cathode $&cath_at_photon V, RST_H $&rsth_at_photon V, DET_H $&deth_at_photon V"
+let up = vddh_at_photon gt 0.99 * v(vddh)[length(time) - 1]
+if up eq 0
+  echo "error: VDDH is not up at the photon"
 end
+
+* firings and the avalanche branch's charge in the photon's window
+let n = length(time)
+let later = time[1,n-1]
 let fired_hi = v(fired) gt 0.5
-let n = length(fired_hi)
-let fires = floor(mean((fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5) * (n - 1) + 0.5)
-let t_fire = -1
-let t_open = -1
-let charge = -1
-meas tran t_fire when v(fired)=0.5 rise=1
-if t_fire gt 0
-  meas tran t_open when v(fired)=0.5 fall=1 td=$&t_fire
+let fire_up = (fired_hi[1,n-1] - fired_hi[0,n-2]) gt 0.5
+let fires = floor(mean(fire_up and (later gt from) and (later le to)) * (n - 1) + 0.5)
+let fires_outside = floor(mean(fire_up and ((later le from) or (later gt to))) * (n - 1) + 0.5)
+let charge = 0
+meas tran charge integ @r.xrig.xspad.rs[i] from=$&from to=$&to
+
+* A cathode within 0.1 V of breakdown leaves the outcome open, which counts as a miss.
+let expected = -1
+if cath_at_photon gt breakdown + 0.1
+  let expected = 1
 end
-* The bench SPAD has no latching current, so the few uA of the load PMOS can hold its
-* switch closed just above breakdown. The charge is then taken to the end of the run.
-let t_end = time[n-1]
-let opened = t_open gt t_fire
-if opened eq 0
-  let t_open = t_end
+if cath_at_photon lt breakdown - 0.1
+  let expected = 0
 end
-if t_fire gt 0
-  meas tran charge integ @r.xrig.xspad.rs[i] from=$&t_fire to=$&t_open
+let misfires = abs(fires - expected)
+if expected lt 0
+  let misfires = 1
 end
-if fires eq 1
+if (up eq 1) & (fires_outside eq 0)
+  let held_pc = abs(charge) * 1e12
   echo "held_firings = $&fires"
-else
-  echo "error: $&fires firings, one photon"
-end
-if (fires eq 1) & (charge gt 0)
-  let held_pc = charge * 1e12
-  let open_ns = (t_open - t_fire) * 1e9
+  echo "held_misfires = $&misfires"
   echo "held_supply_pc = $&held_pc"
-  echo "switch closed for $&open_ns ns, opened within the run $&opened"
+else
+  echo "error: $&fires_outside firings outside the photon's window"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

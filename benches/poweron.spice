@@ -10,6 +10,7 @@
 .csparam vdd_bench = {vdd}
 .csparam vddh_bench = {vddh}
 .csparam ramp = {t_ramp}
+.csparam vex_bench = {vex}
 
 * supplies, one after the other
 Vh vddh 0 pwl(0 0 {t_h} 0 {t_h+t_ramp} {vddh})
@@ -17,8 +18,15 @@ Vl vddl 0 pwl(0 0 {t_l} 0 {t_l+t_ramp} {vdd})
 Vcode code 0 0
 
 * photons: one 0.3 us after the first ramp, while only VDDH is up in the VDDH-first
-* order, and three once both supplies have been up for 200 ns
+* order, and three once both supplies have been up for 200 ns. With only VDDH up the
+* supply clear keeps RST_H low, and at the three corners the sense trips during the ramp
+* (near VDDH 0.62 V) and the quench holds the cathode at 0.6 to 0.8 V, under breakdown,
+* so the early photon cannot fire. Where the sense has not tripped (ff, 85 C, VDDH 3.0 V
+* in the held bench) the cathode is at VDDH and the load quenches it. The bench expects
+* one firing or none from the cathode just before the photon.
 .param t_p0={t_ramp+0.4u} t_p1={2*t_ramp+0.3u} t_p2={2*t_ramp+0.5u} t_p3={2*t_ramp+0.7u}
+.csparam photon_early = {t_p0}
+.csparam photon_first = {t_p1}
 Vtrig trig 0 pwl(0 0 {t_p0} 0 {t_p0+50p} {vdd} {t_p0+100p} {vdd} {t_p0+150p} 0
 + {t_p1} 0 {t_p1+50p} {vdd} {t_p1+100p} {vdd} {t_p1+150p} 0
 + {t_p2} 0 {t_p2+50p} {vdd} {t_p2+100p} {vdd} {t_p2+150p} 0
@@ -40,6 +48,8 @@ set early_pulses = 0
 set late_pulses = 0
 set late_expected = 0
 set early_firings = 0
+set early_misfires = 0
+set early_found = 0
 set zero_mv = 0
 set zero_runs = 0
 let t_second = 0.1e-6 + ramp
@@ -53,6 +63,11 @@ set t_probe = $&t_probe
 set t_early = $&t_early
 set t_stop = $&t_stop
 
+* The ramps are slow beside every time constant of the channel, and its fast edges (the
+* photons, the arming reset) set their own steps. At tt a 10 ns ceiling moved the zero
+* error by 0.5 mV against a 1 ns one, in a third of the CPU.
+set step = 10n
+
 * order 1 ramps VDDL first, order 2 VDDH first
 foreach order 1 2
   if $order = 2
@@ -61,8 +76,8 @@ foreach order 1 2
     reset
   end
 
-  * Steps of at most 1 ns through the ramps; the photons force their own.
-  tran 0.1n $t_stop 0 1n
+  * Steps of at most STEP through the ramps; the photons force their own.
+  tran 0.1n $t_stop 0 $step
   let n = length(time)
   let tt = time[1,n-1]
   let pulse_up = (v(pulse)[1,n-1] ge vdd_bench/2) and (v(pulse)[0,n-2] lt vdd_bench/2)
@@ -73,6 +88,7 @@ foreach order 1 2
   let late = floor(mean(pulse_up and (tt ge ready))*(n-1) + 0.5)
   let expected = floor(mean(trig_up and (tt ge ready))*(n-1) + 0.5)
   let early_fired = floor(mean(fired_up and (tt lt ready))*(n-1) + 0.5)
+  echo "poweron: order $order, $&early_fired firings before both supplies have been up 100 ns"
   echo "poweron: order $order, $&early pulses before both supplies have been up 100 ns, $&late after for $&expected photons"
   let total = $early_pulses + early
   set early_pulses = $&total
@@ -80,9 +96,29 @@ foreach order 1 2
   set late_pulses = $&total
   let total = $late_expected + expected
   set late_expected = $&total
-  if $order = 2
-    set early_firings = $&early_fired
+  let total = $early_firings + early_fired
+  set early_firings = $&total
+
+  * the firings that the cathode allows the early photon, none in the VDDL-first order
+  * where VDDH has only begun to rise; within 0.1 V of breakdown the outcome is open
+  let t_before = photon_early - 1n
+  let cath_early = -1
+  meas tran cath_early find v(cath) at=$&t_before
+  let breakdown = vddh_bench - vex_bench
+  let allowed = -1
+  if cath_early > breakdown + 0.1
+    let allowed = 1
   end
+  if cath_early < breakdown - 0.1
+    let allowed = 0
+  end
+  let misfires = abs(early_fired - allowed)
+  if allowed < 0
+    let misfires = 1
+  end
+  echo "poweron: order $order, the cathode is at $&cath_early V before the early photon, $&allowed firings allowed"
+  let total = $early_misfires + misfires
+  set early_misfires = $&total
 
   * latch states early in the first ramp, to show that the forcing held
   let q_reset = -1
@@ -96,11 +132,15 @@ foreach order 1 2
   let t_end = -1
   let half_h = vddh_bench/2
   let half_l = vdd_bench/2
-  meas tran t_good when v(xrig.xchan.good)=$&half_l rise=1
-  if t_good > 0
+  * GOOD must rise after the second ramp starts and before the supplies have been up
+  * 100 ns, and the arming reset must end before the first photon after arming.
+  let second = $t_second
+  let first_photon = photon_first
+  meas tran t_good when v(xrig.xchan.good)=$&half_l rise=1 td=$&second
+  if (t_good > second) & (t_good < ready)
     meas tran t_end when v(xrig.xchan.rst_h)=$&half_h fall=1 td=$&t_good
   end
-  if t_end > 0
+  if (t_end > t_good) & (t_end < first_photon)
     let sg_end = -1
     let irep_end = -1
     meas tran sg_end find v(xrig.xchan.xsense.sg) at=$&t_end
@@ -114,7 +154,7 @@ foreach order 1 2
     let total = $zero_runs + 1
     set zero_runs = $&total
   else
-    echo "poweron: order $order, no GOOD or no arming reset"
+    echo "poweron: order $order, no GOOD before the supplies were up 100 ns, or no arming reset ending before the first photon"
   end
 
   * SG against the replica just before the first photon after arming
@@ -125,35 +165,41 @@ foreach order 1 2
   let ready_mv = abs(sg_ready - irep_ready) * 1e3
   echo "poweron: order $order, SG - replica before the first photon $&ready_mv mV"
 
-  * charge of the photon while only VDDH is up, through R_S from firing to switch open
+  * The photon while only VDDH is up: the cathode's margin under breakdown just before
+  * it, and the charge through R_S from just before it to 1 us after, whether it fires
+  * or not. Only the VDDH-first order has VDDH up at that photon.
   if $order = 2
-    let t_fire = -1
-    let t_open = -1
-    meas tran t_fire when v(fired)=0.5 rise=1
-    if t_fire > 0
-      meas tran t_open when v(fired)=0.5 fall=1 td=$&t_fire
-      if t_open < 0
-        let t_open = time[n-1]
-        echo "poweron: the avalanche while only VDDH was up had not stopped at the end"
-      end
-      let held = -1
-      let avalanche = (v(cath) - v(xrig.xspad.aval))/1e3
-      meas tran held integ avalanche from=$&t_fire to=$&t_open
-      let held_nc = held * 1e9
-      let held_us = (t_open - t_fire) * 1e6
-      echo "held_charge_nc = $&held_nc"
-      echo "held_time_us = $&held_us"
+    let t_after = photon_early + 1u
+    let early_margin = breakdown - cath_early
+    let avalanche = (v(cath) - v(xrig.xspad.aval))/1e3
+    let charge = -1e3
+    meas tran charge integ avalanche from=$&t_before to=$&t_after
+    let early_charge = abs(charge) * 1e12
+    if (cath_early > 0) & (charge > -1)
+      set early_found = 1
+      set early_margin = $&early_margin
+      set early_charge = $&early_charge
     end
   end
 end
 
 echo "early_pulses = $early_pulses"
 echo "early_firings = $early_firings"
+echo "early_misfires = $early_misfires"
+if $early_found = 1
+  echo "early_margin_v = $early_margin"
+  echo "early_charge_pc = $early_charge"
+else
+  echo "poweron: no cathode level at the photon while only VDDH is up"
+end
 echo "armed_pulses = $late_pulses"
 echo "armed_photons = $late_expected"
 echo "zero_resets = $zero_runs"
 if $zero_runs = 2
   echo "zero_mv = $zero_mv"
 end
+
+* CPU time of this run, for the CI budget
+shell python3 $ROOT/tinquell/cpu_stamp.py
 .endc
 .end

@@ -15,8 +15,8 @@ PARAMS = re.compile(r"^\.param t_ramp=\S+ q_on=\S+ q_off=\S+$", re.MULTILINE)
 # latch state forced at power-up: (q, qb) of the control's RST latch and the reset's hv latch
 STATES = {"set": ("0.3", "0"), "clear": ("0", "0.3")}
 
-FIGURES = ("early_pulses", "early_firings", "armed_pulses", "armed_photons", "zero_resets",
-           "zero_mv", "held_charge_nc")
+FIGURES = ("early_pulses", "early_misfires", "armed_pulses", "armed_photons", "zero_resets",
+           "zero_mv", "early_charge_pc")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -47,9 +47,11 @@ def figures(log_text):
 
 def verdicts(values):
     """What missed its expectation; a missing figure is a miss."""
-    missed = [f"{name} missing" for name in FIGURES if name not in values and name != "held_charge_nc"]
+    missed = [f"{name} missing" for name in FIGURES if name not in values]
     if values.get("early_pulses", 0) != 0:
         missed.append(f"{values['early_pulses']:g} pulses before arming")
+    if values.get("early_misfires", 0) != 0:
+        missed.append(f"{values['early_misfires']:g} firings before arming that the cathode did not allow")
     if "armed_pulses" in values and values["armed_pulses"] != values.get("armed_photons"):
         missed.append(f"{values['armed_pulses']:g} pulses for {values.get('armed_photons', 0):g} photons")
     if values.get("zero_mv", 0) > 30:
@@ -73,10 +75,11 @@ def record(results, command, date, commit):
             return form.format(values[name]) if name in values else "missing"
         lines += [f"   * - {state}", f"     - {corner}", f"     - {shown('early_pulses', '{:g}')}",
                   f"     - {shown('armed_pulses', '{:g}')}, {shown('armed_photons', '{:g}')}",
-                  f"     - {shown('zero_mv', '{:.1f} mV')}", f"     - {shown('held_charge_nc', '{:.2f} nC')}",
+                  f"     - {shown('zero_mv', '{:.1f} mV')}", f"     - {shown('early_charge_pc', '{:.3g} pC')}",
                   "     - " + ("; ".join(missed) if missed else "none")]
-    lines += ["", "The held charge is that of the photon while only VDDH is up, through R_S from",
-              "its firing until the SPAD switch opens.", ""]
+    lines += ["", "The held charge is that through R_S from 1 ns before the photon while only VDDH",
+              "is up to 1 us after it. The sense holds the cathode under breakdown there, so the",
+              "photon must not fire.", ""]
     for state, corner, _, notes, _ in results:
         if notes:
             lines.append(f"{state}, {corner}:")

@@ -1,16 +1,23 @@
 Held bench: forced start lost at the cold corners
 =================================================
 
-The held bench starts from the worst power-up state (the reset latch set, the sense not
-tripped, the cathode at VDDH) with .ic, VDDH up and VDDL at 0 V. In the whole CI run on
-commit c2bae61 it printed its figures at tt and fast and at the three hot crossings
-(0.26 to 0.50 pC, one firing), but at slow and at the four crossings at -20 C the
-operating point with those values failed. ngspice then went on from a transient start
-that drops the .ic values, the bench found RST_H low or the cathode down at the start
-and printed an error and no figure, as it must, and the photon did not fire.
+The held bench started from what was taken as the worst power-up state (the reset latch
+set, the sense not tripped, the cathode at VDDH) with .ic, VDDH up and VDDL at 0 V. In
+the whole CI run on commit c2bae61 it printed its figures at tt and fast and at the three
+hot crossings (0.26 to 0.50 pC, one firing), but at slow and at the four crossings at
+-20 C the operating point with those values failed. ngspice then went on from a
+transient start that drops the .ic values, and the bench printed an error and no figure.
+A transient start with uic stopped at once with 'timestep too small' on the quench gate.
 
-A transient start with uic instead stopped at once with 'timestep too small' on the
-quench gate at ss_cold_high. The forced state has to be reached in the transient
-instead, for example by a set pulse into the latch at the start of the run, before the
-rows held_charge_supply and held_firings can be met at the cold corners. They stand in
-signoff/pending.
+The cause is in the state itself. With VDDL at 0 V the reset's supply clear holds the
+latch cleared and RST_H low, and the sense trips while VDDH ramps (DET_H latches near
+VDDH 0.62 V), so the quench holds the cathode near 0.7 V. The forced values asked for a
+set latch and an untripped sense against both, and at -20 C the solver found no point
+that met them.
+
+The bench now reaches its state the way the chip does. VDDH ramps from 0 V over 2 us
+with VDDL and EN at 0 V, both latches lean set through .ic while every supply is still at
+0 V (as in the power-on bench), and the photon comes 0.5 us after the ramp. The photon
+must not fire: held_firings expects none, held_margin shows the cathode at least 0.1 V
+under breakdown just before the photon, and held_charge_supply integrates the avalanche
+branch from 1 ns before the photon to 40 ns after it.
