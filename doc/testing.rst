@@ -47,6 +47,15 @@ What the tests hold
    * - test_make_pending.py
      - The target that lists the open items, on an empty list, a list of comments only,
        and a list with one row.
+   * - test_window_bench.py
+     - The window sweep's pieces: every point run exactly once with no piece over its
+       size, counts added and the worst figures taken across pieces, a piece that runs
+       fewer points than it was given, and a missing environment, which must fail.
+   * - test_ci_budget.py, test_cpu_stamp.py
+     - The CPU budget table from a tree of run folders: the cells of each bench and
+       corner with mismatch samples added up, the total, the longest single run, and a
+       run folder with no stamp or a garbled one, which must fail. The stamp reads a
+       process's CPU from /proc and fails outside ngspice.
 
 A post that fails to read its file, finds the file shorter than the deck's stop time,
 or reads an unknown counter output exits with an error, so signoff fails the run
