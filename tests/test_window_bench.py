@@ -5,10 +5,11 @@ from tinquell.model_bench import SimulationError
 
 
 @pytest.mark.parametrize("needed, spans", [
-    (12, [(0, 12)]),
-    (13, [(0, 7), (7, 6)]),
+    (13, [(0, 13)]),
+    (14, [(0, 7), (7, 7)]),
     (46, [(0, 12), (12, 12), (24, 11), (35, 11)]),
-    (51, [(0, 11), (11, 10), (21, 10), (31, 10), (41, 10)]),
+    (52, [(0, 13), (13, 13), (26, 13), (39, 13)]),
+    (53, [(0, 11), (11, 11), (22, 11), (33, 10), (43, 10)]),
 ])
 def test_pieces_cover_every_point_once(needed, spans):
     assert window_bench.split(needed) == spans

@@ -13,9 +13,10 @@ from tinquell.model_bench import SimulationError, assemble, simulate
 
 DECK = ROOT / "benches" / "window.spice"
 
-# A point costs 10 to 16 s of CPU and the lead-in to the first photon about 30 s, so
-# 12 points keep a piece under about 4 minutes at the slowest crossing.
-POINTS_PER_PIECE = 12
+# A point costs 8 to 11 s of CPU and the run up to the first pair about 15 s (tt and
+# ss_cold_low), so a piece of 13 points takes up to about 2.5 CPU-minutes, and the 44 to
+# 52 points of a window take four pieces, one round at window_jobs = 4.
+POINTS_PER_PIECE = 13
 
 # summed over the pieces, or the worst of them
 COUNTS = ("window_points", "window_fired", "window_held", "window_failures", "window_slow_quenches")

@@ -10,8 +10,10 @@ patience = 3, and the whole CI run took 52 minutes against its 30-minute aim.
 
 The sweep is now a command bench (tinquell/window_bench.py). A short run of the first
 photon alone finds where the reset window lies and how many 0.25 ns points it needs,
-then pieces of at most 12 points run side by side (window_jobs in [vars]) and their
+then pieces of at most 13 points run side by side (window_jobs in [vars]) and their
 counts are added. Every point is still run at 0.25 ns steps, and a piece that runs fewer
-points than it was given fails the bench. At tt the reference run took 15 s of CPU and
-the four pieces 87 to 112 s each, so the critical path of the bench is about two
-minutes, and patience = 3 is gone.
+points than it was given fails the bench. At tt the serial deck and the pieces gave the
+same figures (46 points, window_quench 1.9462 ns, held charge 6.98864 pC) in 471 and
+431 s of CPU. At ss_cold_low, the slowest crossing, the reference run took 20 s and the
+four pieces 110 to 147 s each (557 s in all), so the critical path of the bench is
+under three minutes, and patience = 3 is gone.
