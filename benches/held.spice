@@ -80,13 +80,14 @@ let misfires = abs(fires - expected)
 if expected lt 0
   let misfires = 1
 end
+if fires_outside gt 0
+  echo "error: $&fires_outside firings outside the photon's window"
+end
 if (up eq 1) & (fires_outside eq 0)
   let held_pc = abs(charge) * 1e12
   echo "held_firings = $&fires"
   echo "held_misfires = $&misfires"
   echo "held_supply_pc = $&held_pc"
-else
-  echo "error: $&fires_outside firings outside the photon's window"
 end
 
 * CPU time of this run, for the CI budget
