@@ -13,9 +13,9 @@ from tinquell.model_bench import SimulationError, assemble, simulate
 
 DECK = ROOT / "benches" / "window.spice"
 
-# A point costs 8 to 11 s of CPU and the run up to the first pair about 15 s (tt and
-# ss_cold_low), so a piece of 13 points takes up to about 2.5 CPU-minutes, and the 44 to
-# 52 points of a window take four pieces, one round at window_jobs = 4.
+# A point costs 8 to 12 s of CPU and the run up to the first pair 13 to 20 s, so a piece
+# of 13 points takes at most about 2.7 CPU-minutes (ss_cold_hv), and the 44 to 52 points
+# of a window take four pieces, one round at window_jobs = 4.
 POINTS_PER_PIECE = 13
 
 # summed over the pieces, or the worst of them

@@ -14,6 +14,6 @@ then pieces of at most 13 points run side by side (window_jobs in [vars]) and th
 counts are added. Every point is still run at 0.25 ns steps, and a piece that runs fewer
 points than it was given fails the bench. At tt the serial deck and the pieces gave the
 same figures (46 points, window_quench 1.9462 ns, held charge 6.98864 pC) in 471 and
-431 s of CPU. At ss_cold_low, the slowest crossing, the reference run took 20 s and the
-four pieces 110 to 147 s each (557 s in all), so the critical path of the bench is
-under three minutes, and patience = 3 is gone.
+431 s of CPU. At the seven crossings the bench took 471 to 610 s of CPU in all, with no
+piece over 160 s (ss_cold_hv), so the critical path of the bench is under three minutes,
+and patience = 3 is gone.
