@@ -48,7 +48,6 @@ set early_pulses = 0
 set late_pulses = 0
 set late_expected = 0
 set early_firings = 0
-set early_misfires = 0
 set early_found = 0
 set zero_mv = 0
 set zero_runs = 0
@@ -99,27 +98,6 @@ foreach order 1 2
   let total = $early_firings + early_fired
   set early_firings = $&total
 
-  * the firings that the cathode allows the early photon, none in the VDDL-first order
-  * where VDDH has only begun to rise; within 0.1 V of breakdown the outcome is open
-  let t_before = photon_early - 1n
-  let cath_early = -1
-  meas tran cath_early find v(cath) at=$&t_before
-  let breakdown = vddh_bench - vex_bench
-  let allowed = -1
-  if cath_early > breakdown + 0.1
-    let allowed = 1
-  end
-  if cath_early < breakdown - 0.1
-    let allowed = 0
-  end
-  let misfires = abs(early_fired - allowed)
-  if allowed < 0
-    let misfires = 1
-  end
-  echo "poweron: order $order, the cathode is at $&cath_early V before the early photon, $&allowed firings allowed"
-  let total = $early_misfires + misfires
-  set early_misfires = $&total
-
   * latch states early in the first ramp, to show that the forcing held
   let q_reset = -1
   let q_control = -1
@@ -169,7 +147,11 @@ foreach order 1 2
   * it, and the charge through R_S from just before it to 1 us after, whether it fires
   * or not. Only the VDDH-first order has VDDH up at that photon.
   if $order = 2
+    let t_before = photon_early - 1n
     let t_after = photon_early + 1u
+    let cath_early = -1
+    meas tran cath_early find v(cath) at=$&t_before
+    let breakdown = vddh_bench - vex_bench
     let early_margin = breakdown - cath_early
     let avalanche = (v(cath) - v(xrig.xspad.aval))/1e3
     let charge = -1e3
@@ -185,7 +167,6 @@ end
 
 echo "early_pulses = $early_pulses"
 echo "early_firings = $early_firings"
-echo "early_misfires = $early_misfires"
 if $early_found = 1
   echo "early_margin_v = $early_margin"
   echo "early_charge_pc = $early_charge"

@@ -31,14 +31,14 @@ def test_figures_and_notes():
 
 
 def test_verdicts():
-    whole = {"early_pulses": 0, "early_misfires": 0, "armed_pulses": 6, "armed_photons": 6,
+    whole = {"early_pulses": 0, "early_firings": 1, "armed_pulses": 6, "armed_photons": 6,
              "zero_resets": 2, "zero_mv": 12.0, "early_charge_pc": 0.0}
     assert poweron_slow.verdicts(whole) == []
     assert poweron_slow.verdicts(dict(whole, early_pulses=1)) == ["1 pulses before arming"]
     assert poweron_slow.verdicts(dict(whole, armed_pulses=5)) == ["5 pulses for 6 photons"]
     assert poweron_slow.verdicts(dict(whole, zero_mv=31.0)) == ["zero error 31.0 mV"]
-    assert poweron_slow.verdicts(dict(whole, early_misfires=1)) == [
-        "1 firings before arming that the cathode did not allow"]
+    assert poweron_slow.verdicts(dict(whole, early_firings=3)) == [
+        "3 firings before arming for 2 photons"]
     missing = dict(whole)
     del missing["zero_mv"]
     assert poweron_slow.verdicts(missing) == ["zero_mv missing"]

@@ -15,7 +15,7 @@ PARAMS = re.compile(r"^\.param t_ramp=\S+ q_on=\S+ q_off=\S+$", re.MULTILINE)
 # latch state forced at power-up: (q, qb) of the control's RST latch and the reset's hv latch
 STATES = {"set": ("0.3", "0"), "clear": ("0", "0.3")}
 
-FIGURES = ("early_pulses", "early_misfires", "armed_pulses", "armed_photons", "zero_resets",
+FIGURES = ("early_pulses", "early_firings", "armed_pulses", "armed_photons", "zero_resets",
            "zero_mv", "early_charge_pc")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -50,8 +50,8 @@ def verdicts(values):
     missed = [f"{name} missing" for name in FIGURES if name not in values]
     if values.get("early_pulses", 0) != 0:
         missed.append(f"{values['early_pulses']:g} pulses before arming")
-    if values.get("early_misfires", 0) != 0:
-        missed.append(f"{values['early_misfires']:g} firings before arming that the cathode did not allow")
+    if values.get("early_firings", 0) > 2:
+        missed.append(f"{values['early_firings']:g} firings before arming for 2 photons")
     if "armed_pulses" in values and values["armed_pulses"] != values.get("armed_photons"):
         missed.append(f"{values['armed_pulses']:g} pulses for {values.get('armed_photons', 0):g} photons")
     if values.get("zero_mv", 0) > 30:

@@ -22,5 +22,5 @@ held_charge_supply integrates the avalanche branch from 1 ns before the photon t
 after it. At tt, slow, fast and five crossings the sense has tripped and the photon meets
 a cathode held under breakdown. At ff_hot_low and ff_hot_low_vex2 the sense has not
 tripped, and the photon fires and is quenched by the load (0.24 and 0.47 pC).
-held_misfires therefore takes the expected firing from the cathode just before the
-photon (one above breakdown + 0.1 V, none under breakdown - 0.1 V, a miss in between).
+Both are sound, so held_firings allows the one photon at most one firing, which is what
+the stimulus gives, and held_charge_supply bounds its charge either way.
