@@ -560,7 +560,11 @@ RESET = Block(
         (78.3, Device("XMH3P", "pmos_hv", 0.3, 1.5, 1, "PHOLD HD2 VDDH")),
         (81.85, Device("XMH4P", "pmos_hv", 0.6, 0.5, 1, "PHOLD DETB_H VDDH")),
         (84.4, Device("XMRST", "pmos_hv", 40, 0.5, 8, "CATH PGATE VDDH")),
-        (93.1, Device("XMHOLD", "pmos_hv", 3, 0.5, 1, "CATH PHOLD VDDH")),
+        (93.1, Device("XMHOLD", "pmos_hv", 0.6, 0.5, 1, "CATH PHOLD VDDH")),
+
+        # kick dummy and its inverter
+        (96.0, Device("XMKIP", "pmos_hv", 1, 0.5, 1, "DUMG PGATE VDDH")),
+        (98.5, Device("XMDUM", "pmos_hv", 9, 0.5, 2, "CATH DUMG CATH")),
     ],
     bottom=[
         # lv, under their PMOS
@@ -595,17 +599,20 @@ RESET = Block(
         (80.0, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
         (83.05, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "HMID HD2 VSS")),
         (85.7, Device("XMH4N", "nmos_hv", 0.6, 0.6, 1, "PHOLD DETB_H HMID")),
+        (97.5, Device("XMKIN", "nmos_hv", 0.3, 0.6, 1, "DUMG PGATE VSS")),
     ],
-    rails=[Rail("VDDL", -1.9, 18.9), Rail("VDDH", 23.1, 94.9)],
+    rails=[Rail("VDDL", -1.9, 18.9), Rail("VDDH", 23.1, 101.5)],
     # SETB and RESB run between the VSS and VDDL tracks, which shield them from Q and
     # the other latch nets.
     tracks="RSTN2|SETMID|SETK|Q|RESK|RST_H|HD2 RSTN3|VSS SETP|SETB|RESB|PD1|HD1 VDDL|PGATE "
-           "RST|RESMID|QB|LCMID|PHOLD RSTN4|QMID|RSTB_H|DETB_H RSTN1 RESP QBMID|VLOW|PD2|HMID",
+           "RST|RESMID|QB|LCMID|PHOLD RSTN4|QMID|RSTB_H|DETB_H RSTN1 RESP QBMID|VLOW|PD2|HMID|DUMG",
     upper={"CATH": 1.4},
     wide={"CATH": 0.6},
     capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 88.5),
                 Capacitor("XCH2", 2.6, "HD2", "VSS", 93.0)],
     bars=[20.5],
+    # the dummy's three strips are all CATH, too close for three wide exits
+    jumpers=[("CATH", 98.65, 100.41, "top", 2.0, 99.53)],
 )
 
 # Sense

@@ -84,6 +84,14 @@ XMD2N PD2 PD1 VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1
 XMD3P PGATE PD2 VDDH VDDH sg13_hv_pmos w=10u l=0.5u ng=2
 XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2
 
+* kick dummy
+* The dummy takes back the channel charge that the reset PMOS pushes into CATH as it
+* turns off. It is switched from PGATE, so it turns on only once the reset PMOS is off,
+* and the weak pull-down makes its own edge slow. A dummy in antiphase would have to match
+* the reset PMOS's edge within about 15 ps at every corner.
+XMKIP DUMG PGATE VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMKIN DUMG PGATE VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+
 * hold PMOS driver
 * Two slow stages into 10 fF MIMs hold the hold PMOS on for about 2 ns after RST_H falls,
 * and the weak last PMOS turns it off over about 2 ns. The sense output overrides both:
@@ -99,10 +107,11 @@ XMH4P PHOLD DETB_H VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMH4N PHOLD DETB_H HMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 XMH3N HMID HD2 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
-* reset and hold PMOS
-* The hold PMOS takes up the channel charge that the reset PMOS pushes into CATH as it
-* turns off, which would otherwise lift CATH above VDDH for tens of ns after the zero.
+* reset PMOS, dummy and hold
+* The hold takes up what the dummy leaves. It is weak, so a held avalanche does not
+* stall against it before DETB_H lets it go.
 XMRST CATH PGATE VDDH VDDH sg13_hv_pmos w=40u l=0.5u ng=8 $ 170 Ohm at slow, under R_S / 5
-XMHOLD CATH PHOLD VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1 $ 2.2 kOhm, settles CATH in 0.5 ns
+XMDUM CATH DUMG CATH VDDH sg13_hv_pmos w=9u l=0.5u ng=2 $ from the measured kick, about 33 fF on CATH while armed
+XMHOLD CATH PHOLD VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1 $ about 11 kOhm
 
 .ends reset
