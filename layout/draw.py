@@ -599,7 +599,7 @@ RESET = Block(
         (80.0, Device("XMH2N", "nmos_hv", 0.3, 1, 1, "HD2 HD1 VSS")),
         (83.05, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "HMID HD2 VSS")),
         (85.7, Device("XMH4N", "nmos_hv", 0.6, 0.6, 1, "PHOLD DETB_H HMID")),
-        (97.5, Device("XMKIN", "nmos_hv", 0.3, 0.6, 1, "DUMG PGATE VSS")),
+        (97.5, Device("XMKIN", "nmos_hv", 1, 0.6, 1, "DUMG PGATE VSS")),
     ],
     rails=[Rail("VDDL", -1.9, 18.9), Rail("VDDH", 23.1, 101.5)],
     # SETB and RESB run between the VSS and VDDL tracks, which shield them from Q and

@@ -86,11 +86,11 @@ XMD3N PGATE PD2 VSS VSS sg13_hv_nmos w=5u l=0.6u ng=2
 
 * kick dummy
 * The dummy takes back the channel charge that the reset PMOS pushes into CATH as it
-* turns off. It is switched from PGATE, so it turns on only once the reset PMOS is off,
-* and the weak pull-down makes its own edge slow. A dummy in antiphase would have to match
-* the reset PMOS's edge within about 15 ps at every corner.
+* turns off. It is switched from PGATE, so it turns on only once the reset PMOS is off.
+* A dummy in antiphase would have to match the reset PMOS's edge within about 15 ps at
+* every corner.
 XMKIP DUMG PGATE VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
-XMKIN DUMG PGATE VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMKIN DUMG PGATE VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ holds DUMG at VSS while an avalanche drags the dummy's channel down
 
 * hold PMOS driver
 * Two slow stages into 10 fF MIMs hold the hold PMOS on for about 2 ns after RST_H falls,
