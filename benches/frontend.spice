@@ -4,8 +4,8 @@
 .include $ROOT/benches/rig.spice
 
 .param t_en1=12n t_photon1=95n t_photon2=125n t_held=126n t_held_end=132n
-.param t_en_off=150n t_probe_on=153n t_probe_fall=155n t_probe_rise=170n t_probe_off=380n
-.param t_en2=383n t_pull=465n t_step=495n t_photon3=515n t_stop=535n
+.param t_en_off=150n t_probe_on=153n t_probe_fall=155n t_probe_rise=170n t_walk=385n
+.param t_probe_off=1100n t_en2=1103n t_pull=1185n t_step=1215n t_photon3=1235n t_stop=1255n
 
 * supplies, with the 5% VDDH step while armed
 Vh vddh 0 pwl(0 0 5n {vddh} {t_step} {vddh} {t_step+1n} {vddh+0.165})
@@ -26,18 +26,21 @@ Vtrig trig 0 pwl(0 0 {t_photon1} 0 {t_photon1+0.05n} {vdd} {t_photon1+0.1n} {vdd
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-* slow pull for the trip point, 20 uA into about 0.26 pF
-Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 20u {t_pull+10n} 20u {t_pull+10.1n} 0)
+* slow pull for the trip point, 22 uA into about 0.29 pF with the kick dummy
+Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 22u {t_pull+10n} 22u {t_pull+10.1n} 0)
 Rpull cath 0 100meg
 
-* release probe
+* release probe and sense delay
 * With EN low there is no reset, so the cathode is walked down at 77 mV/ns from a
 * 10 Ohm source that overrides the quench, and back. The last 0.3 V of the way back
 * is walked at 1.5 mV/ns. The sense output swings 2 V on a few uA at the release, and
 * a faster return would measure that lag instead of the threshold.
+* A second walk down at 0.5 mV/ns then reads the trip point with the same zero, so that
+* the first walk gives the sense delay from the cathode crossing it.
 * The source is connected only while EN is low.
 Vprobe probe 0 pwl(0 {vddh} {t_probe_fall} {vddh} {t_probe_fall+11.7n} {vddh-0.9}
-+ {t_probe_rise} {vddh-0.9} {t_probe_rise+7.8n} {vddh-0.3} {t_probe_rise+207.8n} {vddh})
++ {t_probe_rise} {vddh-0.9} {t_probe_rise+7.8n} {vddh-0.3} {t_probe_rise+207.8n} {vddh}
++ {t_walk} {vddh} {t_walk+3n} {vddh-0.15} {t_walk+703n} {vddh-0.5} {t_walk+708n} {vddh})
 Vprobe_on probe_on 0 pwl(0 0 {t_probe_on} 0 {t_probe_on+0.1n} 1 {t_probe_off} 1 {t_probe_off+0.1n} 0)
 Sprobe probe cath probe_on 0 probe_switch
 .model probe_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -55,6 +58,8 @@ Vpar_on par_on 0 {t_probe_on*1e9}
 Vpar_probe par_probe 0 {t_probe_fall*1e9}
 Vpar_rise par_rise 0 {t_probe_rise*1e9}
 Vpar_slow par_slow 0 {(t_probe_rise+7.8n)*1e9}
+Vpar_walk par_walk 0 {(t_walk+3n)*1e9}
+Vpar_walk_end par_walk_end 0 {(t_walk+703n)*1e9}
 Vpar_off par_off 0 {t_probe_off*1e9}
 Vpar_step par_step 0 {t_step*1e9}
 Vpar_t3 par_t3 0 {t_photon3*1e9}
@@ -63,24 +68,26 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 .save v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h) v(xrig.xchan.irep)
 + v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
-+ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
-+ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
-+ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
-+ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
-+ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
-+ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
-+ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
-+ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
-+ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
-+ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
-+ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
++ v(xrig.xchan.xreset.dumg) v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2)
++ v(xrig.xchan.xreset.hmid) v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1)
++ v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold)
++ v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid)
++ v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk)
++ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
++ v(xrig.xchan.xreset.setk) v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow)
++ v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb)
++ v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep)
++ v(xrig.xchan.xsense.keepmid) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
++ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
++ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph)
++ v(xrig.xchan.xsupply.tapl)
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
 + v(par_h) v(par_l) v(par_x) v(par_en1) v(par_t1) v(par_t2) v(par_en2) v(par_pull)
-+ v(par_on) v(par_probe) v(par_rise) v(par_slow) v(par_off) v(par_step) v(par_t3)
++ v(par_on) v(par_probe) v(par_rise) v(par_slow) v(par_walk) v(par_walk_end) v(par_off)
++ v(par_step) v(par_t3)
 
 .control
 set wr_singlescale
@@ -91,24 +98,25 @@ tran 20p 115n 90n
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
 + v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
-+ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
-+ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
-+ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
-+ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
-+ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
-+ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
-+ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
-+ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
-+ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
-+ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
-+ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
++ v(xrig.xchan.xreset.dumg) v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2)
++ v(xrig.xchan.xreset.hmid) v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1)
++ v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold)
++ v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid)
++ v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk)
++ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
++ v(xrig.xchan.xreset.setk) v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow)
++ v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb)
++ v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep)
++ v(xrig.xchan.xsense.keepmid) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
++ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
++ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph)
++ v(xrig.xchan.xsupply.tapl)
 destroy all
 
 * Steps up to 100 ps between the edges: at fast on the extracted blocks every figure
 * came out within 0.7 mV and 3 ps of a run capped at 20 ps, in 55% of its time.
-tran 20p 535n 0 100p
+tran 20p 1255n 0 100p
 
 let vh = v(par_h)[0]
 let vl = v(par_l)[0]
@@ -208,6 +216,8 @@ let toff = v(par_off)[0] * 1e-9
 let tslow = v(par_slow)[0] * 1e-9
 let n = length(time)
 let probing = (time ge ton) & (time le toff)
+let later_all = time[1,n-1]
+let tdown_walk = v(par_walk)[0] * 1e-9 - 3n
 let probe_rsth = vecmax(v(xrig.xchan.rst_h) * probing)
 let probe_fired = vecmax(v(fired) * probing)
 let probe_clean = (probe_rsth lt hh) & (probe_fired lt 0.5)
@@ -246,6 +256,41 @@ if release_ok eq 1
   if v_release > 0
     let release_mv = (v_supply - v_release) * 1e3
     echo "release_mv = $&release_mv"
+  end
+end
+
+* trip point on the slow walk, and the sense delay on the 77 mV/ns walk before it
+let twalk = v(par_walk)[0] * 1e-9
+let twalk_end = v(par_walk_end)[0] * 1e-9
+let t_slow_trip = -1
+meas tran t_slow_trip when v(xrig.xchan.det_h)=$&hh rise=1 td=$&twalk
+let slow_inside = probe_clean & (t_slow_trip gt twalk) & (t_slow_trip lt twalk_end)
+let walking = (later_all ge tprobe) & (later_all le toff)
+let deth_hi = v(xrig.xchan.det_h) gt hh
+let deth_rises = (deth_hi[1,n-1] - deth_hi[0,n-2]) gt 0.5
+let walk_trips = floor(mean(deth_rises * walking) * (n - 1) + 0.5)
+echo "sense_delay_trips = $&walk_trips"
+if slow_inside eq 0
+  echo "sense delay failed: DET_H did not rise on the slow walk down"
+end
+if slow_inside eq 1
+  let v_slow_trip = -1
+  meas tran v_slow_trip find v(cath) at=$&t_slow_trip
+  let v_walk_rest = -1
+  meas tran v_walk_rest find v(cath) at=$&tdown_walk
+  let walk_ok = (v_slow_trip gt 0) & (v_walk_rest gt 0)
+  if walk_ok eq 1
+    let trip_slow_mv = (v_walk_rest - v_slow_trip) * 1e3
+    echo "trip_slow_mv = $&trip_slow_mv"
+    if open_ok eq 1
+      let v_cross = v_probe_rest - (v_walk_rest - v_slow_trip)
+      let t_cross = -1
+      meas tran t_cross when v(cath)=$&v_cross fall=1 td=$&tprobe
+      if t_cross > tprobe
+        let sense_delay_ns = (t_open_trip - t_cross) * 1e9
+        echo "sense_delay_ns = $&sense_delay_ns"
+      end
+    end
   end
 end
 
