@@ -14,8 +14,8 @@ Vtrig trig 0 0
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
-* slow pull for the trip point, 20 uA into about 0.26 pF
-Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 20u {t_pull+10n} 20u {t_pull+10.1n} 0)
+* slow pull for the trip point, 22 uA into about 0.29 pF with the kick dummy
+Ipull cath 0 pwl(0 0 {t_pull} 0 {t_pull+0.1n} 22u {t_pull+10n} 22u {t_pull+10.1n} 0)
 Rpull cath 0 100meg
 
 Vpar_h par_h 0 {vddh}
