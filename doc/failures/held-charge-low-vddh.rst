@@ -15,3 +15,16 @@ Not fixed yet. W_RST must come down by about 0.4 ns at slow while staying above 
 "Window: a photon held early in the reset quenched late at ss and -20 C"). A 12%
 shorter timer resistor would leave about 2.0 ns at fast. The arming reset, which holds a photon for 20 to 75 ns,
 is not bounded either, and needs the blind phase of the plan.
+
+With the kick dummy and the weaker hold the window bench gives 10.10 pC at
+ff_hot_low_vex2 and 10.45 pC at ss_cold_low_vex2 (blocks extracted). A shorter tail was
+tried in the reset block: at the end of the pulse an NMOS (3 um) pulled PD2 down from
+RSTB_H, two stages ahead of PD1, and XMOBP and XMOBN were widened to 3 and 1.5 um.
+PGATE then reached VDDH/2 1.62 ns after RST fell at slow instead of 1.85 ns, and the
+held charge fell to 9.82 pC at ff_hot_low_vex2 and 10.22 pC at ss_cold_low_vex2. But
+the reset PMOS then turned off 0.24 ns sooner after RST_H fell, closer to the moment
+the sense's zero switch opens, and the zero moved with it: the release point at 1.5 mV/ns fell from 112.1 to 98.8 mV
+at fast, under its 100 mV, and the set edge of RST_H slowed by 0.06 ns at slow. The
+change was taken out. A shorter tail needs the zero switch to open earlier as well, for
+example from RSTB_H, and the last 0.2 to 0.45 pC can also come from W_RST at slow, which
+still runs 4.17 ns against 2.29 ns at fast.

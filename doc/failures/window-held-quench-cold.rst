@@ -23,3 +23,11 @@ detector of its own in the reset block that sees the first 0.1 to 0.2 V of fall,
 must be weaker, which costs the cathode settling after the reset. The first stage of the
 reset PMOS driver (XMD1P, 1 um) sets the turn-off edge for a held photon and could be
 widened without touching the break before make, which XMD1N sets on the other edge.
+
+The hold is now a 0.6 um PMOS (about 11 kOhm), and the kick that it used to take up is
+cancelled at its source by a dummy on the cathode (see "Reset: kick dummy's gate pulled
+under VSS"). Its equilibrium fall against R_S at 1.0 V of excess bias is far below the
+trip point, so the held avalanche pulls the cathode through the trip without a stall.
+The window bench now finds no slow firing at ff_hot_low (49 points, 41 firings),
+ss_cold_low (52 points, 43 firings), ff_hot_low_vex2 and ss_cold_low_vex2 (signoff sim
+of the window bench at each crossing, quench, sense and reset extracted).
