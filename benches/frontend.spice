@@ -1,4 +1,4 @@
-* Front end: the whole channel from EN, quench, reset, trip and release points, zero, stress and a supply step
+* Front end: the whole channel from EN, quench, reset, trip and release points, sense delay, zero, stress and a supply step
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
