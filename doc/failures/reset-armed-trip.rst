@@ -35,3 +35,7 @@ The bench now places breakpoints every 0.1 ns from 20 ns before the pull, and al
 10 ns steps through the quiet wait. A 10 ns ceiling from the start failed on 'timestep
 too small' at slow during the arming reset, so the first 300 ns keep 1 ns breakpoints.
 At slow the bench gives 431.4 mV. The row is met at the three corners.
+
+With the kick dummy on the cathode and the hold PMOS narrowed from 3 um to 0.6 um, the
+bench's trip pull was raised from 20 to 22 uA for the dummy's load. The run of the
+present design at each corner is in the whole CI run that the README names.
