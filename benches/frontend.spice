@@ -60,22 +60,24 @@ Vpar_step par_step 0 {t_step*1e9}
 Vpar_t3 par_t3 0 {t_photon3*1e9}
 
 * nodes of every hv device, from python3 -m tinquell.stress --deck benches/frontend.spice --nodes
-.save v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h) v(xrig.xchan.irep)
-+ v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
+.save v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h) v(xrig.xchan.good)
++ v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
 + v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
 + v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
-+ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
-+ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
-+ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
-+ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
-+ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
-+ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
-+ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
-+ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
-+ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
-+ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
++ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.lsq) v(xrig.xchan.xreset.pd1)
++ v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold)
++ v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid)
++ v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk)
++ v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb)
++ v(xrig.xchan.xreset.setk) v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow)
++ v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb)
++ v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep)
++ v(xrig.xchan.xsense.keepmid) v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt)
++ v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc)
++ v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
++ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.ok)
++ v(xrig.xchan.xsupply.rh) v(xrig.xchan.xsupply.rs) v(xrig.xchan.xsupply.taph)
++ v(xrig.xchan.xsupply.tapl) v(xrig.xchan.xsupply.vh) v(xrig.xchan.xsupply.vr)
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
@@ -89,21 +91,24 @@ set wr_vecnames
 * stress over the first photon and its reset, in a run of its own that keeps only that part
 tran 20p 115n 90n
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
-+ v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h) v(xrig.xchan.xmirror.k2)
-+ v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon) v(xrig.xchan.xquench.qstop)
-+ v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2) v(xrig.xchan.xreset.hmid)
-+ v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2)
-+ v(xrig.xchan.xreset.pgate) v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q)
-+ v(xrig.xchan.xreset.qb) v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid)
-+ v(xrig.xchan.xreset.resb) v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp)
-+ v(xrig.xchan.xreset.rstn1) v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk)
-+ v(xrig.xchan.xreset.setp) v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb)
-+ v(xrig.xchan.xsense.azmid) v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok)
-+ v(xrig.xchan.xsense.clr) v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid)
-+ v(xrig.xchan.xsense.lvb) v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg)
-+ v(xrig.xchan.xsense.sx) v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn)
-+ v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
-+ v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
++ v(xrig.xchan.good) v(xrig.xchan.irep) v(xrig.xchan.rst_h) v(xrig.xchan.rstb_h)
++ v(xrig.xchan.xmirror.k2) v(xrig.xchan.xquench.normid) v(xrig.xchan.xquench.qon)
++ v(xrig.xchan.xquench.qstop) v(xrig.xchan.xreset.hd1) v(xrig.xchan.xreset.hd2)
++ v(xrig.xchan.xreset.hmid) v(xrig.xchan.xreset.lcmid) v(xrig.xchan.xreset.lsq)
++ v(xrig.xchan.xreset.pd1) v(xrig.xchan.xreset.pd2) v(xrig.xchan.xreset.pgate)
++ v(xrig.xchan.xreset.phold) v(xrig.xchan.xreset.q) v(xrig.xchan.xreset.qb)
++ v(xrig.xchan.xreset.qbmid) v(xrig.xchan.xreset.qmid) v(xrig.xchan.xreset.resb)
++ v(xrig.xchan.xreset.resk) v(xrig.xchan.xreset.resp) v(xrig.xchan.xreset.rstn1)
++ v(xrig.xchan.xreset.setb) v(xrig.xchan.xreset.setk) v(xrig.xchan.xreset.setp)
++ v(xrig.xchan.xreset.vlow) v(xrig.xchan.xsense.azb) v(xrig.xchan.xsense.azmid)
++ v(xrig.xchan.xsense.cathb) v(xrig.xchan.xsense.cathok) v(xrig.xchan.xsense.clr)
++ v(xrig.xchan.xsense.keep) v(xrig.xchan.xsense.keepmid) v(xrig.xchan.xsense.lvb)
++ v(xrig.xchan.xsense.lvt) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.sx)
++ v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero)
++ v(xrig.xchan.xsense.zsrc) v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al)
++ v(xrig.xchan.xsupply.ok) v(xrig.xchan.xsupply.rh) v(xrig.xchan.xsupply.rs)
++ v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl) v(xrig.xchan.xsupply.vh)
++ v(xrig.xchan.xsupply.vr)
 destroy all
 
 * Steps up to 100 ps between the edges: at fast on the extracted blocks every figure

@@ -529,14 +529,16 @@ RESET = Block(
     "reset", "RST RST_H RSTB_H CATH DETB_H VDDH VDDL VSS",
     top=[
         # lv, VDDL well
-        (0.0, Device("XMI1P", "pmos", 1.2, 0.13, 1, "RSTN1 RST VDDL")),
-        (2.5, Device("XMI2P", "pmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VDDL")),
-        (5.0, Device("XMI3P", "pmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VDDL")),
-        (7.5, Device("XMI4P", "pmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VDDL")),
-        (10.0, Device("XMSPA", "pmos", 3, 0.13, 1, "SETMID RSTN1 VDDL")),
-        (12.5, Device("XMSPB", "pmos", 3, 0.13, 1, "SETP RSTN4 SETMID")),
-        (15.0, Device("XMRPA", "pmos", 3, 0.13, 1, "RESMID RST VDDL")),
-        (17.5, Device("XMRPB", "pmos", 3, 0.13, 1, "RESP RSTN3 RESMID")),
+        (-16.9, Device("XMLQP1", "pmos", 0.3, 0.5, 1, "LQMID RSTN1 VDDL")),
+        (-14.4, Device("XMLQP2", "pmos", 0.3, 0.5, 1, "LSQ RSTN3 LQMID")),
+        (-11.9, Device("XMI1P", "pmos", 1.2, 0.13, 1, "RSTN1 RST VDDL")),
+        (-9.4, Device("XMI2P", "pmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VDDL")),
+        (-6.9, Device("XMI3P", "pmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VDDL")),
+        (-4.4, Device("XMI4P", "pmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VDDL")),
+        (-1.9, Device("XMSPA", "pmos", 3, 0.13, 1, "SETMID RSTN1 VDDL")),
+        (0.6, Device("XMSPB", "pmos", 3, 0.13, 1, "SETP RSTN4 SETMID")),
+        (3.1, Device("XMRPA", "pmos", 3, 0.13, 1, "RESMID RST VDDL")),
+        (5.6, Device("XMRPB", "pmos", 3, 0.13, 1, "RESP RSTN3 RESMID")),
 
         # hv, VDDH well: set keeper, latch, reset keeper, supply clear, drivers
         (24.0, Device("XMPS", "pmos_hv", 0.3, 1.5, 1, "SETB VSS VDDH")),
@@ -564,16 +566,21 @@ RESET = Block(
     ],
     bottom=[
         # lv, under their PMOS
-        (0.0, Device("XMI1N", "nmos", 0.6, 0.13, 1, "RSTN1 RST VSS")),
-        (2.5, Device("XMI2N", "nmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VSS")),
-        (5.0, Device("XMI3N", "nmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VSS")),
-        (7.5, Device("XMI4N", "nmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VSS")),
-        (10.0, Device("XMSNA", "nmos", 0.5, 0.13, 1, "SETP RSTN1 VSS")),
-        (12.5, Device("XMSNB", "nmos", 0.5, 0.13, 1, "SETP RSTN4 VSS")),
-        (15.0, Device("XMRNA", "nmos", 0.5, 0.13, 1, "RESP RST VSS")),
-        (17.5, Device("XMRNB", "nmos", 0.5, 0.13, 1, "RESP RSTN3 VSS")),
+        (-16.9, Device("XMLQN1", "nmos", 0.3, 0.13, 1, "LSQ RSTN1 VSS")),
+        (-14.4, Device("XMLQN2", "nmos", 0.3, 0.13, 1, "LSQ RSTN3 VSS")),
+        (-11.9, Device("XMI1N", "nmos", 0.6, 0.13, 1, "RSTN1 RST VSS")),
+        (-9.4, Device("XMI2N", "nmos", 0.3, 0.6, 1, "RSTN2 RSTN1 VSS")),
+        (-6.9, Device("XMI3N", "nmos", 0.3, 0.6, 1, "RSTN3 RSTN2 VSS")),
+        (-4.4, Device("XMI4N", "nmos", 0.3, 0.6, 1, "RSTN4 RSTN3 VSS")),
+        (-1.9, Device("XMSNA", "nmos", 0.5, 0.13, 1, "SETP RSTN1 VSS")),
+        (0.6, Device("XMSNB", "nmos", 0.5, 0.13, 1, "SETP RSTN4 VSS")),
+        (3.1, Device("XMRNA", "nmos", 0.5, 0.13, 1, "RESP RST VSS")),
+        (5.6, Device("XMRNB", "nmos", 0.5, 0.13, 1, "RESP RSTN3 VSS")),
 
-        # hv
+        # hv, level set beside the set pull-down
+        (12.1, Device("XMLQV", "nmos_hv", 0.3, 0.6, 1, "LSQ VLOW VSS")),
+        (14.75, Device("XMLQQ", "nmos_hv", 0.3, 0.6, 1, "LSQ Q VSS")),
+        (17.4, Device("XMLS", "nmos_hv", 15, 0.6, 5, "SETB LSQ VSS")),
         (24.0, Device("XMSET", "nmos_hv", 8, 0.6, 4, "SETB SETP VSS")),
         (29.6, Device("XMKSN", "nmos_hv", 0.6, 0.6, 1, "SETK SETB VSS")),
         (32.25, Device("XMQN1", "nmos_hv", 0.6, 0.6, 1, "QMID SETB VSS")),
@@ -596,16 +603,17 @@ RESET = Block(
         (83.05, Device("XMH3N", "nmos_hv", 0.6, 0.6, 1, "HMID HD2 VSS")),
         (85.7, Device("XMH4N", "nmos_hv", 0.6, 0.6, 1, "PHOLD DETB_H HMID")),
     ],
-    rails=[Rail("VDDL", -1.9, 18.9), Rail("VDDH", 23.1, 94.9)],
+    rails=[Rail("VDDL", -18.8, 7.0), Rail("VDDH", 23.1, 94.9)],
     # SETB and RESB run between the VSS and VDDL tracks, which shield them from Q and
     # the other latch nets.
-    tracks="RSTN2|SETMID|SETK|Q|RESK|RST_H|HD2 RSTN3|VSS SETP|SETB|RESB|PD1|HD1 VDDL|PGATE "
-           "RST|RESMID|QB|LCMID|PHOLD RSTN4|QMID|RSTB_H|DETB_H RSTN1 RESP QBMID|VLOW|PD2|HMID",
+    tracks="RSTN2|SETMID|Q|RESK|RST_H|HD2 RSTN3|VSS SETB|RESB|PD1|HD1 VDDL|PGATE "
+           "RST|RESMID|QB|LCMID|PHOLD RSTN4|QMID|RSTB_H|DETB_H RSTN1 RESP VLOW|PD2|HMID "
+           "LSQ|QBMID LQMID|SETP|SETK",
     upper={"CATH": 1.4},
     wide={"CATH": 0.6},
     capacitors=[Capacitor("XCH1", 2.6, "HD1", "VSS", 88.5),
                 Capacitor("XCH2", 2.6, "HD2", "VSS", 93.0)],
-    bars=[20.5],
+    bars=[8.6],
 )
 
 # Sense

@@ -46,6 +46,22 @@ XMKRP RESK RESB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMKRN RESK RESB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 XMKR RESB RESK VDDH VDDH sg13_hv_pmos w=0.6u l=1u ng=1
 
+* level set
+* A set edge lost at low VDDL must still complete, so the latch also sets by level. LSQ
+* rises once the recharge request (RST) has been high for three stages, and pulls SETB
+* down until Q rises. Today RST itself is the recharge request, since the arming reset has
+* no blind phase yet. Q holds LSQ low after every normal set, through the weak pull-up,
+* which costs about 10 uA for the rest of the pulse. The supply clear holds it low as well,
+* because with both latch inputs low Q and QB are both high and the reset PMOS turns on.
+* The pull-down is wider than XMSET, so that it wins at a lower VDDL than the edge.
+XMLQP1 LQMID RSTN1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMLQP2 LSQ RSTN3 LQMID VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMLQN1 LSQ RSTN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMLQN2 LSQ RSTN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMLQV LSQ VLOW VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMLQQ LSQ Q VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XMLS SETB LSQ VSS VSS sg13_hv_nmos w=15u l=0.6u ng=5
+
 * level clear
 * While RST is low and the latch is still set, this stack pulls RESB down until Q falls,
 * so a latch that powers up set cannot hold the reset PMOS on until the first RST edge.
