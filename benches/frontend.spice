@@ -77,7 +77,7 @@ Vpar_t3 par_t3 0 {t_photon3*1e9}
 + v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero) v(xrig.xchan.xsense.zsrc)
 + v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al) v(xrig.xchan.xsupply.ok)
 + v(xrig.xchan.xsupply.rh) v(xrig.xchan.xsupply.rs) v(xrig.xchan.xsupply.taph)
-+ v(xrig.xchan.xsupply.tapl) v(xrig.xchan.xsupply.vh) v(xrig.xchan.xsupply.vr)
++ v(xrig.xchan.xsupply.tapl)
 .save v(trig) v(fired) v(pulse) v(cath) v(vddh) v(probe_on)
 + v(xrig.xchan.rst) v(xrig.xchan.rst_h) v(xrig.xchan.det) v(xrig.xchan.det_h)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(xrig.xchan.xsense.zero) v(xrig.xchan.xcontrol.armed)
@@ -107,8 +107,7 @@ wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_
 + v(xrig.xchan.xsense.sxc) v(xrig.xchan.xsense.vbn) v(xrig.xchan.xsense.zero)
 + v(xrig.xchan.xsense.zsrc) v(xrig.xchan.xsupply.ah) v(xrig.xchan.xsupply.al)
 + v(xrig.xchan.xsupply.ok) v(xrig.xchan.xsupply.rh) v(xrig.xchan.xsupply.rs)
-+ v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl) v(xrig.xchan.xsupply.vh)
-+ v(xrig.xchan.xsupply.vr)
++ v(xrig.xchan.xsupply.taph) v(xrig.xchan.xsupply.tapl)
 destroy all
 
 * Steps up to 100 ps between the edges: at fast on the extracted blocks every figure

@@ -49,27 +49,19 @@ XHI2P ahx gh VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 * of that keeper and pull-up from VDDH. The pull-up is scaled down about 800 times to
 * 0.1 uA. A long pull-down does not scale with it, so its length comes from static sweeps:
 * the replica lets go 50 to 140 mV above the reset's level set at the three corners and
-* the crossings. The switched legs add about 35 mV of hysteresis once GOOD is high.
+* the crossings, and 30 to 110 mV above the point where the reset's supply clear lets go
+* of RESB, so it stands for both. The switched leg adds about 35 mV of hysteresis.
 XRP rs VSS VDDH VDDH sg13_hv_pmos w=0.3u l=300u
 XRN rs VDDL VSS VSS sg13_hv_nmos w=0.3u l=11u
 XRHN rs VDDL rh VSS sg13_hv_nmos w=0.3u l=30u
 XRHS rh GOOD VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
-* supply clear replica
-* The reset's supply clear inverter with its PMOS scaled down 100 times. The NMOS length
-* comes from the same sweeps, so that the replica lets go 30 to 110 mV after the real one.
-XVP vr VDDL VDDH VDDH sg13_hv_pmos w=0.3u l=400u
-XVN vr VDDL VSS VSS sg13_hv_nmos w=0.3u l=26u
-XVHN vr VDDL vh VSS sg13_hv_nmos w=0.3u l=60u
-XVHS vh GOOD VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
 * both good
-* The two replica outputs swing to VDDH, so they pull ok down through hv NMOS, which
-* outweigh the series pull-up.
+* The replica output swings to VDDH, so it pulls ok down through an hv NMOS, which
+* outweighs the series pull-up.
 XON1 ok alx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON2 ok ahx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON3 ok rs VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-XON4 ok vr VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 
