@@ -37,6 +37,7 @@ XHCT VDDH taph cap_cmim w=8.2u l=8.2u $ 100 fF, in ratio with the divider's 0.35
 XHN ah taph VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 XHP VDDL ah VSS rhigh w=0.5u l=5100u $ 15 MOhm
 XHC VDDL ah cap_cmim w=10u l=10u
+XHF ah taph VDDL VDDL sg13_lv_pmos w=0.3u l=1u
 XHI1N gh ah VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XHI1P gh ah VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
 XHI2N ahx gh VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
