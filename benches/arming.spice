@@ -5,6 +5,10 @@
 .csparam vdd_bench = {vdd}
 .csparam vddh_bench = {vddh}
 
+* At slow the arming reset after the VDDL sag stopped on 'timestep too small' at the
+* quench's NOR while no node was moving. A 1 TOhm shunt on every node lets it through.
+.option rshunt=1e12
+
 * supplies
 * Two short VDDL dips start just after a photon's PULSE, so that the reset's set edge
 * comes while VDDL is too low for it: 0.75 V for 30 ns, and 0.7 V for 40 ns with EN
@@ -12,7 +16,7 @@
 Vl vddl 0 pwl(0 0 100n {vdd} 601.2n {vdd} 602.2n 0.75 630n 0.75 635n {vdd}
 + 1001.2n {vdd} 1002.2n 0.7 1040n 0.7 1045n {vdd}
 + 1500n {vdd} 2500n 0.6 3000n 0.6 4000n {vdd})
-Vh vddh 0 pwl(0 0 100n {vddh} 4600n {vddh} 5600n 1.5 6100n 1.5 7100n {vddh})
+Vh vddh 0 pwl(0 0 100n {vddh} 5000n {vddh} 6000n 1.5 6500n 1.5 7500n {vddh})
 Vcode code 0 0
 Ven en 0 pwl(0 0 150n 0 150.1n {vdd} 1015n {vdd} 1015.1n 0 1025n 0 1025.1n {vdd})
 
@@ -20,8 +24,8 @@ Ven en 0 pwl(0 0 150n 0 150.1n {vdd} 1015n {vdd} 1015.1n 0 1025n 0 1025.1n {vdd}
 Vtrig trig 0 pwl(0 0
 + 400n 0 400.05n {vdd} 400.1n {vdd} 400.15n 0 600n 0 600.05n {vdd} 600.1n {vdd} 600.15n 0
 + 800n 0 800.05n {vdd} 800.1n {vdd} 800.15n 0 1000n 0 1000.05n {vdd} 1000.1n {vdd} 1000.15n 0
-+ 1300n 0 1300.05n {vdd} 1300.1n {vdd} 1300.15n 0 4400n 0 4400.05n {vdd} 4400.1n {vdd} 4400.15n 0
-+ 7500n 0 7500.05n {vdd} 7500.1n {vdd} 7500.15n 0)
++ 1300n 0 1300.05n {vdd} 1300.1n {vdd} 1300.15n 0 4800n 0 4800.05n {vdd} 4800.1n {vdd} 4800.15n 0
++ 8000n 0 8000.05n {vdd} 8000.1n {vdd} 8000.15n 0)
 
 Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
@@ -30,7 +34,7 @@ save v(trig) v(fired) v(pulse) v(en) v(vddl) v(vddh) v(xrig.xchan.good) v(xrig.x
 + v(xrig.xchan.rst_h)
 
 * Steps of at most 1 ns through the sags; the photons and dips force their own.
-tran 0.1n 7.7u 0 1n
+tran 0.1n 8.2u 0 1n
 let n = length(time)
 let tt = time[1,n-1]
 let pulse_up = (v(pulse)[1,n-1] ge vdd_bench/2) and (v(pulse)[0,n-2] lt vdd_bench/2)
@@ -39,12 +43,12 @@ let fired_up = (v(fired)[1,n-1] ge 0.5) and (v(fired)[0,n-2] lt 0.5)
 let good_down = (v(xrig.xchan.good)[1,n-1] lt v(vddl)[1,n-1]/2)
 + and (v(xrig.xchan.good)[0,n-2] ge v(vddl)[0,n-2]/2)
 
-* counts in each part, outside the sags, which run from 1.5 to 4 us and 4.6 to 7.1 us
+* counts in each part, outside the sags, which run from 1.5 to 4 us and 5 to 7.5 us
 set names = ( start lost en sag_vddl sag_vddh )
 let froms = vector(5)
 let tills = vector(5)
-compose froms values 0 590e-9 990e-9 4000e-9 7100e-9
-compose tills values 590e-9 990e-9 1490e-9 4590e-9 7700e-9
+compose froms values 0 590e-9 990e-9 4000e-9 7500e-9
+compose tills values 590e-9 990e-9 1490e-9 4990e-9 8200e-9
 let k = 0
 foreach part $names
   let inside = (tt ge froms[k]) and (tt lt tills[k])
@@ -60,7 +64,7 @@ foreach part $names
 end
 
 * pulses inside the sags, where no photon comes
-let sags = ((tt ge 1500e-9) and (tt lt 4000e-9)) or ((tt ge 4600e-9) and (tt lt 7100e-9))
+let sags = ((tt ge 1500e-9) and (tt lt 4000e-9)) or ((tt ge 5000e-9) and (tt lt 7500e-9))
 let sag_pulses = floor(mean(pulse_up and sags)*(n-1) + 0.5)
 echo "sag_pulses = $&sag_pulses"
 
@@ -77,7 +81,7 @@ if t_fall > 0
     echo "sag_vddl_good_v = $&v_fall"
   end
 end
-let inside = (tt ge 4600e-9) and (tt lt 6100e-9)
+let inside = (tt ge 5000e-9) and (tt lt 6500e-9)
 let falls = floor(mean(good_down and inside)*(n-1) + 0.5)
 echo "sag_vddh_good_falls = $&falls"
 

@@ -1,0 +1,24 @@
+Supply detector: GOOD stayed high through slow sags
+===================================================
+
+A VDDL sag below the detector's level while armed at slow left GOOD high down to
+0.6 V. The comparator output al hangs from a 15 MOhm load with a MIM to VDDL, which
+holds al down while VDDL falls, so the detector only followed sags slower than a few
+microseconds. The same was true of VDDH: in the arming bench a 1 us VDDH sag to 1.5 V
+left GOOD high at every corner, and the sense gave PULSEs with no photon while VDDH
+came back (two at fast, one at slow).
+
+The set path replica (XRP and XRN) now also catches a VDDL sag, since its output rises
+within about 0.1 us once VDDL falls under its level. In the arming bench GOOD falls
+at VDDL 0.84 V at slow and 0.66 V at fast on a sag of 0.6 V/us. For VDDH, a small lv
+PMOS from VDDL gated by the VDDH tap (XHF) lifts ah as soon as the tap falls well under
+VDDL. It is off while VDDH is good, and it raised the static VDDH levels to 2.45 to
+2.59 V rising (2.74 V at ss, -20 C, 1.32 V in a scratch run).
+
+The replica has a slow side: after a sag to 0.6 V at slow its output had risen to
+2.4 V and took about 0.5 us to come back down against the long pull-up's capacitance,
+so GOOD returned about 0.55 us after VDDL. A clamp on that node cut the time but moved
+the replica's level by 50 mV at fast, so it was left out. A first supply clear replica
+(a 400 um PMOS) coupled VDDL onto its output and held GOOD low for microseconds after a
+30 ns dip, and it was dropped, since the set path replica already lets go 30 to 110 mV
+above the supply clear.
