@@ -31,7 +31,7 @@ XHT VDDH taph VSS rhigh w=0.5u l=5550u $ 16 MOhm, 0.14 uA at 3.3 V
 XHB taph hh VSS rhigh w=0.5u l=2250u
 XHH hh VSS VSS rhigh w=0.5u l=225u $ shorted while VDDH is low, 110 to 170 mV of hysteresis
 XHS hh ahx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XHCT VDDH taph cap_cmim w=8.2u l=8.2u $ 100 fF, in ratio with the divider's 0.35 pF to substrate
+XHCT VDDH taph cap_cmim w=11u l=11u $ 180 fF, in ratio with the divider's capacitance to substrate on a 5 ns ramp
 
 * VDDH comparator
 XHN ah taph VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
