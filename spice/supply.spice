@@ -37,6 +37,8 @@ XHCT VDDH taph cap_cmim w=11u l=11u $ 180 fF, in ratio with the divider's capaci
 XHN ah taph VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 XHP VDDL ah VSS rhigh w=0.5u l=5100u $ 15 MOhm
 XHC VDDL ah cap_cmim w=10u l=10u
+* The 15 MOhm load lifts ah too slowly for a VDDH sag of a microsecond or two, so this
+* PMOS lifts it once the tap falls well under VDDL. It is off while VDDH is good.
 XHF ah taph VDDL VDDL sg13_lv_pmos w=0.3u l=1u
 XHI1N gh ah VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XHI1P gh ah VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -56,10 +58,14 @@ XRP rs VSS VDDH VDDH sg13_hv_pmos w=0.3u l=300u
 XRN rs VDDL VSS VSS sg13_hv_nmos w=0.3u l=11u
 XRHN rs VDDL rh VSS sg13_hv_nmos w=0.3u l=30u
 XRHS rh GOOD VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+* The clamp keeps rs within about a threshold of VDDL. Left to rise to VDDH while VDDL
+* was low, rs took 0.3 to 0.5 us at slow to come back down against the long pull-up's
+* capacitance, and GOOD came that much after the supplies.
+XRC rs rs VDDL VSS sg13_hv_nmos w=0.3u l=5u
 
 * both good
-* The replica output swings to VDDH, so it pulls ok down through an hv NMOS, which
-* outweighs the series pull-up.
+* The replica output rises to a threshold above VDDL, so it pulls ok down through an hv
+* NMOS, which outweighs the series pull-up.
 XON1 ok alx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON2 ok ahx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON3 ok rs VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1

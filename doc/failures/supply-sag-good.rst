@@ -15,10 +15,15 @@ PMOS from VDDL gated by the VDDH tap (XHF) lifts ah as soon as the tap falls wel
 VDDL. It is off while VDDH is good, and it raised the static VDDH levels to 2.45 to
 2.59 V rising (2.74 V at ss, -20 C, 1.32 V in a scratch run).
 
-The replica has a slow side: after a sag to 0.6 V at slow its output had risen to
-2.4 V and took about 0.5 us to come back down against the long pull-up's capacitance,
-so GOOD returned about 0.55 us after VDDL. A clamp on that node cut the time but moved
-the replica's level by 50 mV at fast, so it was left out. A first supply clear replica
+The replica has a slow side: with VDDL low its output rose to 2.4 V and took 0.3 to
+0.5 us to come back down against the long pull-up's capacitance, so at slow GOOD came
+0.33 us after the end of a 10 us VDDL ramp and the first photon after arming was lost
+(poweron bench, 5 pulses for 6 photons). A diode from that node to VDDL now keeps it
+within about a threshold of VDDL. A short diode leaked enough to move the replica's
+level at fast by 30 mV and its hysteresis under 20 mV, so it is 5 um long. The
+detector's MIM on the VDDH tap (XHCT) was also too small: on a 5 ns ramp the tap came up
+at 0.2 of VDDH instead of 0.31, and the new PMOS on ah then read VDDH as low for about
+300 ns after GOOD had risen. At 180 fF the tap follows VDDH in ratio. A first supply clear replica
 (a 400 um PMOS) coupled VDDL onto its output and held GOOD low for microseconds after a
 30 ns dip, and it was dropped, since the set path replica already lets go 30 to 110 mV
 above the supply clear.
