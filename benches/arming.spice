@@ -6,8 +6,9 @@
 .csparam vddh_bench = {vddh}
 
 * At slow the arming reset after the VDDL sag stopped on 'timestep too small' at the
-* quench's NOR while no node was moving. A 1 TOhm shunt on every node lets it through.
-.option rshunt=1e12
+* quench's NOR while no node was moving, and at tt after the VDDH sag. A 1 TOhm shunt
+* and 0.01 fF on every node let them through.
+.option rshunt=1e12 cshunt=1e-17
 
 * supplies
 * Two short VDDL dips start just after a photon's PULSE, so that the reset's set edge

@@ -56,21 +56,24 @@ XHI2P ahx gh VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 * of RESB, so it stands for both. The switched leg adds about 35 mV of hysteresis.
 XRP rs VSS VDDH VDDH sg13_hv_pmos w=0.3u l=300u
 XRN rs VDDL VSS VSS sg13_hv_nmos w=0.3u l=11u
-XRHN rs VDDL rh VSS sg13_hv_nmos w=0.3u l=30u
-XRHS rh GOOD VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+* The leg's switch sits at rs, because below the long device it kicked rs up by 0.35 V
+* as it turned on and GOOD rose twice on a slow ramp.
+XRHS rs GOOD rh VSS sg13_hv_nmos w=0.3u l=0.6u
+XRHN rh VDDL VSS VSS sg13_hv_nmos w=0.3u l=30u
 * The clamp keeps rs within about a threshold of VDDL. Left to rise to VDDH while VDDL
 * was low, rs took 0.3 to 0.5 us at slow to come back down against the long pull-up's
 * capacitance, and GOOD came that much after the supplies.
 XRC rs rs VDDL VSS sg13_hv_nmos w=0.3u l=5u
 
 * both good
-* The replica output rises to a threshold above VDDL, so it pulls ok down through an hv
-* NMOS, which outweighs the series pull-up.
+* The replica output rises only a threshold above VDDL, so the series pull-up is kept
+* weak enough for the hv NMOS on rs to outweigh it. With 0.13 um PMOS ok sat at 0.55 V
+* before the replica had let go, and GOOD rose early.
 XON1 ok alx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON2 ok ahx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON3 ok rs VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.5u ng=1
 
 * rise delay
 * GOOD rises about 10 ns after both levels are reached and falls at once. On a fast ramp
