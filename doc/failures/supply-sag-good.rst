@@ -15,15 +15,24 @@ PMOS from VDDL gated by the VDDH tap (XHF) lifts ah as soon as the tap falls wel
 VDDL. It is off while VDDH is good, and it raised the static VDDH levels to 2.45 to
 2.59 V rising (2.74 V at ss, -20 C, 1.32 V in a scratch run).
 
-The replica has a slow side: with VDDL low its output rose to 2.4 V and took 0.3 to
+The replica has a slow side. With VDDL low its output rose to 2.4 V and took 0.3 to
 0.5 us to come back down against the long pull-up's capacitance, so at slow GOOD came
-0.33 us after the end of a 10 us VDDL ramp and the first photon after arming was lost
-(poweron bench, 5 pulses for 6 photons). A diode from that node to VDDL now keeps it
-within about a threshold of VDDL. A short diode leaked enough to move the replica's
-level at fast by 30 mV and its hysteresis under 20 mV, so it is 5 um long. The
-detector's MIM on the VDDH tap (XHCT) was also too small: on a 5 ns ramp the tap came up
-at 0.2 of VDDH instead of 0.31, and the new PMOS on ah then read VDDH as low for about
-300 ns after GOOD had risen. At 180 fF the tap follows VDDH in ratio. A first supply clear replica
-(a 400 um PMOS) coupled VDDL onto its output and held GOOD low for microseconds after a
-30 ns dip, and it was dropped, since the set path replica already lets go 30 to 110 mV
-above the supply clear.
+0.33 us after the end of a 10 us VDDL ramp and the poweron bench lost its first photon
+after arming (5 pulses for 6 photons). A 5 um diode from that node to VDDL now keeps it
+within about a threshold of VDDL. A 1 um diode leaked enough to move the replica's level
+at fast by 30 mV. GOOD now rises 0.24 us before the end of that ramp and comes back
+0.06 us after VDDL at the end of a sag (slow, scratch runs of the detector alone).
+
+The clamp had two side effects, both seen at tt in the poweron bench, where GOOD rose,
+fell 3.5 ns later and started the arming reset twice, leaving a zero error of 281 mV.
+The clamped output drives the hv NMOS on ok with only about 1.5 V, and the strong
+series pull-up held ok at 0.55 V before the replica had let go, so that pull-up is now
+0.5 um long. The hysteresis leg's switch, below its long device, kicked the output up by
+0.35 V as GOOD turned it on, so the switch now sits at the output.
+
+The detector's MIM on the VDDH tap (XHCT) was too small for the new PMOS on ah: on a
+5 ns ramp the tap came up at 0.2 of VDDH instead of 0.31, and the PMOS read VDDH as low
+for about 300 ns after GOOD had risen. At 180 fF the tap follows VDDH in ratio. A first
+supply clear replica (a 400 um PMOS) coupled VDDL onto its output and held GOOD low for
+microseconds after a 30 ns dip. It was dropped, since the set path replica already lets
+go 30 to 110 mV above the supply clear.
