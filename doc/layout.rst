@@ -55,9 +55,16 @@ two neighbouring strips share a net that nothing else needs (KEEP, SXC, the zero
 sink's source), they are joined on Metal1 beside the devices, and the drains of the
 zero sink are joined on Metal2 before one line goes up to the zero node.
 
-In the reset, the lv delay line and pulse gates sit left of the tie bar, and the hv part
-runs from the latch inputs through the latch, the supply clear and the drivers to the
-reset and hold PMOS at the right end, with the two hold-delay MIMs under them. The latch
+In the reset, the lv delay line and pulse gates sit left of the tie bar, with the level
+set's request gate at their left end, and the hv part runs from the level set's
+pull-down and the latch inputs through the latch, the supply clear and the drivers to
+the reset and hold PMOS at the right end, with the two hold-delay MIMs under them. The
+level set's three hv NMOS lie between the tie bar and XMSET, so the nets that cross from
+the lv gates to the hv part are 12 um longer than before. In the extracted reset at fast
+this added 3.9 fF to SETB, 4.5 fF to Q and 7.3 fF to RESP, and RST to RST_H went from
+0.88 to 1.03 ns on the rising edge and from 1.04 to 1.16 ns on the falling one (frontend
+bench, ``signoff sim`` at fast, against the same bench on the drawing before the level
+set). The latch
 inputs SETB and RESB share one track, which runs between the VSS and VDDL tracks, so no
 switching net runs beside them. In the first drawing RESB ran between SETB and Q, and Q
 kicked it above VDDH on every set edge (doc/failures/reset-latch-input-slip.rst). The

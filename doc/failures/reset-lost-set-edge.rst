@@ -20,7 +20,7 @@ and ff_hot_low_vex2), 40 to 100 mV under the edge.
 
 The arming bench (``signoff sim signoff/tinquell.toml arming``, reset extracted) forces
 the loss from the stimulus: a 30 ns VDDL dip to 0.75 V starts just after a photon's
-PULSE, so that its reset's set edge comes inside the dip. RST_H then rises 33 to 34 ns
+PULSE, so that its reset's set edge comes inside the dip. RST_H then rises 33 to 35 ns
 after RST, as VDDL comes back, and the next photon is counted once. A second dip to
 0.7 V with EN low for 10 ns inside it gives the same result.
 
@@ -28,3 +28,9 @@ The level set answers RST because RST is the recharge request as long as the arm
 reset has no blind phase. Once that phase is built, the tap must move to the request
 for the recharge, since a set by level in the blind phase would hold a photon at
 1.71 mA.
+
+The level set's three hv NMOS sit between the tie bar and XMSET, which lengthened the
+nets that cross from the lv gates, and RST to RST_H grew by 0.15 ns on the rising edge
+and 0.12 ns on the falling one at fast (the layout notes give the figures). In a normal
+reset Q holds LSQ low through the weak pull-up, about 10 uA for the rest of the pulse
+(7 to 13 uA over the corners, scratch operating points).
