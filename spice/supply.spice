@@ -49,15 +49,18 @@ XHI2P ahx gh VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 * A VDDL level that follows the hv NMOS threshold is not enough: at fast it came at
 * 0.65 V, where the reset's set pulse could not beat the keeper and pull-up on SETB. So
 * GOOD also waits until a replica of the set pull-down, its gate at VDDL, beats a replica
-* of that keeper and pull-up from VDDH. The pull-up is scaled down about 800 times to
-* 0.1 uA. A long pull-down does not scale with it, so its length comes from static sweeps:
-* the replica lets go 50 to 140 mV above the reset's level set at the three corners and
-* the crossings, and 30 to 110 mV above the point where the reset's supply clear lets go
-* of RESB, so it stands for both. The switched leg adds about 35 mV of hysteresis.
-XRP rs VSS VDDH VDDH sg13_hv_pmos w=0.3u l=300u
-XRN rs VDDL VSS VSS sg13_hv_nmos w=0.3u l=11u
-* The leg's switch sits at rs, because below the long device it kicked rs up by 0.35 V
-* as it turned on and GOOD rose twice on a slow ramp.
+* of that keeper and pull-up from VDDH, scaled down to about 0.1 uA. The pull-up's gate is
+* at VDDL rather than VSS, so that it is 100 um long instead of 300 um: the longer one
+* held the output up for 0.35 us after a 1 ns supply ramp at slow. The long pull-down does
+* not scale with the reset's devices, so its length comes from static sweeps: the replica
+* lets go 60 to 130 mV above the VDDL at which the reset's level set wins, and 40 to
+* 90 mV above the point where the reset's supply clear lets go of RESB, at the three
+* corners and at ss_cold_hv and ff_hot_low_vex2, so it stands for both.
+XRP rs VDDL VDDH VDDH sg13_hv_pmos w=0.3u l=100u
+XRN rs VDDL VSS VSS sg13_hv_nmos w=0.3u l=8u
+* The switched leg adds 20 to 60 mV of hysteresis once GOOD is high. Its switch sits at
+* rs, because below the long device it kicked rs up by 0.35 V as it turned on, and GOOD
+* rose twice on a slow ramp.
 XRHS rs GOOD rh VSS sg13_hv_nmos w=0.3u l=0.6u
 XRHN rh VDDL VSS VSS sg13_hv_nmos w=0.3u l=30u
 * The clamp keeps rs within about a threshold of VDDL. Left to rise to VDDH while VDDL
