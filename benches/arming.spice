@@ -11,9 +11,10 @@
 .option rshunt=1e12 cshunt=1e-16
 
 * supplies
-* Two short VDDL dips start just after a photon's PULSE, so that the reset's set edge
-* comes while VDDL is too low for it: 0.75 V for 30 ns, and 0.7 V for 40 ns with EN
-* toggled inside. Then a slow VDDL sag to 0.6 V and a slow VDDH sag to 1.5 V while armed.
+* Two VDDL dips start just after a photon's PULSE, so that the reset's set edge comes
+* while VDDL is too low for it: 0.75 V for 30 ns, and 0.7 V for 40 ns with EN toggled
+* inside once RST is up. GOOD stays high through both, so the channel is stuck until
+* VDDL comes back. Then a slow VDDL sag to 0.6 V and a slow VDDH sag to 1.5 V while armed.
 Vl vddl 0 pwl(0 0 100n {vdd} 601.2n {vdd} 602.2n 0.75 630n 0.75 635n {vdd}
 + 1001.2n {vdd} 1002.2n 0.7 1040n 0.7 1045n {vdd}
 + 1500n {vdd} 2500n 0.6 3000n 0.6 4000n {vdd})
@@ -69,6 +70,14 @@ let sags = ((tt ge 1500e-9) and (tt lt 4000e-9)) or ((tt ge 5000e-9) and (tt lt 
 let sag_pulses = floor(mean(pulse_up and sags)*(n-1) + 0.5)
 echo "sag_pulses = $&sag_pulses"
 
+* GOOD stays high through the flat part of each dip, so that the channel is stuck there
+let inside = (tt ge 603e-9) and (tt lt 629e-9)
+let falls = floor(mean(good_down and inside)*(n-1) + 0.5)
+echo "lost_good_falls = $&falls"
+let inside = (tt ge 1003e-9) and (tt lt 1039e-9)
+let falls = floor(mean(good_down and inside)*(n-1) + 0.5)
+echo "en_good_falls = $&falls"
+
 * GOOD falls in the VDDL sag, and the VDDL at which it does
 let inside = (tt ge 1500e-9) and (tt lt 3000e-9)
 let falls = floor(mean(good_down and inside)*(n-1) + 0.5)
@@ -88,6 +97,7 @@ echo "sag_vddh_good_falls = $&falls"
 
 * RST to RST_H after each dip's set edge: far longer than a normal set when the edge is lost
 let half_h = vddh_bench/2
+* RST to RST_H after each dip's set edge: far longer than a normal set when the edge is lost
 set names = ( lost en )
 compose froms values 600e-9 1000e-9
 let k = 0
@@ -102,6 +112,10 @@ foreach part $names
   if t_set > 0
     let delay = (t_set - t_rst)*1e9
     echo "{$part}_set_ns = $&delay"
+    if k = 1
+      let toggle = (1015e-9 - t_rst)*1e9
+      echo "en_toggle_after_rst_ns = $&toggle"
+    end
   else
     echo "arming: no set after the $part dip's RST edge"
   end

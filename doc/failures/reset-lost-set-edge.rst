@@ -20,9 +20,12 @@ and ff_hot_low_vex2), 40 to 100 mV under the edge.
 
 The arming bench (``signoff sim signoff/tinquell.toml arming``, reset extracted) forces
 the loss from the stimulus: a 30 ns VDDL dip to 0.75 V starts just after a photon's
-PULSE, so that its reset's set edge comes inside the dip. RST_H then rises 33 to 35 ns
-after RST, as VDDL comes back, and the next photon is counted once. A second dip to
-0.7 V with EN low for 10 ns inside it gives the same result.
+PULSE, so that its reset's set edge comes inside the dip, and GOOD stays high through
+it. With the first set path replica in the supply detector RST_H rose 33 to 35 ns after
+RST, as VDDL came back and the level set acted. The final replica lets GOOD fall for
+about 40 ns as VDDL steps back up, so RST_H now rises 58 to 78 ns after RST, after a new
+arming reset, and the next photon is counted once either way. A second dip to 0.7 V
+with EN low for 10 ns inside it gives the same result.
 
 The level set answers RST because RST is the recharge request as long as the arming
 reset has no blind phase. Once that phase is built, the tap must move to the request

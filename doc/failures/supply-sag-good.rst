@@ -10,7 +10,7 @@ came back (two at fast, one at slow).
 
 The set path replica (XRP and XRN) now also catches a VDDL sag, since its output rises
 within about 0.1 us once VDDL falls under its level. In the arming bench GOOD falls
-at VDDL 0.84 V at slow and 0.66 V at fast on a sag of 0.6 V/us. For VDDH, a small lv
+at VDDL 0.80 to 0.82 V at slow and 0.65 to 0.70 V at fast on a sag of 0.6 V/us. For VDDH, a small lv
 PMOS from VDDL gated by the VDDH tap (XHF) lifts ah as soon as the tap falls well under
 VDDL. It is off while VDDH is good, and it raised the static VDDH levels to 2.45 to
 2.59 V rising (2.74 V at ss, -20 C, 1.32 V in a scratch run).
@@ -20,8 +20,11 @@ The replica has a slow side. With VDDL low its output rose to 2.4 V and took 0.3
 0.33 us after the end of a 10 us VDDL ramp and the poweron bench lost its first photon
 after arming (5 pulses for 6 photons). A 5 um diode from that node to VDDL now keeps it
 within about a threshold of VDDL. A 1 um diode leaked enough to move the replica's level
-at fast by 30 mV. GOOD now rises 0.24 us before the end of that ramp and comes back
-0.06 us after VDDL at the end of a sag (slow, scratch runs of the detector alone).
+at fast by 30 mV. After a 1 ns supply ramp at slow the 300 um pull-up still held the
+output up for 0.35 us, and the control bench saw no GOOD in its 150 ns, so the pull-up's
+gate went to VDDL, which needs only 100 um for the same current. GOOD now rises 14 to
+29 ns after 1 and 5 ns ramps, 0.24 us before the end of a 10 us VDDL ramp at slow, and
+before VDDL is back at the end of a sag (scratch runs of the detector alone).
 
 The clamp had two side effects, both seen at tt in the poweron bench, where GOOD rose,
 fell 3.5 ns later and started the arming reset twice, leaving a zero error of 281 mV.
