@@ -69,14 +69,17 @@ XRHN rh VDDL VSS VSS sg13_hv_nmos w=0.3u l=30u
 XRC rs rs VDDL VSS sg13_hv_nmos w=0.3u l=5u
 
 * both good
-* The replica output rises only a threshold above VDDL, so the series pull-up is kept
-* weak enough for the hv NMOS on rs to outweigh it. With 0.13 um PMOS ok sat at 0.55 V
-* before the replica had let go, and GOOD rose early.
+* The replica output rises only about a threshold above VDDL, where its hv NMOS on ok
+* does not fully outweigh the series pull-up. On a slow ramp at fast ok then reaches the
+* next inverter's threshold with rs still near 1.5 V, at VDDL 0.82 V, about 10 mV before
+* the replica itself lets go and 90 mV above the level set. A weaker pull-up avoids that
+* but delays GOOD by 5 ns after a 5 ns supply ramp at slow, which the benches' arming
+* resets cannot spare.
 XON1 ok alx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON2 ok ahx VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XON3 ok rs VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
-XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.5u ng=1
+XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * rise delay
 * GOOD rises about 10 ns after both levels are reached and falls at once. On a fast ramp
