@@ -7,8 +7,8 @@
 
 * At slow the arming reset after the VDDL sag stopped on 'timestep too small' at the
 * quench's NOR while no node was moving, and at tt after the VDDH sag. A 1 TOhm shunt
-* and 0.1 fF on every node let them through.
-.option rshunt=1e12 cshunt=1e-16
+* and 0.3 fF on every node let them through.
+.option rshunt=1e12 cshunt=3e-16
 
 * supplies
 * Two VDDL dips start just after a photon's PULSE, so that the reset's set edge comes
