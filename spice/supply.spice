@@ -82,14 +82,17 @@ XOP1 om alx VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XOP2 ok ahx om VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * rise delay
-* GOOD rises about 10 ns after both levels are reached and falls at once. On a fast ramp
+* GOOD rises 5 to 12 ns after its conditions are met and falls at once. On a fast ramp
 * the levels are reached while ARMED and DET still hold their power-up states, and the
 * control needs a few ns with GOOD low to clear them. The RC hangs from VDDL, so that a
 * short supply dip drains it, and the NAND reads it with a high threshold, so that what
-* is left after a dip of 25 ns reads low. It draws 2.4 uA only while a supply is low.
+* is left after a dip of 25 ns reads low. The replica holds ok low to the end of a fast
+* ramp, later than the levels alone did, so the RC is about half its first value, which
+* brings GOOD back 12 ns after the count bench's supply dip at slow as before. It draws
+* about 4 uA only while a supply is low.
 XDI1N okb ok VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XDI1P okb ok VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
-XDR VDDL dly VSS rhigh w=0.5u l=185u $ about 500 kOhm
+XDR VDDL dly VSS rhigh w=0.5u l=100u $ about 270 kOhm
 XDC dly VSS cap_cmim w=2.6u l=2.6u $ 10 fF, with the rhigh's own about 10 ns
 XDN dly okb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XAN1 goodb ok and1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
