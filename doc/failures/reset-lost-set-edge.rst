@@ -23,7 +23,7 @@ the loss from the stimulus: a 30 ns VDDL dip to 0.75 V starts just after a photo
 PULSE, so that its reset's set edge comes inside the dip, and GOOD stays high through
 it. With the first set path replica in the supply detector RST_H rose 33 to 35 ns after
 RST, as VDDL came back and the level set acted. With the final replica the step of VDDL
-back up lets GOOD fall at tt and slow, so RST_H rises 56 and 68 ns after RST, after a new
+back up lets GOOD fall at tt and slow, so RST_H rises 48 and 57 ns after RST, after a new
 arming reset, while at fast the level set still completes the set 33 ns after RST. The
 next photon is counted once either way. A second dip to 0.7 V
 with EN low for 10 ns inside it gives the same result.
