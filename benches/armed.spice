@@ -32,6 +32,10 @@ Vpar_pull par_pull 0 {t_pull*1e9}
 .save v(cath) v(xrig.xchan.det_h) v(xrig.xchan.rst) v(xrig.xchan.xcontrol.armed)
 + v(xrig.xchan.irep) v(xrig.xchan.xsense.sg) v(par_h) v(par_pull)
 
+* At tt the arming reset stopped on 'timestep too small' at the quench's NOR (QON);
+* 0.3 fF on every node lets it through, as in the arming bench.
+.option cshunt=3e-16
+
 .control
 * Steps of up to 10 ns through the quiet wait. The cathode is read where DET_H trips,
 * after the quench has started to pull it, so a 1 ns step there read the trip 33 mV

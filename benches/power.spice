@@ -22,6 +22,10 @@ Xrig vddhq vddhs vddhr vddl trig en code code code code pulse fired cath rig
 * capped at 50 ps.
 .tran 50p 1.1u 0 200p
 
+* At fast the arming reset stopped on 'timestep too small' at the quench's NOR (QON);
+* 0.3 fF on every node lets it through, as in the arming bench.
+.option cshunt=3e-16
+
 .control
 run
 * the window holds ten photons and their resets, from 95 ns to 1095 ns
