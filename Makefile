@@ -76,8 +76,9 @@ signoff: build
 
 # doc/ci_budget.rst from the run folders that a whole `make test` left in build/signoff
 CI_RUN ?= whole CI run (make test) on commit $(shell git rev-parse --short HEAD)
+CI_DIR ?= build/signoff
 ci-budget:
-	$(PYTHON) -m tinquell.ci_budget build/signoff --out doc/ci_budget.rst --run "$(CI_RUN)"
+	$(PYTHON) -m tinquell.ci_budget $(CI_DIR) --out doc/ci_budget.rst --run "$(CI_RUN)"
 
 # open items first, so that they show whatever signoff says
 pending:

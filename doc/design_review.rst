@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through the plan by hand, without simulation, and reported only faults they could show (cases 1 to 13). The first transistor-level channel was then read and simulated by three more reviewers, and the revised plan was read once more (cases 14 to 31). Cases 32 to 34 were found in our own runs. The channel with quench, sense and reset drawn, the model and the counter were then read and simulated by four more reviewers, and the plan revised for their findings was read once more (cases 35 to 60). The table keeps each case with its fix and the run that now covers it, or the open item in signoff/pending that carries it.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through the plan by hand, without simulation, and reported only faults they could show (cases 1 to 13). The first transistor-level channel was then read and simulated by three more reviewers, and the revised plan was read once more (cases 14 to 31). Cases 32 to 34 were found in our own runs. The channel with quench, sense and reset drawn, the model and the counter were then read and simulated by four more reviewers, and the plan revised for their findings was read once more (cases 35 to 60). A review of the fixes then read the netlists and ran the open cases one bench at a time on the extracted front end, and found their causes (cases 61 to 70), and a review of the plan revised for those found five more (cases 71 to 75). The table keeps each case with its fix and the run that now covers it, or the open item in signoff/pending that carries it.
 
 In the last column a figure is named only where a row of signoff/tinquell.toml or signoff/crossings.toml holds it (row name first). A figure that no row holds is marked as printed only.
 
@@ -188,7 +188,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - The hold PMOS (2.2 kOhm, on for 3.5 to 4.2 ns after RST_H falls) fights the quench when an avalanche lands in that window. At ff, 85 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V the cathode stalls at 1.21 V, above the 1.0 V breakdown, and at code 0 the next reset comes before the hold lets go, so the SPAD is never quenched.
      - serious
      - The hold driver's last stage is a NAND of its delay line and DETB_H, so the hold lets go as soon as the sense trips. The reset block has a DETB_H port.
-     - window_quench (window.window_slow_quenches) with window_fired (window.window_fired) at every corner and crossing; reset_window (window.window_failures) with window_points. Open at three crossings with 1.0 V of excess bias: crossings:spec:window_quench in signoff/pending.
+     - window_quench (window.window_slow_quenches) with window_fired (window.window_fired) at every corner and crossing; reset_window (window.window_failures) with window_points. The crossings with 1.0 V of excess bias that were open met it once the kick dummy replaced the 2.2 kOhm hold (case 62).
    * - 36
      - A photon held by the reset avalanches through the reset PMOS for the whole pulse, about 1.7 mA: about 7 pC in a normal reset and 35 to 130 pC in the arming reset.
      - moderate
@@ -203,7 +203,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - The trip and release rows read mostly lag: the release point is 138, 105 and 91 mV at returns of 0.5, 1.5 and 2 mV/ns at fast.
      - moderate
      - A static bench walks the cathode at 0.25 mV/ns with EN low. The keeper stack is 0.3 um wide, which centres the static release at about 145 mV.
-     - static_release (static.release_mv) at every corner and crossing. static_trip (static.trip_mv) is about 180 mV against 300 to 500 mV, open after three recorded attempts (doc/attempts/static-trip-1.rst to -3.rst).
+     - static_release (static.release_mv) at every corner and crossing. static_trip (static.trip_mv) is about 180 mV against 300 to 500 mV, open after four recorded attempts (doc/attempts/static-trip-1.rst to -4.rst).
    * - 39
      - The frontend bench's EN-low release probe held a latched SPAD at ff, 85 C, 1.08 V, VDDH 3.0 V, V_EX 2.0 V and printed its figures anyway.
      - moderate
@@ -298,7 +298,7 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - A threshold servo switched off at code 0 would take about 1 us to settle after a change to code 15.
      - moderate
      - The servo's tail mirrors IREF whatever the code, so it stays on at code 0.
-     - code_change_from_zero (holdoff.change_zero_ns), a change from code 0 to 15 with a DET rise 50 ns later
+     - code_change_from_zero (holdoff.change_zero_ns), a change from code 0 to 15 with a DET rise 50 ns later, and code_change_from_zero_match (holdoff.change_zero_pct) against the steady code 15
    * - 58
      - A symbol error over pairs of symbols misses hold-offs longer than a window (code 1 is 1600 ns, the longest window 1275 ns).
      - moderate
@@ -314,3 +314,78 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - minor
      - The reference uses pnpMPA only.
      - open: reference in signoff/pending
+   * - 61
+     - The sense is slow at any overdrive. At ff, 85 C, 1.08 V, V_EX 1.0 V a photon held by the reset sits 210 mV past the trip from 1.0 ns after RST_H falls, yet SX takes 1.5 ns to climb from 0.08 to 1.4 V, so DET_H rises at 2.55 ns and the quench level comes at 2.86 ns. DET_H comes 1.06 ns after a first photon against 0.5 ns. SX carries the 4.8 um gate of the next inverter and 7.6 fF of wire.
+     - serious
+     - Not built. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip at 580 to 653 mV and slowed the quench, so it was taken out.
+     - open: sense_delay (frontend.sense_delay_ns, with sense_delay_trips) and sense_delay_held (window.sense_delay_held_ns, with window_held) at every corner and crossing stand in signoff/pending
+   * - 62
+     - The 2.2 kOhm hold fights a held avalanche (the held quench took 2.86 ns with it, 2.08 ns without), yet without it RST_H falling lifts the cathode 150 mV, decaying at 2.5 mV/ns.
+     - serious
+     - A dummy PMOS on the cathode, turned on from an inverter on PGATE once the reset PMOS is off, takes back its channel charge, and the hold is narrowed to 0.6 um (about 11 kOhm).
+     - window_quench (window.window_slow_quenches) at every corner and crossing, zero_error (frontend.zero_mv), trip_point_armed (armed.trip_armed_mv). The peak that is left: reset-kick-peak in signoff/pending.
+   * - 63
+     - The held charge at the low-VDDH crossings (10.4 to 10.7 pC) is W_RST plus a tail: RST to RST_H 1.35 ns against 1.0 ns, 0.55 ns to the reset PMOS off and 2.3 ns to the quench. Narrowing W_RST alone leaves the tail.
+     - serious
+     - Not built. A reset PMOS driver that let go 0.23 ns sooner moved the zero and put the release point at fast under its band, so it was taken out, and W_RST is not narrowed at slow.
+     - held_charge_reset (window.held_charge_pc) at every corner and crossing. Open: crossings:spec:held_charge_reset and wrst-slow in signoff/pending.
+   * - 64
+     - Static trip 181 to 185 mV against 300 to 500 mV with a 77 mV/ns trip of 463 to 507 mV: the lag of SX is 270 to 310 mV, and the narrow keeper gives 38 mV of hysteresis, so static trip and release cannot both be in band.
+     - serious
+     - Not built. The static trip from the ratio of starved to rest current and the switched hysteresis were tried as static-trip attempt 4 and taken out (case 61).
+     - static_trip (static.trip_mv), static_release (static.release_mv), trip_point, release_point. Open: static_trip in signoff/pending with four recorded attempts.
+   * - 65
+     - At fast with VDDH up first the channel never arms: GOOD rises at VDDL 0.647 V, the supply clear lets go at 0.736 V, and the 0.75 V set pulse pulls SETB only to 2.81 V against its keeper and pull-up, so the one set edge is lost.
+     - critical
+     - GOOD also waits for a replica of the reset's set pull-down against its keeper and pull-up, whose hysteresis leg is switched by GOOD. The replica lets go 40 to 90 mV above the supply clear, so it covers that release too.
+     - poweron_armed_pulses, poweron_zero and poweron_zero_resets (poweron) at every corner, both supply orders; the supply rows (supply bench)
+   * - 66
+     - A lost set edge is a permanent deadlock: RST stays high with DET and DONE high, the reset latch sets only on an edge, and toggling EN does not recover the channel.
+     - critical
+     - The reset latch also sets by level once RST has been high for three stages and Q is still low. The supply clear holds the level set off.
+     - arming_lost_miscounts and arming_en_miscounts with their firing, set-delay and GOOD companions (arming bench) at every corner. Open: level-set-tap and supply-dip-recovery in signoff/pending.
+   * - 67
+     - A slow VDDL sag below the detector's level while armed at slow left GOOD high down to 0.6 V. The sense tripped near 0.71 V with no photon and gave a PULSE, and after VDDL returned the cathode stayed quenched.
+     - critical
+     - GOOD falls on a slow sag of either supply (the replica and a switched leg on the VDDH comparator), and the level set of case 66 recovers the channel.
+     - the arming bench's VDDL and VDDH sag rows (counts after each sag, no PULSE inside the sags, GOOD falling once in each sag) at every corner
+   * - 68
+     - A change from code 0 to 15 gave 84.8 ns against 107.6 ns steady at fast: the 15 idle units' collapsed internal nodes pulled the shared gate line 60 mV low, recovering over about 60 ns.
+     - moderate
+     - Idle units are steered into a dummy drain, so their cascodes stay biased and a code change moves no charge onto the gate line.
+     - code_change_from_zero_match (holdoff.change_zero_pct) within 5% at every corner and passive crossing: 0.007 to 0.025% at the three corners (signoff sim of the holdoff bench, schematic mirror)
+   * - 69
+     - The power-on bench's early photon cannot fire (the sense latches at VDDH 0.62 V with VDDL at 0 and holds the cathode at 0.67 V), and its charge measure was not windowed, so the 0.36 pC it printed was the first photon after arming. The held bench forced a latch state by .ic that the supply clear forbids.
+     - serious
+     - The charge is taken from 1 ns before the early photon to 1 us after it, and the photon may fire at most once. The held bench reaches its state by a VDDH ramp with VDDL and EN at 0 V.
+     - poweron_early_firings, poweron_early_charge (poweron), held_charge_supply and held_firings (held) at every corner and crossing
+   * - 70
+     - The suite cost about 210 CPU-minutes (36.9 minutes on 8 cores): the window sweep was one serial transient of 44 to 52 pairs at ten corners and crossings, frontend simulated its first 115 ns twice, and several benches ran without a step ceiling.
+     - serious
+     - The window sweep runs in pieces of up to 13 points side by side, frontend takes its stress figure from its main run, and model_control, frontend_drawn, armed, poweron and held have step ceilings shown by a comparison run at the old step.
+     - doc/ci_budget.rst, generated by make ci-budget from the run folders of the whole CI run that the README names
+   * - 71
+     - A dummy PMOS switched in antiphase with the reset PMOS must match its edge within about 15 ps: gated one stage early it left 95 to 110 mV, one stage late it over-cancelled by 156 to 233 mV.
+     - serious
+     - The dummy turns on only after the reset PMOS is off, from an inverter on PGATE, and is sized from the measured charge.
+     - zero_error (frontend.zero_mv), trip_point_armed (armed.trip_armed_mv), window_quench (window.window_slow_quenches)
+   * - 72
+     - A zero replica at a lower current density slews the zero node at 16 to 24 mV/ns, too slowly for a held photon's next reset and for the arming reset after power-up.
+     - serious
+     - The zero stays at the replica's density. The static trip from the ratio of starved to rest current inside the stage is not built (case 64).
+     - zero_error (frontend.zero_mv) with the zero at the replica's density. Open: static_trip in signoff/pending.
+   * - 73
+     - With a release sigma of 20.7 mV and a trip mean of at least 336 mV, 100 mV of hysteresis puts the static release near 236 mV, above 200 mV in every sample.
+     - serious
+     - Not built. Hysteresis of 200 to 220 mV from switching off about 80% of the starved side when DET_H rises was part of static-trip attempt 4, which was taken out (case 61).
+     - static_release (static.release_mv). Open: static_trip and sense-mismatch-record in signoff/pending.
+   * - 74
+     - A level set on RST high and Q low fires through the blind part of the arming reset, where RST_H must stay low, and would hold a photon at 1.71 mA.
+     - serious
+     - The level set answers the recharge request after a delay tap, and the supply clear overrides it.
+     - the arming bench's lost-edge rows. Open: level-set-tap in signoff/pending, since the blind phase of the arming reset is not built and the level set answers RST.
+   * - 75
+     - A flipped voltage follower at about 1 uA cannot speed the mirror's gate line: with about 1 pF on it its closed loop is about 86 ns, no better than the diode's 60 ns.
+     - serious
+     - No loop. Idle units are steered into a dummy drain, as in case 68.
+     - code_change_from_zero_match (holdoff.change_zero_pct), as in case 68

@@ -35,7 +35,7 @@ Every circuit is a hand-written ngspice subcircuit on the kit's models (one bloc
                                 +--------------------------------------------+
 ```
 
-An avalanche pulls the cathode down. The sense stage sees the fall through a coupling MIM on its PMOS gate SG, which is zeroed in every reset to a wide replica of the 1 uA bias diode, so it trips on a 0.3 to 0.5 V fall whatever the hv threshold is at that corner. It turns on the quench NMOS, which takes the cathode down to a diode-connected NMOS about a threshold above VSS, and starts the hold-off ramp through DET. When the ramp ends (or after the fixed code-0 delay) the control fires a reset pulse, which releases the quench, recharges the cathode through the reset PMOS, takes a fresh zero of SG and clears the sense. The sense is a Schmitt trigger: once tripped, a stacked pair of sense units joins, so it releases by itself when the cathode is back near VDDH. The ramp charges a MIM from the mirror branches that the code selects and ends where it crosses 3/8 of VDDL, so the hold-off follows the supply in the same way at every process and temperature. The mirror switches its branches from the code that the ramp latched when DET rose, so a change of the pins inside a hold-off has no effect until the next one. PULSE is DET gated by ARMED, which is set at the end of a reset with EN high. A reset with ARMED low lasts 20 ns or more, so that the zero is taken from whatever state SG powered up in. A supply detector on VDDL and VDDH with hysteresis (`spice/supply.spice`) holds EN and PULSE low inside the control and clears its RST latch until both supplies are good, and then lets that long arming reset start. While VDDL is under about 0.7 V a supply clear in the reset block, which needs only VDDH, keeps RST_H low, so a photon with only VDDH up is quenched by the load. After each reset a hold PMOS takes up the charge that the reset PMOS pushes into the cathode as it turns off. It is released by DETB_H, so an avalanche in that window meets no pull-up once the sense has tripped.
+An avalanche pulls the cathode down. The sense stage sees the fall through a coupling MIM on its PMOS gate SG, which is zeroed in every reset to a wide replica of the 1 uA bias diode, so it trips on a 0.3 to 0.5 V fall whatever the hv threshold is at that corner. It turns on the quench NMOS, which takes the cathode down to a diode-connected NMOS about a threshold above VSS, and starts the hold-off ramp through DET. When the ramp ends (or after the fixed code-0 delay) the control fires a reset pulse, which releases the quench, recharges the cathode through the reset PMOS, takes a fresh zero of SG and clears the sense. The sense is a Schmitt trigger: once tripped, a stacked pair of sense units joins, so it releases by itself when the cathode is back near VDDH. The ramp charges a MIM from the mirror branches that the code selects and ends where it crosses 3/8 of VDDL, so the hold-off follows the supply in the same way at every process and temperature. The mirror switches its branches from the code that the ramp latched when DET rose, so a change of the pins inside a hold-off has no effect until the next one. PULSE is DET gated by ARMED, which is set at the end of a reset with EN high. A reset with ARMED low lasts 20 ns or more, so that the zero is taken from whatever state SG powered up in. A supply detector on VDDL and VDDH with hysteresis (`spice/supply.spice`) holds EN and PULSE low inside the control and clears its RST latch until both supplies are good, and then lets that long arming reset start. While VDDL is under about 0.7 V a supply clear in the reset block, which needs only VDDH, keeps RST_H low, so a photon with only VDDH up is quenched by the load. The reset PMOS pushes its channel charge into the cathode as it turns off. A dummy PMOS on the cathode, turned on from an inverter on PGATE once the reset PMOS is off, takes most of it back, and a weak hold PMOS (about 11 kOhm) takes up the rest. The hold is released by DETB_H, so an avalanche in that window meets no pull-up once the sense has tripped. If the reset latch's set edge is lost (a VDDL dip as RST rises), the latch also sets by level once RST has been high for three gate delays, and the supply detector's GOOD waits for a replica of the latch's set path, so the channel cannot stay stuck after a power-up in either order or a sag of either supply.
 
 ## Pins
 
@@ -124,6 +124,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | `make crossings` | frontend, holdoff and control at eight crossings (doc/crossings.md) |
 | `make sense-mismatch` | the static and frontend benches over 30 mismatch samples at slow (doc/sense_mismatch.rst) |
 | `make antenna` | the kit's antenna deck on each drawn block (doc/layout.rst) |
+| `make ci-budget` | doc/ci_budget.rst, the CPU-minutes of every bench at every corner, from the run folders that a whole `make test` left in build/signoff (or `CI_DIR=...`) |
 | `make poweron-slow` | power-on with 100 us supply ramps in both orders and both latch states at three corners (doc/poweron_slow.rst) |
 | `make tables` | the gm/ID and inverter-delay tables in tables/ from the kit's models, which the sizing comments cite |
 | `make counter-tb`, `make counter-flow` | the counter's testbench and its flow on their own (doc/counter.rst) |
@@ -136,7 +137,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | Folder | Contents |
 |---|---|
 | spice/ | quench, sense, reset, ramp, mirror, control and the supply detector, one block a file, and channel.spice, which joins them with estimated wire loads between the blocks |
-| benches/ | ngspice decks: frontend, armed, static, holdoff, control, channel, window, held, supply, poweron, servo_loop, yield, power, count, link, frontend_drawn for the drawn front end, the model's short block decks and the rate points; the SPAD model, the channel rig and the counter's co-simulation hook-up |
+| benches/ | ngspice decks: frontend, armed, static, holdoff, control, channel, window, held, supply, poweron, arming, servo_loop, yield, power, count, link, frontend_drawn for the drawn front end, the model's short block decks and the rate points; the SPAD model, the channel rig and the counter's co-simulation hook-up |
 | layout/ | the gdstk script that draws the front end from the kit's PCells, our own rule checks, the KLayout LVS run and the picture |
 | rtl/ | the symbol-window counter |
 | tb/ | the counter's self-checking testbench and its reference model |
