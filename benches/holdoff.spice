@@ -39,9 +39,10 @@ xmirror iref codeq0 codeq1 codeq2 codeq3 ilsb irep vddl 0 mirror
 * DONE into the control's request gate
 cdone done 0 5f
 
-* At ff, 85 C, 1.32 V, VDDH 3.6 V the code 14 run stopped on 'timestep too small' at
-* DET as the ramp ended; 0.3 fF on every node lets it through.
-.option cshunt=3e-16
+* The code 14 run stopped on 'timestep too small' as the ramp ended, at DET with no
+* shunt (ff, 85 C, 1.32 V, VDDH 3.6 V) and at IREF with 0.3 fF on every node (fast).
+* A 1 TOhm shunt beside the 0.3 fF lets both through, as in the arming bench.
+.option rshunt=1e12 cshunt=3e-16
 
 .control
 save det done vrep#branch

@@ -14,3 +14,9 @@ stop at the quench's NOR and carries the same option.
 The stops are numerical, and their cause inside the solver was not analysed. The option is set in
 the three decks that stopped, not in the configuration, so that the figures of every
 other bench stay those of the runs that passed.
+
+In the whole CI run on commit d831ca1 the holdoff bench with the 0.3 fF alone stopped
+in the same way at fast (1.634 us, at IREF). With a 1 TOhm shunt beside the 0.3 fF
+(``.option rshunt=1e12 cshunt=3e-16``, as in the arming bench) its deck ran through at
+tt, slow, fast and the four passive crossings (signoff sim of the holdoff bench), and the
+whole CI run that the README names includes it.
