@@ -182,8 +182,8 @@ released by DETB_H and the supply clear. The same bench on the redrawn reset wit
 sense before its keeper and zero switch changed (commit 0f4237e) gave 0.921, 1.169 and
 0.845 ns of quench, 1.720, 2.195 and 1.514 ns of reset, an hv stress of 3.336, 3.038 and
 3.637 V and 36.2 to 37.7 mV above VDDH, and the armed bench 448.6, 433.8 and 518.8 mV,
-over its band at fast (see the failure note on the armed trip point after the reset
-redraw). The figures of both changes together come from the whole CI run named in the README.
+over its band at fast, which the failure note on the armed trip point traces to the
+bench's 1 ns step rather than to the drawing. The figures of both changes together come from the whole CI run named in the README.
 
 With the sense before its keeper and zero switch were changed, the same bench on the
 schematic gave a trip point of 441.4, 430.9 and 463.2 mV and a release point of 125.6,
