@@ -56,47 +56,51 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit c2bae61 (`.ci/run` with an empty HOME, 52 minutes on 8 cores), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF FAIL for tinquell and crossings, on items that were not yet in signoff/pending then and stand there now (see below). Power, link, the model's rate rows and the counter are at typical only. The model's rows come from the model on block runs of the same run.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit d3fc0a1 (`.ci/run` with an empty HOME, 37.6 minutes on 8 cores and 287 CPU-minutes, doc/ci_budget.rst), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings: every row that it missed stands in signoff/pending with its reason (see below). Power, link, the model's rate rows and the counter are at typical only. The model's rows come from the model on block runs of the same run.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.90 | 1.19 | 0.83 | frontend |
-| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.72 | 2.19 | 1.51 | frontend |
-| Dead time at code 0 | at most 16 ns | 3.59 | 5.00 | 2.97 | channel |
-| Quench margin at code 0 | at least 0.5 ns | 2.25 | 3.39 | 1.72 | channel |
-| Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (46) | 0 (51) | 0 (43) | window |
-| The same, firings later than 2.5 ns to 0.1 V below breakdown (firings) | 0 | 0 (39) | 0 (43) | 0 (37) | window |
-| Charge of a photon held by a normal reset | at most 10 pC | 6.99 | 5.57 | 8.78 | window |
-| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 462.8 | 451.0 | 494.4 | frontend |
-| Trip point after 20 us armed | 300 to 500 mV | 446.0 | 430.7 | 507.2 (missed) | armed |
-| Static trip point, cathode walked at 0.25 mV/ns | 300 to 500 mV | 185.2 (missed) | 181.0 (missed) | 183.6 (missed) | static |
-| Release point at 1.5 mV/ns, VDDH minus the cathode | 100 to 200 mV | 116.3 | 115.4 | 111.7 | frontend |
-| Static release point | 100 to 200 mV | 146.3 | 145.5 | 140.9 | static |
-| Zero error at the end of every reset | at most 30 mV | 12.4 | 15.6 | 8.2 | frontend |
-| Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.334 | 3.036 | 3.635 (missed) | frontend |
-| Sustained level above VDDH | at most 50 mV | 34.4 | 36.1 | 35.2 | frontend |
+| Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.95 | 1.19 | 0.87 | frontend |
+| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.92 | 2.50 | 1.68 | frontend |
+| Dead time at code 0 | at most 16 ns | 3.83 | 5.31 | 3.12 | channel |
+| Quench margin at code 0 | at least 0.5 ns | 2.41 | 3.64 | 1.84 | channel |
+| Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (47) | 0 (53) | 0 (45) | window |
+| The same, firings later than 2.5 ns to 0.1 V below breakdown (firings) | 0 | 0 (39) | 0 (43) | 0 (38) | window |
+| Sense delay of a held photon, RST_H or the cathode to DET_H (held photons) | at most 0.5 ns | 0.90 (missed) (19) | 1.19 (missed) (23) | 0.80 (missed) (18) | window |
+| Charge of a photon held by a normal reset | at most 10 pC | 6.82 | 5.32 | 8.58 | window |
+| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 453.8 | 439.2 | 486.7 | frontend |
+| Sense delay, trip crossing to DET_H at 77 mV/ns | at most 0.5 ns | 3.69 (missed) | 3.48 (missed) | 4.02 (missed) | frontend |
+| Trip point after 20 us armed | 300 to 500 mV | 431.3 | 420.2 | 474.0 | armed |
+| Static trip point, cathode walked at 0.25 mV/ns | 300 to 500 mV | 160.4 (missed) | 168.9 (missed) | 146.5 (missed) | static |
+| Release point at 1.5 mV/ns, VDDH minus the cathode | 100 to 200 mV | 111.0 | 111.8 | 104.7 | frontend |
+| Static release point | 100 to 200 mV | 121.3 | 133.3 | 102.9 | static |
+| Zero error at the end of every reset | at most 30 mV | 12.9 | 15.8 | 10.5 | frontend |
+| Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.335 | 3.037 | 3.636 (missed) | frontend |
+| Sustained level above VDDH | at most 50 mV | 35.1 | 36.6 | 36.0 | frontend |
 | Pulses from a 165 mV VDDH step in 1 ns | 0 | 0 | 0 | 0 | frontend |
-| Hold-off at code 1 | 1200 to 2000 ns | 1582.8 | 1568.4 | 1569.1 | holdoff |
-| Hold-off at code 2 | 600 to 1000 ns | 793.3 | 788.5 | 786.6 | holdoff |
-| Hold-off at code 15 | 80 to 133.3 ns | 107.9 | 111.6 | 107.6 | holdoff |
-| Hold-off after a change from code 0 to 15, DET 50 ns later | 80 to 133.3 ns | 88.2 | 95.1 | 84.8 | holdoff |
+| Hold-off at code 1 | 1200 to 2000 ns | 1583.5 | 1569.3 | 1575.7 | holdoff |
+| Hold-off at code 2 | 600 to 1000 ns | 793.8 | 789.1 | 788.3 | holdoff |
+| Hold-off at code 15 | 80 to 133.3 ns | 108.0 | 112.0 | 107.8 | holdoff |
+| Hold-off after a change from code 0 to 15, DET 50 ns later | 80 to 133.3 ns | 108.0 | 112.0 | 107.7 | holdoff |
+| The same against the steady code 15 | at most 5% | 0.026 | 0.055 | 0.027 | holdoff |
 | Servo phase margin, gain margin | at least 60 degrees, 10 dB | 90.6, 34.1 | 85.2, 25.5 | 99.3, 42.7 | servo_loop |
-| Supply detector, VDDL and VDDH rising levels | at most 1.0 V, 2.8 V | 0.81, 2.12 | 0.95, 2.44 | 0.65, 1.78 | supply |
-| Supply detector power | at most 2 uW | 0.76 | 0.45 | 1.43 | supply |
-| Power-on from 10 us ramps, both orders | one pulse a photon after arming | met | met | no arming with VDDH first | poweron |
+| Supply detector, VDDL and VDDH rising levels | at most 1.0 V, 2.8 V | 0.88, 2.48 | 0.95, 2.45 | 0.81, 2.58 | supply |
+| Supply detector power | at most 2 uW | 1.08 | 0.68 | 1.86 | supply |
+| Power-on from 10 us ramps, both orders: pulses before arming, pulses after (photons) | 0, one a photon | 0, 6 | 0, 6 | 0, 6 | poweron |
+| Miscounts after a lost set edge, after EN toggled while stuck, after VDDL and VDDH sags | 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | arming |
 | Counting from supply ramps, miscounts | 0 | 0 | 0 | 0 | count |
-| Average power, code 0, 10 Mcps | at most 150 uW | 131.6 |  |  | power |
+| Average power, code 0, 10 Mcps | at most 150 uW | 148.5 |  |  | power |
 | Link, eight OOK symbols, errors | 0 | 0 |  |  | link |
 | Low-voltage yield, miscounts over 30 mismatch samples at slow | 0 |  | 0 in every sample |  | yield |
-| Model dead time against the channel's bisection | at most 10% | 2.17 | 2.70 | 1.64 | model |
-| Maximum count rate and count loss at 20 Mcps, model on block runs | at least 70 Mcps, below 20% | 142.2, 6.97 |  |  | model_blocks |
+| Model dead time against the channel's bisection | at most 10% | 2.17 | 2.17 | 1.64 | model |
+| Maximum count rate and count loss at 20 Mcps, model on block runs | at least 70 Mcps, below 20% | 143.7, 7.30 |  |  | model_blocks |
 | Counter testbench failures, unknown outputs after reset (checks run) | 0, 0 | 0, 0 (6983) |  |  | counter_tb |
 | Counter routed: violations, period | 0, at most 5 ns | 0, 5.0 |  |  | counter_flow |
 | Counter setup and hold slack at slow, fast, 5% derate | not negative | 1.19, 1.67 and 0.28, 0.12 ns |  |  | counter_flow |
 
-Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all seven crossings (at least 84.8 degrees and 24.1 dB), and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (98.3 mV), the static trip point everywhere (169 to 192 mV), the hv stress at the two crossings with VDDH 3.6 V (3.638 V), the held charge at the two low-VDDH crossings with 2.0 V of excess bias (10.4 and 10.6 pC) and the window's quench time at ff_hot_low (2.85 ns). The held bench lost its forced start at the cold corners, and the window bench was stopped by the time-out at three cold crossings, since the three configurations shared the cores. Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
+Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all seven crossings, and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (94.0 mV), the static trip point everywhere (154 to 178 mV), the sense delay everywhere (3.48 to 3.97 ns, and 0.76 to 1.35 ns for a held photon), the hv stress at the two crossings with VDDH 3.6 V (3.640 V) and the held charge at the two low-VDDH crossings with 2.0 V of excess bias (10.3 and 10.8 pC). Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
 
-The hv stress at fast is no longer the reset latch, which now holds at most 3.605 V with keepers on its inputs and shielded tracks, but the sense's clear node and DETB_H at 3.635 V, about 35 mV above VDDH. The trip point after 20 us armed moved over its band at fast with the reset's new drawing, and the cause is not found yet (doc/failures/reset-armed-trip.rst).
+The sense is still the slow stage that the static trip and sense delay rows expose: its node SX carries the next inverter's gate and swings over a volt, so the 77 mV/ns trip lags the static trip by 270 to 340 mV. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip over its band, and was taken out. The kick dummy that replaced the strong hold brought every held photon and every photon in the hold window under its 2.5 ns quench at every corner and crossing, and the armed trip is in band now that its bench steps finely through the pull (doc/failures/reset-armed-trip.rst). The power is 148.5 uW at typical, 1.5 uW under its 150 uW.
 
 ## Sign-off
 
