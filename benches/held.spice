@@ -23,27 +23,24 @@ Xrig vddh vddh vddh vddl trig en code code code code pulse fired cath rig
 
 Vpar_photon par_photon 0 {photon * 1e9}
 Vpar_window par_window 0 {window * 1e9}
-Vpar_bd par_bd 0 {vddh - vex}
 
 * steps of at most 1 ns through the ramp; the photon sets its own
 .tran 0.1n {t_stop} 0 1n
 
 .save v(fired) v(cath) v(vddh) v(xrig.xchan.rst_h) v(xrig.xchan.det_h) v(par_photon)
-+ v(par_window) v(par_bd) @r.xrig.xspad.rs[i]
++ v(par_window) @r.xrig.xspad.rs[i]
 
 .control
 run
 let photon = v(par_photon)[0] * 1e-9
 let window = v(par_window)[0] * 1e-9
-let breakdown = v(par_bd)[0]
 let from = photon - 1n
 let to = photon + window
 
-* The supply clear keeps RST_H low, so the reset PMOS is off. At most corners the sense
-* has tripped during the ramp and the quench holds the cathode at 0.6 to 0.8 V, under
-* breakdown, so the photon cannot fire. Where it has not (ff, 85 C, VDDH 3.0 V) the
-* cathode is at VDDH and the load quenches the photon. Both are sound: the one photon
-* may fire at most once, and its charge is bounded either way.
+* The supply clear keeps RST_H low, so the reset PMOS is off. Where the sense has
+* tripped during the ramp the quench holds the cathode under breakdown and the photon
+* cannot fire; where it has not, the cathode is at VDDH and the load quenches the photon.
+* Both are sound: the one photon may fire at most once, and its charge is bounded either way.
 let cath_at_photon = -1
 let rsth_at_photon = -1
 let deth_at_photon = -1

@@ -22,5 +22,7 @@ held_charge_supply integrates the avalanche branch from 1 ns before the photon t
 after it. At tt, slow, fast and five crossings the sense has tripped and the photon meets
 a cathode held under breakdown. At ff_hot_low and ff_hot_low_vex2 the sense has not
 tripped, and the photon fires and is quenched by the load (0.24 and 0.47 pC).
-Both are sound, so held_firings allows the one photon at most one firing, which is what
+In the whole CI run on commit d3fc0a1, after the kick dummy, the level set and the new
+supply detector, the photon fired and was quenched by the load at tt and slow as well
+(0.41 and 0.28 pC) and met a held cathode at fast. Both outcomes are sound, so held_firings allows the one photon at most one firing, which is what
 the stimulus gives, and held_charge_supply bounds its charge either way.
