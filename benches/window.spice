@@ -81,9 +81,9 @@ if sweeping gt 0
 
 * second photon across the window
 * Every pair must end armed and with one pulse for each firing before the next starts,
-* and each firing must take the cathode 0.1 V under breakdown within 2.5 ns. A firing
-* held by the reset is timed from RST_H falling, since the reset PMOS holds the cathode
-* up until then.
+* and each firing must take the cathode 0.1 V under breakdown within 2.5 ns of its own
+* avalanche. window_quench_ns times a firing held by the reset from RST_H falling as well,
+* which is how long the sense takes once the reset lets go.
 let fired_hi = v(fired) gt 0.5
 let pulse_hi = v(pulse) gt $half_l
 let n = length(fired_hi)
@@ -96,6 +96,9 @@ let held_points = 0
 let failures = 0
 let slow_quenches = 0
 let worst_quench = 0
+let slow_avalanches = 0
+let worst_avalanche = 0
+let held_judged = 0
 let worst_charge = 0
 let worst_sense = 0
 let k = 0
@@ -127,23 +130,39 @@ while k < piece_pairs
       meas tran t_open when v(fired)=0.5 fall=1 td=$&t_fire
       meas tran rsth_at_fire find v(xrig.xchan.rst_h) at=$&t_fire
     end
-    let t_start = t_fire
-    if rsth_at_fire gt $half_h
-      meas tran t_release when v(xrig.xchan.rst_h)=$half_h fall=1 td=$&t_fire
-      let t_start = t_release
-    end
-    if (t_start gt from) & (t_open gt t_fire)
-      meas tran t_quench when v(cath)=$quench fall=1 td=$&t_start
+    if (t_fire gt from) & (t_open gt t_fire)
+      meas tran t_quench when v(cath)=$quench fall=1 td=$&t_fire
       meas tran charge integ @r.xrig.xspad.rs[i] from=$&t_fire to=$&t_open
     end
-    if (t_quench gt t_start) & (t_start gt from)
-      let quench_ns = (t_quench - t_start) * 1e9
+    if (t_quench gt t_fire) & (t_fire gt from)
+      let avalanche_ns = (t_quench - t_fire) * 1e9
     else
+      let avalanche_ns = 1e3
+    end
+    let quench_ns = avalanche_ns
+    if rsth_at_fire gt $half_h
+      meas tran t_release when v(xrig.xchan.rst_h)=$half_h fall=1 td=$&t_fire
       let quench_ns = 1e3
+      if (t_release gt t_fire) & (t_quench gt t_fire)
+        let quench_ns = 0
+        if t_quench gt t_release
+          let quench_ns = (t_quench - t_release) * 1e9
+        end
+      end
+      if avalanche_ns lt 1e3
+        let held_judged = held_judged + 1
+      end
+    end
+    if avalanche_ns gt 2.5
+      let slow_avalanches = slow_avalanches + 1
+      echo "window point $&trial ns: cathode under breakdown $&avalanche_ns ns after its avalanche"
+    end
+    if avalanche_ns gt worst_avalanche
+      let worst_avalanche = avalanche_ns
     end
     if quench_ns gt 2.5
       let slow_quenches = slow_quenches + 1
-      echo "window point $&trial ns: cathode under breakdown $&quench_ns ns after the firing"
+      echo "window point $&trial ns: cathode under breakdown $&quench_ns ns after the firing or its release"
     end
     if quench_ns gt worst_quench
       let worst_quench = quench_ns
@@ -205,9 +224,12 @@ echo "window_fired = $&fired_points"
 echo "window_held = $&held_points"
 echo "window_failures = $&failures"
 echo "window_slow_quenches = $&slow_quenches"
+echo "window_slow_avalanches = $&slow_avalanches"
+echo "window_held_judged = $&held_judged"
 let worst_pc = worst_charge * 1e12
 if fired_points gt 0
   echo "window_quench_ns = $&worst_quench"
+  echo "avalanche_quench_ns = $&worst_avalanche"
   echo "held_charge_pc = $&worst_pc"
 end
 if held_points gt 0

@@ -26,22 +26,26 @@ def test_empty_window_fails():
 def test_counts_add_and_worst_figures_take_the_largest():
     pieces = [
         {"window_points": 12, "window_fired": 9, "window_held": 6, "window_failures": 0,
-         "window_slow_quenches": 1, "window_quench_ns": 2.6, "held_charge_pc": 7.0,
+         "window_slow_quenches": 1, "window_slow_avalanches": 4, "window_held_judged": 6,
+         "window_quench_ns": 2.6, "avalanche_quench_ns": 7.3, "held_charge_pc": 7.0,
          "sense_delay_held_ns": 0.9},
         {"window_points": 11, "window_fired": 11, "window_held": 0, "window_failures": 1,
-         "window_slow_quenches": 0, "window_quench_ns": 1.1, "held_charge_pc": 0.4},
+         "window_slow_quenches": 0, "window_slow_avalanches": 0, "window_held_judged": 0,
+         "window_quench_ns": 1.1, "avalanche_quench_ns": 1.2, "held_charge_pc": 0.4},
         {"window_points": 11, "window_fired": 0, "window_held": 0, "window_failures": 2,
-         "window_slow_quenches": 0},
+         "window_slow_quenches": 0, "window_slow_avalanches": 0, "window_held_judged": 0},
     ]
     total = window_bench.combine(pieces)
     assert total == {"window_points": 34, "window_fired": 20, "window_held": 6, "window_failures": 3,
-                     "window_slow_quenches": 1, "window_quench_ns": 2.6, "held_charge_pc": 7.0,
+                     "window_slow_quenches": 1, "window_slow_avalanches": 4, "window_held_judged": 6,
+                     "window_quench_ns": 2.6, "avalanche_quench_ns": 7.3, "held_charge_pc": 7.0,
                      "sense_delay_held_ns": 0.9}
 
 
 def test_no_held_point_prints_no_sense_delay():
     pieces = [{"window_points": 5, "window_fired": 5, "window_held": 0, "window_failures": 0,
-               "window_slow_quenches": 0, "window_quench_ns": 1.0, "held_charge_pc": 0.5}]
+               "window_slow_quenches": 0, "window_slow_avalanches": 0, "window_held_judged": 0,
+               "window_quench_ns": 1.0, "avalanche_quench_ns": 1.0, "held_charge_pc": 0.5}]
     assert "sense_delay_held_ns" not in window_bench.combine(pieces)
 
 

@@ -19,8 +19,9 @@ DECK = ROOT / "benches" / "window.spice"
 POINTS_PER_PIECE = 13
 
 # summed over the pieces, or the worst of them
-COUNTS = ("window_points", "window_fired", "window_held", "window_failures", "window_slow_quenches")
-WORST = ("window_quench_ns", "held_charge_pc", "sense_delay_held_ns")
+COUNTS = ("window_points", "window_fired", "window_held", "window_failures", "window_slow_quenches",
+          "window_slow_avalanches", "window_held_judged")
+WORST = ("window_quench_ns", "avalanche_quench_ns", "held_charge_pc", "sense_delay_held_ns")
 
 
 def split(needed, size=POINTS_PER_PIECE):
