@@ -389,3 +389,8 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - serious
      - No loop. Idle units are steered into a dummy drain, as in case 68.
      - code_change_from_zero_match (holdoff.change_zero_pct), as in case 68
+   * - 76
+     - A photon firing once the reset had the cathode back was held until RST_H fell, 6.3 ns after its avalanche at tt.
+     - serious
+     - Not built. Three attempts with a held detector on SG lost late photons at crossings.
+     - window_quench_avalanche, window_held_judged

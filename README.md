@@ -56,7 +56,7 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit d3fc0a1 (`.ci/run` with an empty HOME, 37.6 minutes on 8 cores and 287 CPU-minutes, doc/ci_budget.rst), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings: every row that it missed stands in signoff/pending with its reason (see below). Power, link, the model's rate rows and the counter are at typical only. The model's rows come from the model on block runs of the same run.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit d3fc0a1 (`.ci/run` with an empty HOME, 37.6 minutes on 8 cores and 287 CPU-minutes, doc/ci_budget.rst), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings: every row that it missed stands in signoff/pending with its reason (see below). Power, link, the model's rate rows and the counter are at typical only. The row of the second photon timed from its own avalanche comes from `signoff sim signoff/tinquell.toml window` at each corner on commit c25b84e, with the same drawn blocks. The model's rows come from the model on block runs of the same run.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -65,7 +65,8 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 | Dead time at code 0 | at most 16 ns | 3.83 | 5.31 | 3.12 | channel |
 | Quench margin at code 0 | at least 0.5 ns | 2.41 | 3.64 | 1.84 | channel |
 | Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (47) | 0 (53) | 0 (45) | window |
-| The same, firings later than 2.5 ns to 0.1 V below breakdown (firings) | 0 | 0 (39) | 0 (43) | 0 (38) | window |
+| The same, firings later than 2.5 ns to 0.1 V below breakdown, a held photon timed from RST_H falling (firings) | 0 | 0 (39) | 0 (43) | 0 (38) | window |
+| The same, worst firing timed from its own avalanche (held photons) | at most 2.5 ns | 6.29 (missed) (19) | 7.73 (missed) (23) | 5.83 (missed) (18) | window |
 | Sense delay of a held photon, RST_H or the cathode to DET_H (held photons) | at most 0.5 ns | 0.90 (missed) (19) | 1.19 (missed) (23) | 0.80 (missed) (18) | window |
 | Charge of a photon held by a normal reset | at most 10 pC | 6.82 | 5.32 | 8.58 | window |
 | Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 453.8 | 439.2 | 486.7 | frontend |
@@ -100,7 +101,7 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 
 Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all seven crossings, and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (94.0 mV), the static trip point everywhere (154 to 178 mV), the sense delay everywhere (3.48 to 3.97 ns, and 0.76 to 1.35 ns for a held photon), the hv stress at the two crossings with VDDH 3.6 V (3.640 V) and the held charge at the two low-VDDH crossings with 2.0 V of excess bias (10.3 and 10.8 pC). Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
 
-The sense is still the slow stage that the static trip and sense delay rows expose: its node SX carries the next inverter's gate and swings over a volt, so the 77 mV/ns trip lags the static trip by 270 to 340 mV. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip over its band, and was taken out. The kick dummy that replaced the strong hold brought every held photon and every photon in the hold window under its 2.5 ns quench at every corner and crossing, and the armed trip is in band now that its bench steps finely through the pull (doc/failures/reset-armed-trip.rst). The power is 148.5 uW at typical, 1.5 uW under its 150 uW.
+The sense is still the slow stage that the static trip and sense delay rows expose: its node SX carries the next inverter's gate and swings over a volt, so the 77 mV/ns trip lags the static trip by 270 to 340 mV. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip over its band, and was taken out. The kick dummy that replaced the strong hold brought every photon in the hold window under its 2.5 ns quench at every corner and crossing, and every held photon within 2.5 ns of RST_H falling. Timed from its own avalanche, as the specification's quench-time row is, a photon held by the reset misses that row, since the reset PMOS holds it near VDDH for the rest of the pulse (6.29 ns at tt). Three attempts at a mend are recorded in doc/attempts/held-quench-1.rst to -3.rst. The armed trip is in band now that its bench steps finely through the pull (doc/failures/reset-armed-trip.rst). The power is 148.5 uW at typical, 1.5 uW under its 150 uW.
 
 ## Sign-off
 
