@@ -17,3 +17,11 @@ same figures (46 points, window_quench 1.9462 ns, held charge 6.98864 pC) in 471
 431 s of CPU. At the seven crossings the bench took 471 to 610 s of CPU in all, with no
 piece over 160 s (ss_cold_hv), so the critical path of the bench is under three minutes,
 and patience = 3 is gone.
+
+The bench has since grown to 860 to 1350 s of CPU a corner. In the whole CI run on
+commit b862f54 here (8 cores, the three configurations side by side) the seven crossing
+runs of the window bench took 20 to 29 minutes, and the channel and count runs 15 to 18
+minutes, against the 30-minute time-out. On a slower machine CI failed on that commit
+after 3568 s, with a printed tail that names no failed check. The window bench now has
+a 90-minute time-out in both configurations, and the channel, count, link, model and power
+benches 60 minutes (minutes in signoff/tinquell.toml and signoff/crossings.toml).
