@@ -4,8 +4,10 @@
 .include $ROOT/benches/rig.spice
 
 .param t_en1=12n t_photon1=95n t_photon2=125n t_held=126n t_held_end=132n
-.param t_en_off=150n t_probe_on=153n t_probe_fall=155n t_probe_rise=170n t_walk=385n
-.param t_probe_off=1100n t_en2=1103n t_pull=1185n t_step=1215n t_photon3=1235n t_stop=1255n
+* EN falls after both cycles of the held photon have ended, the second near 152 ns with
+* slow transistors at 85 C and both supplies at their minimum.
+.param t_en_off=170n t_probe_on=173n t_probe_fall=175n t_probe_rise=190n t_walk=405n
+.param t_probe_off=1120n t_en2=1123n t_pull=1205n t_step=1235n t_photon3=1255n t_stop=1275n
 
 * supplies, with the 5% VDDH step while armed
 Vh vddh 0 pwl(0 0 5n {vddh} {t_step} {vddh} {t_step+1n} {vddh+0.165})
@@ -96,7 +98,7 @@ set wr_vecnames
 
 * Steps up to 100 ps between the edges: at fast on the extracted blocks every figure
 * came out within 0.7 mV and 3 ps of a run capped at 20 ps, in 55% of its time.
-tran 20p 1255n 0 100p
+tran 20p 1275n 0 100p
 
 * every hv node for the stress post, which judges only the first photon and its reset
 wrdata stress.txt v(cath) v(vddh) v(vddl) v(xrig.xchan.det_h) v(xrig.xchan.detb_h)
