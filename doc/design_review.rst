@@ -394,3 +394,8 @@ In the last column a figure is named only where a row of signoff/tinquell.toml o
      - serious
      - Not built. Three attempts with a held detector on SG lost late photons at crossings.
      - window_quench_avalanche, window_held_judged
+   * - 77
+     - Reset time was 3.04 ns with slow transistors at 85 C and both supplies at their minimum, a crossing that no bench ran.
+     - minor
+     - Reset latch pull-up, pull-downs and output inverter widened.
+     - reset_time at ss_hot_low

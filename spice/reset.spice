@@ -3,8 +3,8 @@
 
 * edge delay line
 * Long-channel stages of about 0.12 ns each set the width of the set and reset pulses.
-XMI1P RSTN1 RST VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMI1N RSTN1 RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMI1P RSTN1 RST VDDL VDDL sg13_lv_pmos w=2.4u l=0.13u ng=1 $ RSTN1 runs to the level clear, about 20 fF of track
+XMI1N RSTN1 RST VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMI2P RSTN2 RSTN1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1
 XMI2N RSTN2 RSTN1 VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
 XMI3P RSTN3 RSTN2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.6u ng=1
@@ -76,18 +76,22 @@ XMVN VLOW VDDL VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMVC RESB VLOW VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * set-reset latch
-XMQP1 Q SETB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* RST to RST_H is slowest with slow transistors at 85 C and VDDL 1.08 V, where XMSET's gate
+* is only about 0.4 V over threshold. The wide XMQP1 raises Q as soon as SETB is a
+* threshold under VDDH, and the wide pull-down pair gives Q's falling edge the same pace, so
+* that RST_H keeps the width of RST.
+XMQP1 Q SETB VDDH VDDH sg13_hv_pmos w=3u l=0.5u ng=1
 XMQP2 Q QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-XMQN1 QMID SETB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-XMQN2 Q QB QMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
-XMQBP1 QB RESB VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMQN1 QMID SETB VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
+XMQN2 Q QB QMID VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
+XMQBP1 QB RESB VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
 XMQBP2 QB Q VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMQBN1 QBMID RESB VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 XMQBN2 QB Q QBMID VSS sg13_hv_nmos w=0.6u l=0.6u ng=1
 
-* output buffers, taper of 3
-XMOBP RSTB_H Q VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-XMOBN RSTB_H Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* output buffers, 6 um and then 9 um
+XMOBP RSTB_H Q VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1
+XMOBN RSTB_H Q VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMOP RST_H RSTB_H VDDH VDDH sg13_hv_pmos w=6u l=0.5u ng=1
 XMON RST_H RSTB_H VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1
 

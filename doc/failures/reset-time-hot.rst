@@ -1,0 +1,22 @@
+Reset: reset time over 3 ns with slow transistors at 85 C and both supplies at their minimum
+============================================================================================
+
+With slow transistors, passives wcs, 85 C, VDDL 1.08 V, VDDH 3.0 V and 1.0 V of excess
+bias, RST to the cathode back within 10% of V_EX took 3.04 ns against 3 ns (signoff sim of
+the frontend bench at the crossing ss_hot_low, quench, sense and reset extracted). No
+crossing had paired slow transistors with 85 C, and the slow corner is cold (2.50 ns there).
+
+Cause: RST to RST_H took 2.06 ns. At 85 C and 1.08 V the gate of the 8 um set pull-down
+XMSET is only about 0.4 V over threshold, so SETB took 0.53 ns to fall to VDDH/2, and the
+1 um latch pull-up then took 0.58 ns to raise Q against its 5.5 um of gates and 12 fF of
+track. Q drove the 1 um output inverter, 0.34 ns more to RSTB_H. The first inverter of the
+delay line took 0.21 ns, with about 20 fF of track on RSTN1 to the level clear. RST_H to
+the cathode back was about 1 ns (probed nodes of the same run).
+
+Fix: XMQP1 widened from 1 to 3 um, the output inverter from 1 and 2 um to 2 and 4 um, and
+RSTN1's inverter doubled. The latch's pull-down pair and XMQBP1 were widened with them, so
+that the falling edge speeds up as much as the rising one and RST_H keeps the width of RST.
+In a harness of the extracted reset alone at ss_hot_low, RST to RST_H fell from 2.06 to
+1.59 ns rising and from 2.05 to 1.54 ns falling. The frontend bench at ss_hot_low now gives
+a reset time of 2.57 ns and RST to RST_H of 1.59 and 1.54 ns (signoff sim, quench, sense
+and reset extracted, the reset redrawn and clean in DRC and LVS).
