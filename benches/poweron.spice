@@ -3,6 +3,11 @@
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/rig.spice
 
+* With the reset latch's pull-up at 2 um the tt run stopped on 'timestep too small' at the
+* quench's NOR at 17.9 us with VDDL ramped first. A 1 TOhm shunt and 0.3 fF on every
+* node let it through, as in the arming bench.
+.option rshunt=1e12 cshunt=3e-16
+
 * ramp length and latch state, which make poweron-slow changes, and the ramp starts,
 * which the control section swaps for the second order
 .param t_ramp=10u q_on=0.3 q_off=0

@@ -544,7 +544,7 @@ RESET = Block(
         (24.0, Device("XMPS", "pmos_hv", 0.3, 1.5, 1, "SETB VSS VDDH")),
         (27.55, Device("XMKS", "pmos_hv", 0.6, 1, 1, "SETB SETK VDDH")),
         (30.6, Device("XMKSP", "pmos_hv", 0.6, 0.5, 1, "SETK SETB VDDH")),
-        (33.15, Device("XMQP1", "pmos_hv", 3, 0.5, 1, "Q SETB VDDH")),
+        (33.15, Device("XMQP1", "pmos_hv", 2, 0.5, 1, "Q SETB VDDH")),
         (35.7, Device("XMQP2", "pmos_hv", 0.6, 0.5, 1, "Q QB VDDH")),
         (38.25, Device("XMOBP", "pmos_hv", 4, 0.5, 1, "RSTB_H Q VDDH")),
         (40.8, Device("XMQBP2", "pmos_hv", 0.6, 0.5, 1, "QB Q VDDH")),

@@ -13,10 +13,21 @@ track. Q drove the 1 um output inverter, 0.34 ns more to RSTB_H. The first inver
 delay line took 0.21 ns, with about 20 fF of track on RSTN1 to the level clear. RST_H to
 the cathode back was about 1 ns (probed nodes of the same run).
 
-Fix: XMQP1 widened from 1 to 3 um, the output inverter from 1 and 2 um to 2 and 4 um, and
+Fix: XMQP1 widened from 1 to 2 um, the output inverter from 1 and 2 um to 2 and 4 um, and
 RSTN1's inverter doubled. The latch's pull-down pair and XMQBP1 were widened with them, so
-that the falling edge speeds up as much as the rising one and RST_H keeps the width of RST.
-In a harness of the extracted reset alone at ss_hot_low, RST to RST_H fell from 2.06 to
-1.59 ns rising and from 2.05 to 1.54 ns falling. The frontend bench at ss_hot_low now gives
-a reset time of 2.57 ns and RST to RST_H of 1.59 and 1.54 ns (signoff sim, quench, sense
-and reset extracted, the reset redrawn and clean in DRC and LVS).
+that the falling edge speeds up as well and RST_H keeps about the width of RST.
+
+XMQP1 was first made 3 um. In a harness of the extracted reset alone at ss_hot_low that
+gave 1.59 ns rising, but in the whole CI run on commit b118254 the power-on bench at fast
+with VDDH first never raised RST_H for its arming reset: at VDDL 0.83 V the level set pulled SETB
+only to about 1.96 V, Q rose to 0.7 V, and XMLQQ, whose gate is Q, took LSQ down before
+the latch flipped, so Q stayed part-way up for over 1 us and the photons after it gave 3
+pulses of 6. With XMQP1 back at 1 um, or at 2 um, the same run sets the latch 0.80 and
+0.96 us after GOOD rises (scratch reruns of that power-on run with each drawn reset). At
+2 um the harness gives 1.69 ns rising and 1.53 ns falling at ss_hot_low.
+
+The frontend bench at ss_hot_low now gives a reset time of 2.67 ns (signoff sim, quench,
+sense and reset extracted, the reset redrawn and clean in DRC and LVS). The power-on run
+at tt with the 2 um pull-up then stopped on 'timestep too small' at the quench's NOR with
+VDDL ramped first; the bench now carries the 1 TOhm shunt and 0.3 fF on every node of the
+arming bench, and its rows are met at tt, slow and fast (signoff sim of the poweron bench).
