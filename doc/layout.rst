@@ -91,9 +91,9 @@ KLayout DRC, kit deck (``signoff run --only drc``)   0 errors    0 errors   0 er
 KLayout antenna deck (``make antenna``)              0 errors    0 errors   0 errors   0
 LVS, Magic and netgen (``--only lvs``)               match       match      match      match
 LVS, kit's KLayout deck (``make klayout-lvs``)       match       match      match      match
-Wiring capacitance (``--only pex``)                  14.7 fF     135.0 fF   137.8 fF
+Wiring capacitance (``--only pex``)                  14.7 fF     135.0 fF   180.3 fF
 Cathode wiring (``signoff extract``)                 1.5 fF      5.8 fF     4.8 fF
-Area (``--only lvs``)                                376 um2     2523 um2   2289 um2
+Area (``--only lvs``)                                376 um2     2523 um2   2936 um2
 LU.b and wide-line spacing (``make rules``)          0           0          0          0
 ===================================================  ==========  =========  =========  =====
 

@@ -1,5 +1,5 @@
 Window bench: time-outs with the three configurations side by side
-=================================================================
+==================================================================
 
 The window bench ran 9 to 14 minutes a corner alone, one serial transient of 44 to 52
 photon pairs. In the whole CI run on commit c2bae61 the three configurations ran side by

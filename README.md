@@ -56,28 +56,28 @@ In `spice/channel.spice` the hv blocks keep their own VDDH pins (VDDH_QUENCH, VD
 
 ## Results
 
-The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit d3fc0a1 (`.ci/run` with an empty HOME, 37.6 minutes on 8 cores and 287 CPU-minutes, doc/ci_budget.rst), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings: every row that it missed stands in signoff/pending with its reason (see below). Power, link, the model's rate rows and the counter are at typical only. The row of the second photon timed from its own avalanche comes from `signoff sim signoff/tinquell.toml window` at each corner on commit c25b84e, with the same drawn blocks. The model's rows come from the model on block runs of the same run.
+The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess bias), slow (ss, 1.08 V, 3.0 V, -20 C, 1.0 V, passives wcs) and fast (ff, 1.32 V, 3.6 V, 85 C, 2.0 V, passives bcs). Every figure below comes from one whole run of `make test` in a fresh clone of commit e218024 (`.ci/run` with an empty HOME, 49.8 minutes on 8 cores and 373 CPU-minutes, of which 372.3 are simulation, doc/ci_budget.rst), in which quench, sense and reset are simulated from their extracted layouts (Magic, capacitance only) and ramp, mirror, control and the supply detector from their schematics. That run ended SIGNOFF PASS for frontend and SIGNOFF OPEN for tinquell and crossings: every row that it missed stands in signoff/pending with its reason (see below). Power, link, the model's rate rows and the counter are at typical only. The model's rows come from the model on block runs of the same run.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Quench time, avalanche to 0.1 V below breakdown | at most 2.5 ns | 0.95 | 1.19 | 0.87 | frontend |
-| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.92 | 2.50 | 1.68 | frontend |
-| Dead time at code 0 | at most 16 ns | 3.83 | 5.31 | 3.12 | channel |
-| Quench margin at code 0 | at least 0.5 ns | 2.41 | 3.64 | 1.84 | channel |
-| Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (47) | 0 (53) | 0 (45) | window |
-| The same, firings later than 2.5 ns to 0.1 V below breakdown, a held photon timed from RST_H falling (firings) | 0 | 0 (39) | 0 (43) | 0 (38) | window |
-| The same, worst firing timed from its own avalanche (held photons) | at most 2.5 ns | 6.29 (missed) (19) | 7.73 (missed) (23) | 5.83 (missed) (18) | window |
-| Sense delay of a held photon, RST_H or the cathode to DET_H (held photons) | at most 0.5 ns | 0.90 (missed) (19) | 1.19 (missed) (23) | 0.80 (missed) (18) | window |
-| Charge of a photon held by a normal reset | at most 10 pC | 6.82 | 5.32 | 8.58 | window |
-| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 453.8 | 439.2 | 486.7 | frontend |
-| Sense delay, trip crossing to DET_H at 77 mV/ns | at most 0.5 ns | 3.69 (missed) | 3.48 (missed) | 4.02 (missed) | frontend |
-| Trip point after 20 us armed | 300 to 500 mV | 431.3 | 420.2 | 474.0 | armed |
-| Static trip point, cathode walked at 0.25 mV/ns | 300 to 500 mV | 160.4 (missed) | 168.9 (missed) | 146.5 (missed) | static |
-| Release point at 1.5 mV/ns, VDDH minus the cathode | 100 to 200 mV | 111.0 | 111.8 | 104.7 | frontend |
-| Static release point | 100 to 200 mV | 121.3 | 133.3 | 102.9 | static |
-| Zero error at the end of every reset | at most 30 mV | 12.9 | 15.8 | 10.5 | frontend |
+| Reset time, RST to within 10% of the excess bias | at most 3.0 ns | 1.67 | 2.18 | 1.45 | frontend |
+| Dead time at code 0 | at most 16 ns | 3.52 | 5.00 | 2.89 | channel |
+| Quench margin at code 0 | at least 0.5 ns | 2.17 | 3.34 | 1.61 | channel |
+| Second photon across the reset and the 5 ns after it, failing points (points run) | 0 | 0 (45) | 0 (50) | 0 (42) | window |
+| The same, firings later than 2.5 ns to 0.1 V below breakdown, a held photon timed from RST_H falling (firings) | 0 | 0 (38) | 0 (42) | 0 (36) | window |
+| The same, worst firing timed from its own avalanche (held photons) | at most 2.5 ns | 5.93 (missed) (17) | 7.48 (missed) (22) | 5.53 (missed) (16) | window |
+| Sense delay of a held photon, RST_H or the cathode to DET_H (held photons) | at most 0.5 ns | 0.90 (missed) (17) | 1.19 (missed) (22) | 0.80 (missed) (16) | window |
+| Charge of a photon held by a normal reset | at most 10 pC | 6.37 | 5.08 | 8.05 | window |
+| Trip point, cathode fall at 77 mV/ns, first pull after EN | 300 to 500 mV | 454.2 | 438.7 | 486.1 | frontend |
+| Sense delay, trip crossing to DET_H at 77 mV/ns | at most 0.5 ns | 3.65 (missed) | 3.45 (missed) | 3.96 (missed) | frontend |
+| Trip point after 20 us armed | 300 to 500 mV | 437.2 | 419.6 | 427.1 | armed |
+| Static trip point, cathode walked at 0.25 mV/ns | 300 to 500 mV | 159.4 (missed) | 168.2 (missed) | 145.3 (missed) | static |
+| Release point at 1.5 mV/ns, VDDH minus the cathode | 100 to 200 mV | 112.1 | 112.7 | 105.5 | frontend |
+| Static release point | 100 to 200 mV | 120.3 | 132.7 | 101.5 | static |
+| Zero error at the end of every reset | at most 30 mV | 13.8 | 16.6 | 10.3 | frontend |
 | Sustained hv stress, longer than 1 ns | at most 3.6 V | 3.335 | 3.037 | 3.636 (missed) | frontend |
-| Sustained level above VDDH | at most 50 mV | 35.1 | 36.6 | 36.0 | frontend |
+| Sustained level above VDDH | at most 50 mV | 35.2 | 36.7 | 35.9 | frontend |
 | Pulses from a 165 mV VDDH step in 1 ns | 0 | 0 | 0 | 0 | frontend |
 | Hold-off at code 1 | 1200 to 2000 ns | 1583.5 | 1569.3 | 1575.7 | holdoff |
 | Hold-off at code 2 | 600 to 1000 ns | 793.8 | 789.1 | 788.3 | holdoff |
@@ -90,22 +90,22 @@ The corners are those of the specification: tt (1.2 V, 3.3 V, 27 C, 1.5 V excess
 | Power-on from 10 us ramps, both orders: pulses before arming, pulses after (photons) | 0, one a photon | 0, 6 | 0, 6 | 0, 6 | poweron |
 | Miscounts after a lost set edge, after EN toggled while stuck, after VDDL and VDDH sags | 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | arming |
 | Counting from supply ramps, miscounts | 0 | 0 | 0 | 0 | count |
-| Average power, code 0, 10 Mcps | at most 150 uW | 148.5 |  |  | power |
+| Average power, code 0, 10 Mcps | at most 150 uW | 149.9 |  |  | power |
 | Link, eight OOK symbols, errors | 0 | 0 |  |  | link |
 | Low-voltage yield, miscounts over 30 mismatch samples at slow | 0 |  | 0 in every sample |  | yield |
-| Model dead time against the channel's bisection | at most 10% | 2.17 | 2.17 | 1.64 | model |
-| Maximum count rate and count loss at 20 Mcps, model on block runs | at least 70 Mcps, below 20% | 143.7, 7.30 |  |  | model_blocks |
+| Model dead time against the channel's bisection | at most 10% | 2.17 | 2.17 | 2.17 | model |
+| Maximum count rate and count loss at 20 Mcps, model on block runs | at least 70 Mcps, below 20% | 151.3, 6.85 |  |  | model_blocks |
 | Counter testbench failures, unknown outputs after reset (checks run) | 0, 0 | 0, 0 (6983) |  |  | counter_tb |
 | Counter routed: violations, period | 0, at most 5 ns | 0, 5.0 |  |  | counter_flow |
 | Counter setup and hold slack at slow, fast, 5% derate | not negative | 1.19, 1.67 and 0.28, 0.12 ns |  |  | counter_flow |
 
-Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all seven crossings, and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (94.0 mV), the static trip point everywhere (154 to 178 mV), the sense delay everywhere (3.48 to 3.97 ns, and 0.76 to 1.35 ns for a held photon), the hv stress at the two crossings with VDDH 3.6 V (3.640 V) and the held charge at the two low-VDDH crossings with 2.0 V of excess bias (10.3 and 10.8 pC). Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
+Every code from 1 to 15 meets its 25% band at the three corners and at the four passive crossings of `signoff/crossings.toml`, the servo's margins hold at all eight crossings, and the drawn front end (`signoff/frontend.toml`) is clean in DRC, matches in LVS, meets its quench-time row and catches both planted faults. At the crossings the same run missed the release point at ss_cold_hv (95.9 mV), the static trip point everywhere (153 to 191 mV), the 77 mV/ns trip point with slow transistors at 85 C and both supplies at their minimum (506.0 mV at ss_hot_low), the sense delay everywhere (3.45 to 3.92 ns, and 0.76 to 1.35 ns for a held photon), the quench of a held photon timed from its avalanche (5.56 to 7.64 ns), the hv stress at the two crossings with VDDH 3.6 V (3.640 V) and the held charge at ss_cold_low_vex2 (10.06 pC). The reset time is 1.45 to 2.67 ns there, 2.67 ns at ss_hot_low. Each of these, and every part of the plan not built yet, stands in `signoff/pending` with its reason, and doc/design_review.rst names the row or open item of every review case.
 
-The sense is still the slow stage that the static trip and sense delay rows expose: its node SX carries the next inverter's gate and swings over a volt, so the 77 mV/ns trip lags the static trip by 270 to 340 mV. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip over its band, and was taken out. The kick dummy that replaced the strong hold brought every photon in the hold window under its 2.5 ns quench at every corner and crossing, and every held photon within 2.5 ns of RST_H falling. Timed from its own avalanche, as the specification's quench-time row is, a photon held by the reset misses that row, since the reset PMOS holds it near VDDH for the rest of the pulse (6.29 ns at tt). Three attempts at a mend are recorded in doc/attempts/held-quench-1.rst to -3.rst. The armed trip is in band now that its bench steps finely through the pull (doc/failures/reset-armed-trip.rst). The power is 148.5 uW at typical, 1.5 uW under its 150 uW.
+The sense is still the slow stage that the static trip and sense delay rows expose: its node SX carries the next inverter's gate and swings over a volt, so the 77 mV/ns trip lags the static trip by 270 to 340 mV. A light first inverter with a switched starved side (doc/attempts/static-trip-4.rst) brought the static thresholds into band but put the 77 mV/ns trip over its band, and was taken out. The kick dummy that replaced the strong hold brought every photon in the hold window under its 2.5 ns quench at every corner and crossing, and every held photon within 2.5 ns of RST_H falling. Timed from its own avalanche, as the specification's quench-time row is, a photon held by the reset misses that row, since the reset PMOS holds it near VDDH for the rest of the pulse (5.93 ns at tt). Three attempts at a mend are recorded in doc/attempts/held-quench-1.rst to -3.rst. The armed trip is in band now that its bench steps finely through the pull (doc/failures/reset-armed-trip.rst). The power is 149.9 uW at typical, 0.1 uW under its 150 uW.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. The `model` bench runs short frontend, control and holdoff decks at its corner, sums the dead time from their block figures and compares it with a bisection of the whole channel run in the same bench; `model_blocks` runs the same block decks and the model alone, at tt, for the count-rate and count-loss rows. `counter_tb` runs the counter's self-checking testbench and reset test in Icarus, and `counter_flow` takes the counter through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate. Two faults are planted there: the one-shot's timing resistor drawn ten times too long, which the model's maximum count rate must catch, and a decision that compares with > instead of >=, which the counter's testbench must catch. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (one missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes at the four passive crossings, and the front-end, static-threshold, window, held-charge and servo rows at seven crossings of the specification's ranges. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on this kind of machine (read `signoff help`). It runs three configurations. `signoff/tinquell.toml` (kind models) runs every bench at the specification's typical, slow and fast corners and the yield row over 30 fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/tinquell.limits.toml` and to the rows of our own beside them. The `model` bench runs short frontend, control and holdoff decks at its corner, sums the dead time from their block figures and compares it with a bisection of the whole channel run in the same bench; `model_blocks` runs the same block decks and the model alone, at tt, for the count-rate and count-loss rows. `counter_tb` runs the counter's self-checking testbench and reset test in Icarus, and `counter_flow` takes the counter through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate. Two faults are planted there: the one-shot's timing resistor drawn ten times too long, which the model's maximum count rate must catch, and a decision that compares with > instead of >=, which the counter's testbench must catch. `signoff/frontend.toml` (kind analog) runs DRC, LVS and extraction of the drawn quench, sense and reset, holds their quench time to `signoff/frontend.limits.toml`, and plants two faults (one missing gate contact, which LVS must catch, and the quench NMOS gate on RST_H, which the quench time must catch). `signoff/crossings.toml` holds the hold-off codes at the four passive crossings, and the front-end, static-threshold, held-charge and servo rows at eight crossings of the specification's ranges, the window rows at seven of them. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. Until every part is built the verdict is `SIGNOFF OPEN`: everything that fails then stands in `signoff/pending` with its reason, and that list also names every part of the specification that is not built yet.
 
 ## Set-up and commands
 
