@@ -78,9 +78,10 @@ XMVC RESB VLOW VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * set-reset latch
 * RST to RST_H is slowest with slow transistors at 85 C and VDDL 1.08 V, where XMSET's gate
 * is only about 0.4 V over threshold. The wide XMQP1 raises Q sooner once SETB falls, and
-* the wide pull-down pair gives Q's falling edge the same pace, so that RST_H keeps the
-* width of RST. XMQP1 stays at 2 um: at 3 um, when the level set pulled SETB part-way at
-* low VDDL, Q rose far enough for XMLQQ to take LSQ down before the latch flipped.
+* the wide pull-down pair speeds Q's falling edge with it, so that RST_H stays within
+* 0.3 ns of the width of RST. XMQP1 stays at 2 um: at 3 um, when the level set pulled SETB
+* part-way at low VDDL, Q rose far enough for XMLQQ to take LSQ down before the latch
+* flipped.
 XMQP1 Q SETB VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
 XMQP2 Q QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
 XMQN1 QMID SETB VSS VSS sg13_hv_nmos w=1.2u l=0.6u ng=1
