@@ -4,7 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .param t_en1=12n t_photon1=95n t_photon2=125n t_held=126n t_held_end=132n
-* EN falls after both cycles of the held photon have ended, the second near 152 ns with
+* EN falls after both cycles of the held photon have ended, the second near 151 ns with
 * slow transistors at 85 C and both supplies at their minimum.
 .param t_en_off=170n t_probe_on=173n t_probe_fall=175n t_probe_rise=190n t_walk=405n
 .param t_probe_off=1120n t_en2=1123n t_pull=1205n t_step=1235n t_photon3=1255n t_stop=1275n
